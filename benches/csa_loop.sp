@@ -1,0 +1,71 @@
+modchargeamp csa_loop bench: phase margin of the CSA loop for detector capacitance of 1, 2 and 5 pF
+* Whole channel as in the pulse bench, the CSA loaded by the shaper (Cpz into OTA1's
+* summing node). The loop is not opened: an AC current into in gives the closed-loop
+* transimpedance Z = v(out)/i. With the asymptotic-gain model Z = Zinf T/(1+T), where
+* Zinf = -1/(g + jwCf) is the ideal feedback, the return ratio of the loop is
+* T = Z/(Zinf - Z). Cf is the four units' value from this corner's kit parameters
+* (ca (3.4 + dw)^2 each); Mf's conductance g is the real part of -1/Z at 1 kHz, where Mf
+* dominates the feedback and T is large. The
+* direct feedthrough (Z with M1's gm at zero) is ~300 Ohm against Zinf ~ 100 kOhm at the
+* crossover and is neglected. pm_deg = 180 + arg T at |T| = 1.
+.include spice/mca_csa.spice
+.include spice/mca_channel.spice
+
+vdd vdd 0 {vdd}
+* detector model, its capacitance swept by the row (1, 2 and 5 pF)
+.param cdet=2p
+.param cf_model={4*sw_cap_mim_ca*(3.4+sw_cap_mim_dw*1e6)*(3.4+sw_cap_mim_dw*1e6)}
+* Cf of the model, carried into the AC results as the magnitude of a source
+vcfm ncfm 0 dc 0 ac {cf_model*1e15}
+cdet in 0 {cdet}
+ileak 0 in 1n
+* AC test current into in
+iq 0 in dc 0 ac 1
+* tester pins
+vlo plo 0 0.05
+rlo plo vinj_lo 1k
+clo vinj_lo 0 100p
+vhi phi 0 0.09
+rhi phi vinj_hi 1k
+chi vinj_hi 0 100p
+vst pst 0 0
+rst pst strobe 1k
+vvth pth 0 0.3
+rth pth vth 10k
+cprobe shout 0 5p
+chit hit 0 20f
+* the corner's temperature as a voltage, for the thermal voltage of Mf's law
+btemp ntemp 0 v=temper
+
+xch in vinj_lo vinj_hi strobe vth vbl hit shout vdd 0 mca_channel
+
+.control
+save v(xch.out) v(ncfm)
+ac dec 40 1k 1g
+let z = v(xch.out)
+let w = 2*pi*frequency
+* the ideal feedback: Cf of the model, Mf's conductance at 1 kHz (index 0)
+let cfb = real(v(ncfm)[0])*1e-15
+let gf = real(-1/z[0])
+let zinf = -1/(gf + cfb*w*sqrt(-1))
+let t = z/(zinf - z)
+let tmag = mag(t)
+let tph = cph(t)*180/pi
+let t10k = tmag[40]
+let t100k = tmag[80]
+let t1m = tmag[120]
+meas ac fc when tmag=1 fall=1
+meas ac phc find tph at=fc
+let pm_deg = 180 + phc
+let cf_est_ff = cfb*1e15
+let gfn = gf*1e9
+echo "csa_cf_model_ff = $&cf_est_ff"
+echo "csa_gf_ns = $&gfn"
+echo "csa_t_10khz = $&t10k"
+echo "csa_t_100khz = $&t100k"
+echo "csa_t_1mhz = $&t1m"
+let fcm = fc/1e6
+echo "csa_crossover_mhz = $&fcm"
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,64 @@
+modchargeamp linearity bench: shaper peak against charge over 0.5 to 20 fC, deviation from the best-fit line
+* Whole channel as in the pulse bench. One charge per transient (DR9: Mf drains Cf slowly,
+* so pulses are never stacked): 0.5, 1, 2, 5, 10 and 20 fC from the detector model. The
+* best-fit line is a least-squares line with intercept over the six peaks; inl_pct_fs is
+* the largest deviation from it as a share of the 20 fC peak.
+.include spice/mca_csa.spice
+.include spice/mca_channel.spice
+
+vdd vdd 0 {vdd}
+* detector model
+cdet in 0 2p
+ileak 0 in 1n
+* charge Q: Q/5ns for 4 ns plus two 1 ns edges; the amplitude is set per run below
+iq 0 in pulse(0 0.1u 1u 1n 1n 4n 100u)
+* tester pins
+vlo plo 0 0.05
+rlo plo vinj_lo 1k
+clo vinj_lo 0 100p
+vhi phi 0 0.09
+rhi phi vinj_hi 1k
+chi vinj_hi 0 100p
+vst pst 0 0
+rst pst strobe 1k
+vvth pth 0 0.3
+rth pth vth 10k
+cprobe shout 0 5p
+chit hit 0 20f
+* the corner's temperature as a voltage, for the thermal voltage of Mf's law
+btemp ntemp 0 v=temper
+
+xch in vinj_lo vinj_hi strobe vth vbl hit shout vdd 0 mca_channel
+
+.control
+save v(xch.shi)
+let q = vector(6)
+let pk = vector(6)
+let q[0] = 0.5
+let q[1] = 1
+let q[2] = 2
+let q[3] = 5
+let q[4] = 10
+let q[5] = 20
+let i = 0
+while i < 6
+  let amp = q[i]*1e-15/5e-9
+  alter @iq[pulse] = [ 0 $&amp 1u 1n 1n 4n 100u ]
+  tran 1n 4u 0 5n
+  meas tran base avg v(xch.shi) from=0.7u to=0.99u
+  meas tran vpk min v(xch.shi) from=1u to=4u
+  let pk[i] = (base - vpk)*1e3
+  let i = i + 1
+end
+let mq = mean(q)
+let mp = mean(pk)
+let slope = (mean(q*pk) - mq*mp)/(mean(q*q) - mq*mq)
+let icpt = mp - slope*mq
+let dev = abs(pk - (icpt + slope*q))
+let inl_pct_fs = vecmax(dev)/pk[5]*100
+let peak_20fc_mv = pk[5]
+echo "lin_slope_mv_per_fc = $&slope"
+echo "peak_20fc_mv = $&peak_20fc_mv"
+echo "inl_pct_fs = $&inl_pct_fs"
+.endc
+.end

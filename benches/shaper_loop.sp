@@ -1,0 +1,82 @@
+modchargeamp shaper_loop bench: phase margins of the two shaper amplifiers' loops, each loaded by its next stage
+* The channel is wired here from its blocks as spice/mca_channel.spice wires it, with the
+* shaper assembled from its own subcircuits (spice/mca_shaper.spice: pole-zero network,
+* OTA, stage-1 feedback, stage-2 network) as mca_shaper assembles them, so that each OTA's
+* loop can be opened at its inverting input by a series voltage source: the input is a
+* gate (tens of fF against the pF-level summing nodes), so the voltage injection gives the
+* return ratio T = -v(summing node)/v(gate) directly. Stage 1 is loaded by stage 2 and its
+* feedback; stage 2 by the discriminator, its feedback and the pin resistor with a 5 pF
+* probe. DC bias is unchanged (the sources are 0 V). pm1_deg and pm2_deg = 180 + arg T at
+* |T| = 1; the two AC runs switch the injection from one loop to the other.
+.include spice/mca_csa.spice
+* the shaper's subcircuits (the file is the listed cell's schematic)
+.include spice/mca_shaper.spice
+
+vdd vdd 0 {vdd}
+cdet in 0 2p
+ileak 0 in 1n
+vlo plo 0 0.05
+rlo plo vinj_lo 1k
+clo vinj_lo 0 100p
+vhi phi 0 0.09
+rhi phi vinj_hi 1k
+chi vinj_hi 0 100p
+vst pst 0 0
+rst pst strobe 1k
+vvth pth 0 0.3
+rth pth vth 10k
+cprobe shout 0 5p
+chit hit 0 20f
+
+* mca_channel, as wired in spice/mca_channel.spice
+xbias vdd 0 vbn vbp vcn vcp vgf vbl mca_bias
+xinj strobe vinj_lo vinj_hi inj vdd 0 mca_injector
+xcsa in out inj vdd 0 vbn vbp vcn vcp vgf vbl mca_csa
+xdisc vth shi vbn hit vdd 0 mca_disc
+xriso shi shout 0 sky130_fd_pr__res_high_po_0p35 l=19.5
+cwinj inj 0 3f
+cwout out 0 8f
+cwshi shi 0 8f
+cwsh shout 0 10f
+cwbn vbn 0 10f
+cwbp vbp 0 10f
+cwgf vgf 0 10f
+cwbl vbl 0 10f
+ccstin strobe in 5a
+* mca_shaper, as assembled in spice/mca_shaper.spice, with the two loops opened
+xpz out s1 vgf vbl 0 mca_shaper_pz
+xa1 vbl s1g st1 vbp vdd 0 mca_shaper_ota
+vz1 s1g s1 dc 0 ac 1
+xf1 s1 st1 0 mca_shaper_fb1
+xf2 st1 s2 shi 0 mca_shaper_fb2
+xa2 vbl s2g shi vbp vdd 0 mca_shaper_ota
+vz2 s2g s2 dc 0 ac 0
+cwst1 st1 0 5f
+cwsh2 shi 0 5f
+
+.control
+save v(s1) v(s1g) v(s2) v(s2g)
+ac dec 40 1k 1g
+let t1 = -v(s1)/v(s1g)
+let t1m = mag(t1)
+let t1p = cph(t1)*180/pi
+meas ac f1 when t1m=1 fall=1
+meas ac p1 find t1p at=f1
+let pm1_deg = 180 + p1
+let f1m = f1/1e6
+echo "shaper1_crossover_mhz = $&f1m"
+echo "pm1_deg = $&pm1_deg"
+alter @vz1[acmag] = 0
+alter @vz2[acmag] = 1
+ac dec 40 1k 1g
+let t2 = -v(s2)/v(s2g)
+let t2m = mag(t2)
+let t2p = cph(t2)*180/pi
+meas ac f2 when t2m=1 fall=1
+meas ac p2 find t2p at=f2
+let pm2_deg = 180 + p2
+let f2m = f2/1e6
+echo "shaper2_crossover_mhz = $&f2m"
+echo "pm2_deg = $&pm2_deg"
+.endc
+.end

@@ -1,0 +1,134 @@
+* mca_bias: bias generator of the modchargeamp channel
+* nfet beta multiplier on res_high_po (I_ref 5 uA) with start-up, cascode biases for the
+* folded-cascode CSA, the replica references vref (a 1:12 copy of the CSA input branch,
+* so vref sits within a few mV of the CSA input) and vgf (weak-inversion lvt replica of
+* Mf, setting Mf's saturation current to ~2 nA), and a power-on pulse that holds vgf
+* low for its first microseconds so Mf sets the CSA's DC quickly.
+*
+* Ports: vdd vss vbn vbp vcn vcp vgf vref
+*   vbn  gate of the nfet diode W/L = 4/2 at 5 uA (an nfet of L = 2 sinks 1.25 uA per um)
+*   vbp  gate of the pfet diode W/L = 8/2 (five 1.6 um fingers) at 5 uA: 1 uA a finger
+*   vcn  n-cascode gate: holds the CSA fold node ~0.3 V above vss
+*   vcp  p-cascode gate: holds the CSA p-load node ~0.3 V under vdd
+*   vgf  gate of Mf and Mpz
+*   vref replica of the CSA input's DC level; n-well of Mf and Mpz; shaper baseline
+* Sizes in um (kit scale 1e-6). Junction areas: 0.29 um diffusion per strip.
+
+.subckt mca_bias vdd vss vbn vbp vcn vcp vgf vref
+
+* ---- beta multiplier, 5 uA a branch -------------------------------------------------
+* MN1: the nfet diode of the reference (W/L = 4/2), whose gate voltage vbn carries out
+* (filtered below): long for mirror accuracy and output resistance.
+XMN1 nbi nbi vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* MN2: 4 x MN1 (K = 4) with Rs in its source; K = 4 gives (1 - 1/sqrt(K))^2 = 1/4.
+XMN2 pbi nbi ns vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018 nrs=0.018
+* Rs: res_high_po 0.35 um, sets I_ref = 5 uA at tt.
+XRS ns vss vss sky130_fd_pr__res_high_po_0p35 l=14
+* pfet mirror: MP2 is the pfet diode behind vbp (W/L = 8/2 as five 1.6 um fingers, the pfet unit of
+* 1 uA that the CSA's p source and the vref replica are counted in); MP1 copies it into MN1.
+XMP1 nbi pbi vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=5 ad=1.39 as=1.86 pd=10.1 ps=13.4 nrd=0.036 nrs=0.036
+XMP2 pbi pbi vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=5 ad=1.39 as=1.86 pd=10.1 ps=13.4 nrd=0.036 nrs=0.036
+
+* ---- output filters -------------------------------------------------------------------
+* Every mirror downstream multiplies the reference's noise current by its ratio (up to 15
+* in the CSA): vbn and vbp leave through 1 MOhm (res_high_po 0.35 um) into ~7 pF of lvt
+* MOS gate capacitance (inverted at these levels; eight times the MIM's density), a
+* corner near 20 kHz, below the shaper's band. The beta multiplier's own loop and its
+* start-up detector use the unfiltered nodes nbi and pbi.
+XRFVN nbi vbn vss sky130_fd_pr__res_high_po_0p35 l=1000
+XCFVN vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
+XRFVP pbi vbp vss sky130_fd_pr__res_high_po_0p35 l=1000
+XCFVP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
+
+* ---- start-up -------------------------------------------------------------------------
+* MSP: weak always-on pull-up (W/L = 0.42/20, ~0.1 uA) of node st; MSD pulls st low once
+* vbn has risen (the loop conducts), which turns MST off and lets the loop go.
+XMSP st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMSD st nbi vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* MST: pulls the pfet diode's gate down while st is high, so the pfets conduct and vbn rises.
+XMST pbi st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+* ---- cascode biases ------------------------------------------------------------------
+* vcn: two pfet units (2 uA) into a diode at the CSA n-cascode's density (8/0.5 at 15 uA
+* -> 1.07/0.5 at 2 uA) on 150 kOhm, so its source sits 0.3 V up like the fold node:
+* vcn = 0.3 V + Vgs, leaving the fold sink (Vdsat ~0.15 V) its margin.
+XMVCNS vcnd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=2 ad=0.46 as=0.93 pd=3.78 ps=7.56 nrd=0.09 nrs=0.09
+XMVCN vcnd vcnd vcns vss sky130_fd_pr__nfet_01v8 w=1.07 l=0.5 ad=0.31 as=0.31 pd=2.72 ps=2.72 nrd=0.27 nrs=0.27
+XRVCN vcns vss vss sky130_fd_pr__res_high_po_0p35 l=150
+* vcp: pfet diode at the p-cascode's density (16/0.5 at 15 uA -> 2.7/0.5 at 2.5 uA) under
+* 120 kOhm from vdd: vcp = vdd - 0.3 V - Vsg.
+XRVCP vdd vcps vss sky130_fd_pr__res_high_po_0p35 l=119
+XMVCP vcpd vcpd vcps vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 ad=0.78 as=0.78 pd=6.18 ps=6.18 nrd=0.107 nrs=0.107
+XMVCPS vcpd vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+* cascode gate filters: 1 MOhm into ~7 pF of lvt MOS gate (the diodes' noise on a
+* cascode gate reaches the fold node: ~65 e- each unfiltered)
+XRFCN vcnd vcn vss sky130_fd_pr__res_high_po_0p35 l=1000
+XCFCN vss vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
+XRFCP vcpd vcp vss sky130_fd_pr__res_high_po_0p35 l=1000
+XCFCP vdd vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
+
+* ---- vref: the CSA input branch at 1/15 of its currents, closed on itself -------------
+* Every device is the CSA's own at 1/15, counted in the same units (same finger widths),
+* so the replica's current ratios do not depend on narrow-width effects.
+* MR1: two of M1's thirty 13.33 um fingers (M1 60 uA -> 4 uA), gate on vref.
+XMR1 xr vref vdd vdd sky130_fd_pr__pfet_01v8 w=26.667 l=0.5 nf=2 ad=3.87 as=7.73 pd=27.8 ps=55.6 nrd=0.011 nrs=0.011
+* MRS: one nfet unit 4/2 at 5 uA (the CSA's fold sink is fifteen).
+XMRS xr vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* MRC: n-cascode copy at 1 uA (8/0.5 at 15 uA -> 0.54/0.5): holds xr at the fold's level,
+* so MR1 sees M1's V_SD.
+XMRC vref vcn xr vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.5 ad=0.157 as=0.157 pd=1.66 ps=1.66 nrd=0.54 nrs=0.54
+* MRL: one pfet unit 1.6/2 at 1 uA (the CSA's p source is fifteen), with its cascode
+* (16/0.5 at 15 uA -> 1.07/0.5).
+XMRL xrp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78 nrd=0.18 nrs=0.18
+XMRPC vref vcp xrp vdd sky130_fd_pr__pfet_01v8 w=1.07 l=0.5 ad=0.31 as=0.31 pd=2.72 ps=2.72 nrd=0.27 nrs=0.27
+* CREF: the loop's dominant pole (~15 MHz unity gain against ~150 MHz at xr) and the
+* reference's filter; to vdd so vref follows the supply as the CSA input does.
+XCREF vdd vref sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+
+* ---- vgf: weak-inversion replica of Mf ----------------------------------------------
+* Ten units of Mf (pfet_01v8_lvt 1/8), sources and wells on vref, gates and drains on
+* vgf, carrying 10 x 2.1 nA: one Mf at the same Vsg saturates at 2.1 nA.
+XMG1  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMG2  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMG3  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMG4  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMG5  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMG6  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMG7  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMG8  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMG9  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMG10 vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* its sink, ~21 nA: three nfets of 0.42/17 in series on vbn (W/L = 0.42/51, the vbn
+* diode's density at 1/240 of its current, the same inversion level so the ratio holds):
+* Mf's I_sat ~2.1 nA at tt and >= 1.5 nA at ss, above the 1.3 x I_leak floor.
+* No single device this long: a 0.42/20 nfet has no operating point at ss, 0 C in the
+* kit's model.
+XMGS1 vgf vbn gs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMGS2 gs1 vbn gs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMGS3 gs2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* CGF: holds vgf to vref at high frequency (Mf's Vsg steady against vref's noise).
+XCGF vref vgf sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* ---- power-on pulse: vgf low for the first microseconds --------------------------------
+* CPON charges from MPON (0.42/20, ~0.1 uA) after power-up; while it is below the
+* inverter's threshold, por is high and MPD pulls vgf to vss (Mf fully on).
+XMPON pon vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCPON pon vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XMPI1 por pon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMNI1 por pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMPD vgf por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+
+* estimated wire loads on the bias nets
+CWBN vbn vss 5f
+CWBP vbp vss 5f
+CWCN vcn vss 5f
+CWCP vcp vss 5f
+CWGF vgf vss 5f
+CWRF vref vss 5f
+CWST st vss 1f
+CWNS ns vss 1f
+CWNBI nbi vss 2f
+CWPBI pbi vss 2f
+CWXR xr vss 2f
+.ends mca_bias

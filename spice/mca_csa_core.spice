@@ -1,0 +1,84 @@
+* mca_csa_core: the drawn core of the charge-sensitive amplifier (modchargeamp)
+* Input device, cascodes, feedback pfet Mf and the MIM unit array of Cf, Cinj and dummies.
+* The current sources (fold sink, p load) sit outside, in mca_csa.
+*
+* Ports: in    CSA input (detector anode; virtual ground near VDD - Vsg(M1))
+*        out   CSA output (falls by Q/Cf for positive charge into in)
+*        inj   bottom plate of Cinj (driven by mca_injector)
+*        fold  folding node (M1 drain, n-cascode source, sink in mca_csa)
+*        pld   p-load node (p-cascode source, p source in mca_csa)
+*        vdd vss
+*        vcn vcp  cascode gate biases from mca_bias
+*        vgf   gate of Mf (weak-inversion replica in mca_bias)
+*        vref  n-well of Mf (replica of in, from mca_bias)
+*
+* Sizes are in um (the kit's models set scale=1e-6). Junction areas: a finger's
+* diffusion is 0.29 um long; shared strips counted once.
+*
+* Unit plate: every capacitor here is one cap_mim_m3_1 of 3.40 x 3.40 um, each its own
+* instance, so Cf (4 units) and Cinj (1 unit) share density and edge term and
+* Cinj/Cf = 1/4 at every corner. Each unit's bottom plate carries an estimated 0.7 fF to
+* vss (met3 over field: 12.4 aF/um2 and 41 aF/um, Magic's figures) until the core is drawn.
+
+.subckt mca_csa_core in out inj fold pld vdd vss vcn vcp vgf vref
+
+* M1 input pfet, 60 uA: W/L = 400/0.5 in 30 fingers of 13.33 um (the vref replica in
+* mca_bias is two of them, at 4 uA). L >= 0.5 for flicker and
+* matching; W sets in = VDD - Vsg = 0.85 V at tt (0.81 V at W=200 leaves the out floor no
+* room at ss_cold) at gm ~ 1.0 mS, near its weak-inversion ceiling; Cgs ~ 1.1 pF against the
+* 2 pF detector.
+XM1 fold in vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=30 ad=58 as=61.9 pd=426 ps=454 nrd=0.0145 nrs=0.0145
+
+* n-cascode, 15 uA (output branch): W/L = 8/0.5, gm ~ 0.25 mS puts the fold pole
+* (~0.2 pF at fold) far above the 5-10 MHz loop crossover; source held at ~0.3 V by vcn.
+XMNC out vcn fold vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036
+
+* p-cascode, 15 uA: W/L = 16/0.5 keeps its Vsg moderate so pld sits ~0.3 V under vdd.
+XMPC out vcp pld vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018 nrs=0.018
+
+* Mf feedback pfet, lvt 1/8 (DR4: keeps vgf >= 0.15 V at ss_cold), long so it stays in weak
+* inversion at nA and its saturation current follows the vgf replica (I_sat 1.5-2 x 1 nA);
+* n-well on vref, shared with Mpz in the shaper, so the pole-zero ratio holds at any
+* amplitude. Source on in (the higher side: leakage flows in -> out).
+XMF out vgf in vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+* Cf = 4 units, top plate (c0) on in, bottom plate (c1) on out: 100.8 fF at typ.
+XCF1 in out sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCF2 in out sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCF3 in out sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCF4 in out sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+* Cinj = 1 unit (the array's centre), top plate on in, bottom plate on inj.
+XCI1 in inj sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+
+* Dummy ring of the 5 x 5 array: 20 units, both plates on vss.
+XCD1  vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCD2  vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCD3  vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCD4  vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCD5  vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCD6  vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCD7  vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCD8  vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCD9  vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCD10 vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCD11 vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCD12 vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCD13 vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCD14 vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCD15 vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCD16 vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCD17 vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCD18 vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCD19 vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCD20 vss vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+
+* Estimated wire and bottom-plate loads until the core is drawn.
+* bottom plates: 4 x 0.7 fF on out (Cf), 0.7 fF on inj (Cinj)
+CBPF out vss 2.8f
+CBPI inj vss 0.7f
+* wires: in (gate strap and top-plate via3/met4, shielded by ground), out, fold, pld
+CWIN in vss 8f
+CWOUT out vss 5f
+CWFOLD fold vss 4f
+CWPLD pld vss 3f
+.ends mca_csa_core

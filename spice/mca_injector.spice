@@ -1,0 +1,75 @@
+* mca_injector: test-charge injector of the modchargeamp channel (sky130A, 1.8 V).
+* Drives `inj`, the bottom plate of Cinj (one 3.40 x 3.40 um cap_mim_m3_1 unit, ~25 fF, whose
+* top plate is the CSA input): strobe high -> inj = vhi, strobe low -> inj = vlo. Test charge
+* Q = Cinj*(vhi - vlo). Level window: vlo 0..0.1 V, vhi <= 1.0 V.
+*
+* strobe -> INV (sb) -> INV (s) : strobe buffer, restores the edge that arrives through the pad
+* phi_hi = NOR(sb, en_lo) -> INV -> en_hi_b -> INV -> en_hi   : gates of TG_hi (vhi -> inj)
+* phi_lo = NOR(s,  en_hi) -> INV -> en_lo_b -> INV -> en_lo   : gates of TG_lo (vlo -> inj)
+* Break-before-make: each NOR is held low until the other TG's nfet gate (en_x, the last of
+* its two controls to turn off; its pfet gate en_x_b turns off one inverter earlier) is low,
+* so one TG opens completely before the other starts to close. The NORs' pull-ups are weak
+* (L=0.5), so the "make" edge is slow and the "break" edge fast: gap 0.23-0.50 ns over corners.
+* Transmission gates are lvt (nfet_01v8_lvt + pfet_01v8_lvt): a plain-Vt pair leaves a dead
+* band near 0.9-1.05 V at ss 1.7 V 0 C; the lvt pair conducts over the whole level window.
+* Nothing but Cinj (outside this cell) connects inj to the CSA input: no device of this cell
+* touches the input net.
+* Rail-to-rail nets (shield from the CSA input in layout): strobe sb s phi_hi phi_lo en_hi
+* en_hi_b en_lo en_lo_b.
+* Sizes in um (scale=1e-6). Junctions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29), nrd = nrs = 0.29/W.
+
+* Static CMOS inverter, plain Vt: logic only, no accuracy role.
+.subckt mca_injector_inv a y vdd vss wn=0.42 wp=0.84
+* minimum nfet; speed is not critical (gate delays of ~0.1 ns against a 100 ns budget)
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn} nf=1
+* pfet twice the nfet width for rise ~ fall; L=0.25, not 0.15: an off pfet_01v8 0.84/0.15 leaks
+* 18 nA at ff 1.9 V 70 C (54 nA for the cell), at L=0.25 about 1 pA; the rise is slower, harmless
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp} nf=1
+.ends mca_injector_inv
+
+* Static CMOS two-input NOR, plain Vt: the non-overlap latch halves.
+.subckt mca_injector_nor2 a b y vdd vss
+* minimum parallel nfets: each alone pulls y low
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 nf=1
+XMNB y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 nf=1
+* series pfets, deliberately weak (L=0.5): y's rise is the "make" edge, so its delay is the
+* break-before-make dead time; y's fall ("break") stays fast through the nfets
+XMPA m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 nf=1
+XMPB y b m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 nf=1
+* estimated wire load on the internal series node (estimate until drawn)
+CWm m vss 1f
+.ends mca_injector_nor2
+
+.subckt mca_injector strobe vlo vhi inj vdd vss
+* strobe buffer: the strobe arrives from logic/pad with finite edges; two inverters restore it
+XIB1 strobe sb vdd vss mca_injector_inv wn=0.42 wp=0.84
+XIB2 sb s vdd vss mca_injector_inv wn=0.42 wp=0.84
+* non-overlap: cross-coupled NORs with the far end of each control chain fed back
+XNH sb en_lo phi_hi vdd vss mca_injector_nor2
+XNL s en_hi phi_lo vdd vss mca_injector_nor2
+* control chains: each drives one TG (two lvt gates, ~2 fF) plus 2 fF wire; minimum inverters
+XIH1 phi_hi en_hi_b vdd vss mca_injector_inv wn=0.42 wp=0.84
+XIH2 en_hi_b en_hi vdd vss mca_injector_inv wn=0.42 wp=0.84
+XIL1 phi_lo en_lo_b vdd vss mca_injector_inv wn=0.42 wp=0.84
+XIL2 en_lo_b en_lo vdd vss mca_injector_inv wn=0.42 wp=0.84
+* TG_hi: vhi -> inj. W=1: peak Ron 16 kOhm (at 0.95 V, ss 1.7 V 0 C), tau ~0.6 ns on ~37 fF,
+* far inside the 100 ns settling budget, while keeping the gate-to-inj overlap near 0.3 fF.
+* nfet lvt at minimum L (0.15) for the most conductance per gate area.
+XMNH vhi en_hi inj vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 nf=1
+* pfet lvt at its minimum L (0.35, the model's smallest bin); W=1 carries the upper window (>0.9 V)
+XMPH vhi en_hi_b inj vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 nf=1
+* TG_lo: vlo -> inj, the same pair as TG_hi (same reasons; a mirror image keeps the two
+* switches' charge injection alike so the glitches at both edges are alike)
+XMNL vlo en_lo inj vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 nf=1
+XMPL vlo en_lo_b inj vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 nf=1
+* estimated wire loads to vss (estimates until the block is drawn)
+CWsb sb vss 2f
+CWs s vss 2f
+CWph phi_hi vss 2f
+CWpl phi_lo vss 2f
+CWhb en_hi_b vss 2f
+CWh en_hi vss 2f
+CWlb en_lo_b vss 2f
+CWl en_lo vss 2f
+CWinj inj vss 3f
+.ends mca_injector

@@ -1,0 +1,201 @@
+* mca_shaper: pole-zero network and CR-RC^2 shaper of the modchargeamp channel
+* Stage 1 (CR): Cpz || Mpz from the CSA output into OTA1's summing node, R1 || C1 in its
+* feedback: the CSA's decay through Mf is cancelled and the pulse becomes
+* 20 Q / C1 * exp(-t / tau) on st1. Stage 2 (RC^2): one OTA in a multiple-feedback
+* low-pass with two real poles at tau and a gain of -3.7, so shout falls from its
+* baseline by G0 = (Cpz/Cf) / C1 x 3.7 x 0.2707 = 20 mV/fC at t_peak = 2 tau.
+* Every R is res_high_po 0.35 um wide and every C a single large plate (C1, Ca, Cb) or
+* the unit plate (Cpz), so the RC products track over corners (DR2). The plan's
+* tau = 0.4825 us is scaled by 0.8 on every resistor: the CSA's finite rise and the OTAs
+* add ~0.2 us, and the peak then falls at 0.95 us after the charge at tt.
+*
+* Ports: csa (CSA output), vref (baseline reference), vgf (gate of Mpz = gate of Mf),
+*        vbn vbp (bias), shout (shaper output, to the discriminator), vdd vss.
+* The block is built of its own subcircuits so that the shaper_loop bench can open each
+* OTA's loop at its inverting input with these very cells.
+* Sizes in um (kit scale 1e-6).
+
+* ---- two-stage Miller OTA ---------------------------------------------------------------
+* inp, inn: inputs (pfet lvt pair, common mode near vref: 0.7-1.1 V over corners);
+* out: class-A output. 12 uA: 4 uA tail, 8 uA output stage, all from vbp.
+.subckt mca_shaper_ota inp inn out vbp vdd vss
+* tail: four 1.6/2 pfet units (4 uA); long for output resistance (CMRR).
+XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=2 nf=4 ad=0.93 as=1.39 pd=7.56 ps=11.3 nrd=0.045 nrs=0.045
+* input pair: pfet_01v8_lvt 10/1 at 2 uA each, weak inversion (gm ~ 60 uS); lvt keeps
+* the tail in saturation with vref at 0.7 V on 1.7 V (ss_cold); area for offset.
+XM1 d1 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
+XM2 d2 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
+* load mirror: nfet 4/15 at 2 uA: large area against the nfet's flicker noise (at 2/2 the
+* two loads of OTA1 made ~95 e- each) and low gm against its thermal noise; the output
+* nfet has another density, so a few mV of systematic offset stay, inside the loop.
+XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XM4 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* output stage: nfet 8/2 at 8 uA (gm2 ~ 0.12 mS), pfet source of eight 1.6/2 units.
+XM5 out d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036
+XM6 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.8 l=2 nf=8 ad=1.86 as=2.32 pd=14.9 ps=18.6 nrd=0.023 nrs=0.023
+* Miller compensation: Cc 0.5 pF (GBW = gm1/Cc ~ 19 MHz) with Rz ~ 15 kOhm > 1/gm2, which
+* moves the right-half-plane zero into the left half plane.
+XRZ d2 cz vss sky130_fd_pr__res_high_po_0p35 l=15
+XCC cz out sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+* estimated wire loads
+CWT tail vss 2f
+CWD1 d1 vss 2f
+CWD2 d2 vss 2f
+CWO out vss 3f
+.ends mca_shaper_ota
+
+* ---- pole-zero network: Cpz = 80 units || Mpz = 20 x Mf ----------------------------------
+* Cpz/Cf = 80/4 = 20 exactly (the same 3.40 um unit, each its own instance); Mpz is twenty
+* copies of Mf (pfet_01v8_lvt 1/8), gate vgf, n-well vref, so it carries exactly 20 x Mf's
+* current at any amplitude (weak inversion, same gate and well). Top plates face s1.
+.subckt mca_shaper_pz csa s1 vgf vref vss
+XCPZ1 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ2 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ3 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ4 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ5 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ6 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ7 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ8 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ9 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ10 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ11 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ12 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ13 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ14 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ15 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ16 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ17 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ18 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ19 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ20 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ21 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ22 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ23 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ24 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ25 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ26 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ27 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ28 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ29 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ30 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ31 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ32 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ33 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ34 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ35 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ36 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ37 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ38 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ39 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ40 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ41 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ42 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ43 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ44 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ45 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ46 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ47 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ48 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ49 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ50 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ51 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ52 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ53 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ54 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ55 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ56 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ57 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ58 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ59 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ60 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ61 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ62 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ63 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ64 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ65 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ66 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ67 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ68 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ69 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ70 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ71 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ72 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ73 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ74 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ75 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ76 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ77 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ78 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ79 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCPZ80 csa s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XMPZ1 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPZ2 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPZ3 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPZ4 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPZ5 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPZ6 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPZ7 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPZ8 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPZ9 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPZ10 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPZ11 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPZ12 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPZ13 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPZ14 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPZ15 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPZ16 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPZ17 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPZ18 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPZ19 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPZ20 csa vgf s1 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* bottom-plate estimate: 80 x 0.7 fF on csa; wire estimates on csa and s1
+CBPZ csa vss 56f
+CWCSA csa vss 10f
+CWS1 s1 vss 10f
+.ends mca_shaper_pz
+
+* ---- stage 1 feedback: R1 || C1 ----------------------------------------------------------
+* C1: one 20.8 um plate, 0.88 pF at typ (edge share 1.4%), so the gain follows C1 alone
+* (DR1); top plate on the summing node s1. The plan's 22.2 um (1.00 pF) gave 19.2 mV/fC:
+* the CSA's ~150 ns rise costs a few percent of ballistic deficit (docs/design-notes.md).
+* R1: 0.38 MOhm of res_high_po 0.35 um (tau1 = R1 C1 = 0.34 us).
+.subckt mca_shaper_fb1 s1 st1 vss
+XC1 s1 st1 sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+XR1 s1 st1 vss sky130_fd_pr__res_high_po_0p35 l=399.4
+* bottom-plate estimate of C1 on st1 (493 um2 x 12.4 aF + 89 um x 41 aF)
+CBP1 st1 vss 10f
+.ends mca_shaper_fb1
+
+* ---- stage 2 network: multiple-feedback low-pass, gain 3.7, two real poles at tau ---------
+* H = -(R2/Ra) / (s^2 R2 R3 Ca Cb + s Cb (R2 + R3 + R2 R3 / Ra) + 1): with Ra = R2/3.7,
+* R3 = 0.2128 R2 and Ca = 4.7 Cb (the least total capacitance for Q = 0.5 at gain 3.7),
+* Cb = 0.70 pF: R2 = tau/Cb = 0.69 MOhm, R3 = 0.147 MOhm, Ra = 0.187 MOhm, Ca = 3.29 pF
+* for tau = 0.4825 us; the resistors carry the block's 0.83 scale (0.57, 0.122, 0.155 MOhm).
+* Cb = 0.35 pF at twice the resistance made ~70 e- of R3's thermal noise alone.
+* ports: st1 (input), m2 (middle node), s2 (OTA2's inverting input), shout (OTA2 output)
+.subckt mca_shaper_fb2 st1 s2 shout vss
+XRA st1 m2 vss sky130_fd_pr__res_high_po_0p35 l=155.2
+XR2 shout m2 vss sky130_fd_pr__res_high_po_0p35 l=574.1
+XR3 m2 s2 vss sky130_fd_pr__res_high_po_0p35 l=121.9
+* Ca: one 40.4 um plate (3.29 pF) to ground, bottom plate on vss
+XCA m2 vss sky130_fd_pr__cap_mim_m3_1 w=40.4 l=40.4
+* Cb: one 18.55 um plate (0.70 pF), top plate on the summing node s2
+XCB s2 shout sky130_fd_pr__cap_mim_m3_1 w=18.55 l=18.55
+* bottom-plate estimate of Cb on shout; wire estimates
+CBPB shout vss 7.2f
+CWM2 m2 vss 5f
+CWS2 s2 vss 5f
+.ends mca_shaper_fb2
+
+* ---- the shaper ---------------------------------------------------------------------------
+.subckt mca_shaper csa vref vgf vbn vbp shout vdd vss
+XPZ csa s1 vgf vref vss mca_shaper_pz
+XA1 vref s1 st1 vbp vdd vss mca_shaper_ota
+XF1 s1 st1 vss mca_shaper_fb1
+XF2 st1 s2 shout vss mca_shaper_fb2
+XA2 vref s2 shout vbp vdd vss mca_shaper_ota
+* estimated wire loads between the stages
+CWST1 st1 vss 5f
+CWSH shout vss 5f
+.ends mca_shaper
