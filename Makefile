@@ -1,0 +1,38 @@
+# modchargeamp: charge-sensitive amplifier and shaper channel on sky130A.
+# Tools the project needs on the machine: ngspice (45), signoff, tclsh, patch, rsync.
+#   make sim      the whole channel at typical: pulse, noise, injector, power, function
+#   make test     the project's tests: capacitor helper, block benches, lock, signoff run
+#   make blocks   the block design benches (benches/blocks) at the five corners
+#   make signoff  signoff run, whole, on each configuration in signoff/
+SHELL := /bin/bash
+CONFIGS := $(wildcard signoff/*.toml)
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+
+.PHONY: sim test test-tools blocks signoff pending clean
+
+sim:
+	@set -e; for b in pulse noise injector power function; do \
+	  signoff sim signoff/modchargeamp.toml $$b --corner tt --samples 0; done
+
+test: test-tools blocks signoff
+
+# the capacitor helper's own test, and the run helpers' refusal of a wrong corner
+test-tools:
+	tclsh tests/capcalc_test.tcl
+	bash tests/tools_test.sh
+
+blocks:
+	@set -e; for b in $(BLOCK_BENCHES); do for c in $(CORNERS); do \
+	  tools/run_block.sh $$b $$c; done; done
+
+pending:
+	@cat signoff/pending
+
+signoff:
+	@set -e; for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)' ; done
+
+clean:
+	rm -rf build
