@@ -1,13 +1,21 @@
-modchargeamp function bench: discriminator hits for test charges above and below a threshold, through the injector and the detector
+modchargeamp function bench: discriminator hits for test charges above and below thresholds near both ends of the 0.5-20 fC range, through the injector and the detector
 * Whole channel as in the pulse bench (every block as transistors). The baseline is read
 * as a tester reads it, at the shout pin (20 kOhm and a 5 pF probe) in an operating point
 * of this deck with the detector's 1 nA leakage flowing (DR5; second review of the plan,
-* case 2): vth = baseline - 2 fC x 20 mV/fC, through 10 kOhm. Four transients, one charge
-* each (DR9): 1 fC (no hit expected) and 3 fC (one hit expected), each through the
-* injector (strobe rising at 1 us) and through the detector model. hit_errors counts the
-* missed and the false rising edges of hit. vbl_offset_mv: idle baseline minus vbl (vref),
-* the offset a tester would carry if it took vbl for the baseline. hits_QP: the hits
-* counted for Q fC (1 or 3) through the injector (P = 1) or the detector (P = 0).
+* case 2); vth = baseline - Qth x 20 mV/fC (the typical gain), through 10 kOhm.
+* Two thresholds, near both ends of the range (second review of the plan, case 4):
+*   low,  Qth = 1 fC:  0.5 fC (no hit expected) and 2 fC (one hit expected)
+*   high, Qth = 16 fC: 12 fC (no hit) and 20 fC (one hit)
+* the charges chosen so the corners' gain band (about 17.7-22.5 mV/fC) keeps each clear of
+* its threshold. Every charge runs through the injector (strobe rising at 1 us) and through
+* the detector model, one charge a transient (DR9): eight transients. A run's errors are
+* the missed or false rising edges of hit, plus one if hit is high before the charge
+* arrives (stuck high) or still high at the end (stuck after the pulse).
+* Prints hit_errors (all runs), hit_errors_low_vth and hit_errors_high_vth, the idle
+* baseline and vth for each threshold, vbl_offset_mv (idle baseline minus vbl = vref: the
+* offset a tester would carry if it took vbl for the baseline) and hits_P_qQ: hits counted
+* for Q fC (0p5 = 0.5) through the injector (P = inj) or the detector (P = det);
+* hit_idle_vbl_vth_v: hit's idle level were vth set from vbl instead (1 fC below it).
 .include spice/mca_csa.spice
 .include spice/mca_channel.spice
 
@@ -38,37 +46,76 @@ chit hit 0 20f
 xch in vinj_lo vinj_hi strobe vth vbl hit shout vdd 0 mca_channel
 
 .control
-save v(hit) v(shout) v(vbl)
+save v(hit) v(shout) v(vbl) v(vdd)
 op
 let base = v(shout)
 let vbloff = (v(shout) - v(vbl))*1e3
-let vthset = base - 2*20e-3
 echo "idle_baseline_v = $&base"
 echo "vbl_offset_mv = $&vbloff"
-echo "vth_v = $&vthset"
-alterparam vthv = $&vthset
-set errs = 0
-foreach q 1 3
+* What a threshold set from vbl would do (second review of the plan, case 2): vth = vbl -
+* 1 fC x 20 mV/fC, idle, no charge; hit_idle_vbl_vth_v is hit's level then (high = stuck).
+let vthvbl = v(vbl) - 1*20e-3
+alterparam vthv = $&vthvbl
+reset
+op
+let hit_idle_vbl_vth_v = v(hit)
+echo "hit_idle_vbl_vth_v = $&hit_idle_vbl_vth_v"
+* (vectors live in their plot: what the loop carries across transients is kept in
+* shell variables)
+let vth_low_v = op1.base - 1*20e-3
+let vth_high_v = op1.base - 16*20e-3
+echo "vth_low_v = $&vth_low_v"
+echo "vth_high_v = $&vth_high_v"
+set vthl = "$&vth_low_v"
+set vthh = "$&vth_high_v"
+set errs_low = 0
+set errs_high = 0
+foreach q 0.5 2 12 20
+  if $q < 5
+    alterparam vthv = $vthl
+  else
+    alterparam vthv = $vthh
+  end
+  set expect = 0
+  if $q = 2
+    set expect = 1
+  end
+  if $q = 20
+    set expect = 1
+  end
+  set lbl = q$q
+  if $q = 0.5
+    set lbl = q0p5
+  end
   foreach path 1 0
     alterparam qfc = $q
     alterparam via_inj = $path
     reset
     tran 2n 5u 0 10n
-    let h = v(hit) gt 0.5*v(hit)[0] + 0.45
+    let h = v(hit) gt 0.5*v(vdd)
     let n = length(h)
     let rises = h[1,n-1]*(1 - h[0,n-2])
     let nhit = mean(rises)*length(rises)
-    let expect = 0
-    if $q = 3
-      let expect = 1
+    let err = abs(nhit - $expect) + h[0] + h[n-1]
+    if $path = 1
+      echo "hits_inj_$lbl = $&nhit"
+    else
+      echo "hits_det_$lbl = $&nhit"
     end
-    let err = abs(nhit - expect)
-    echo "hits_$q$path = $&nhit"
-    let errs = $errs + err
-    set errs = "$&errs"
+    if $q < 5
+      let e = $errs_low + err
+      set errs_low = "$&e"
+    else
+      let e = $errs_high + err
+      set errs_high = "$&e"
+    end
   end
 end
-let hit_errors = $errs
+let hit_errors_low_vth = $errs_low
+let hit_errors_high_vth = $errs_high
+let hit_errors = $errs_low + $errs_high
+echo "hit_errors_low_vth = $&hit_errors_low_vth"
+echo "hit_errors_high_vth = $&hit_errors_high_vth"
 echo "hit_errors = $&hit_errors"
 .endc
 .end

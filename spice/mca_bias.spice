@@ -1,8 +1,8 @@
 * mca_bias: bias generator of the modchargeamp channel
 * nfet beta multiplier on res_high_po (I_ref 5 uA) with start-up, cascode biases for the
-* folded-cascode CSA, the replica references vref (a 1:12 copy of the CSA input branch,
+* folded-cascode CSA, the replica references vref (a 1:15 copy of the CSA input branch,
 * so vref sits within a few mV of the CSA input) and vgf (weak-inversion lvt replica of
-* Mf, setting Mf's saturation current to ~2 nA), and a power-on pulse that holds vgf
+* Mf, setting Mf's saturation current to ~2.2 nA at tt), and a power-on pulse that holds vgf
 * low for its first microseconds so Mf sets the CSA's DC quickly.
 *
 * Ports: vdd vss vbn vbp vcn vcp vgf vref
@@ -88,7 +88,7 @@ XCREF vdd vref sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * ---- vgf: weak-inversion replica of Mf ----------------------------------------------
 * Ten units of Mf (pfet_01v8_lvt 1/8), sources and wells on vref, gates and drains on
-* vgf, carrying 10 x 2.1 nA: one Mf at the same Vsg saturates at 2.1 nA.
+* vgf, carrying ten times Mf's saturation current (about 2.2 nA at tt, 1.75 nA at ss_cold).
 XMG1  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMG2  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMG3  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
@@ -99,14 +99,18 @@ XMG7  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2
 XMG8  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMG9  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMG10 vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* its sink, ~21 nA: three nfets of 0.42/17 in series on vbn (W/L = 0.42/51, the vbn
-* diode's density at 1/240 of its current, the same inversion level so the ratio holds):
-* Mf's I_sat ~2.1 nA at tt and >= 1.5 nA at ss, above the 1.3 x I_leak floor.
+* its sink, ~25 nA: three nfets of 0.42/14.5 in series on vbn (W/L = 0.42/43.5, the vbn
+* diode's density at 1/207 of its current, near the same inversion level so the ratio
+* holds). Sized for the slow corners' mismatch: vref - in spreads ~3 mV sigma over seeds
+* and I_sat follows exp((in - vref)/UT), so at ss_cold the worst of 30 seeds sits ~0.79 x
+* nominal; 0.42/51 (1.56 nA nominal) gave 1.23 nA there, under the 1.3 x I_leak floor;
+* 0.42/43.5 gives 1.75 nA nominal, 1.39 nA at the worst seed (pulse bench, ss_cold, 30
+* seeds), at ~+7 e- of ENC.
 * No single device this long: a 0.42/20 nfet has no operating point at ss, 0 C in the
 * kit's model.
-XMGS1 vgf vbn gs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XMGS2 gs1 vbn gs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XMGS3 gs2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMGS1 vgf vbn gs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMGS2 gs1 vbn gs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMGS3 gs2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 * CGF: holds vgf to vref at high frequency (Mf's Vsg steady against vref's noise).
 XCGF vref vgf sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
