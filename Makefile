@@ -4,12 +4,14 @@
 #   make test     the project's tests: capacitor helper, block benches, lock, signoff run
 #   make blocks   the block design benches (benches/blocks) at the five corners
 #   make signoff  signoff run, whole, on each configuration in signoff/
+#   make results  the README's table of results, from the last make signoff (tools/results_table.py)
+#   make plots    the README's plots, from the last make signoff's decks (tools/plots.py, matplotlib)
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: sim test test-tools blocks signoff pending clean
+.PHONY: sim test test-tools blocks signoff pending results plots clean
 
 sim:
 	@set -e; for b in pulse noise injector power function; do \
@@ -33,6 +35,13 @@ signoff:
 	@set -e; for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)' ; done
+
+results:
+	python3 tools/results_table.py README.md docs/datasheet.md
+
+PLOT_PYTHON ?= python3
+plots:
+	$(PLOT_PYTHON) tools/plots.py
 
 clean:
 	rm -rf build

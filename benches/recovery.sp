@@ -1,0 +1,94 @@
+modchargeamp recovery bench: two 20 fC charges 100 us apart through the whole channel (design review DR9)
+* The largest charge of the range, twice, at the pulse spacing the benches and the datasheet
+* allow (100 us). Mf drains Cf at I_sat - I_leak, so the CSA output comes back slowly after a
+* large charge; the second charge must find the CSA back at its baseline and give the same
+* shaper peak as the first.
+* Detector model: 2 pF, 1 nA leakage into in; each charge a 5 ns current pulse with 1 ns edges
+* (4 uA x 5 ns = 20 fC) at t = 5 us and t = 105 us.
+* Then the sequencer's strobe pattern (architecture, Model and logic: strobe high 16 us, low
+* 16 us) through the injector at vinj_lo = 0, vinj_hi = 0.75 V (about 20 fC at every
+* corner's density): four periods from t = 205 us. Each rising strobe injects +Q, each falling
+* one -Q 16 us later, before a 20 fC charge has drained at the slow corners. Tester pins and loads as in the sign-off
+* benches (injector levels through 1 kOhm with 100 pF, strobe held low, threshold through
+* 10 kOhm, 5 pF probe on shout, 20 fF on hit).
+* Figures:
+*  out_step_mv   the CSA output's step just after the first charge (baseline - minimum)
+*  recover_us    from the first charge to the last time the CSA output is more than 5 mV from
+*                its baseline before the second charge
+*  out_resid_mv  the CSA output's distance from its baseline just before the second charge
+*  peak1_mv, peak2_mv  the shaper's peak for each charge, from the baseline before it
+*  pair_error_pct      (peak2 - peak1)/peak1
+*  train1_mv .. train4_mv   the shaper's peak for each rising strobe, from the idle baseline
+*  train_error_pct     the largest of (train_k - train1)/train1 over k = 2..4
+.include spice/mca_csa.spice
+.include spice/mca_channel.spice
+
+vdd vdd 0 {vdd}
+cdet in 0 2p
+ileak 0 in 1n
+iq1 0 in pulse(0 4u 5u 1n 1n 4n 1)
+iq2 0 in pulse(0 4u 105u 1n 1n 4n 1)
+vlo plo 0 0
+rlo plo vinj_lo 1k
+clo vinj_lo 0 100p
+vhi phi 0 0.75
+rhi phi vinj_hi 1k
+chi vinj_hi 0 100p
+vst pst 0 pulse(0 {vdd} 205u 2n 2n 16u 32u 4)
+rst pst strobe 1k
+vvth pth 0 0.3
+rth pth vth 10k
+cprobe shout 0 5p
+chit hit 0 20f
+
+xch in vinj_lo vinj_hi strobe vth vbl hit shout vdd 0 mca_channel
+
+.control
+save v(xch.out) v(xch.shi)
+tran 5n 320u 0 20n
+meas tran obase avg v(xch.out) from=3u to=4.9u
+meas tran omin min v(xch.out) from=5u to=6u
+meas tran sbase1 avg v(xch.shi) from=3u to=4.9u
+meas tran spk1 min v(xch.shi) from=5u to=10u
+meas tran sbase2 avg v(xch.shi) from=102u to=104.9u
+meas tran spk2 min v(xch.shi) from=105u to=110u
+meas tran oend avg v(xch.out) from=104u to=104.9u
+meas tran tk1 min v(xch.shi) from=205u to=213u
+meas tran tk2 min v(xch.shi) from=237u to=245u
+meas tran tk3 min v(xch.shi) from=269u to=277u
+meas tran tk4 min v(xch.shi) from=301u to=309u
+let dev = abs(v(xch.out) - obase)
+meas tran trec when dev=5m fall=last from=5u to=104.9u
+let out_step_mv = (obase - omin)*1e3
+let recover_us = (trec - 5u)*1e6
+let out_resid_mv = (oend - obase)*1e3
+let peak1_mv = (sbase1 - spk1)*1e3
+let peak2_mv = (sbase2 - spk2)*1e3
+let pair_error_pct = (peak2_mv - peak1_mv)/peak1_mv*100
+let train1_mv = (sbase1 - tk1)*1e3
+let train2_mv = (sbase1 - tk2)*1e3
+let train3_mv = (sbase1 - tk3)*1e3
+let train4_mv = (sbase1 - tk4)*1e3
+let e2 = (train2_mv - train1_mv)/train1_mv*100
+let e3 = (train3_mv - train1_mv)/train1_mv*100
+let e4 = (train4_mv - train1_mv)/train1_mv*100
+let train_error_pct = e2
+if abs(e3) gt abs(train_error_pct)
+  let train_error_pct = e3
+end
+if abs(e4) gt abs(train_error_pct)
+  let train_error_pct = e4
+end
+echo "out_step_mv = $&out_step_mv"
+echo "recover_us = $&recover_us"
+echo "out_resid_mv = $&out_resid_mv"
+echo "peak1_mv = $&peak1_mv"
+echo "peak2_mv = $&peak2_mv"
+echo "pair_error_pct = $&pair_error_pct"
+echo "train1_mv = $&train1_mv"
+echo "train2_mv = $&train2_mv"
+echo "train3_mv = $&train3_mv"
+echo "train4_mv = $&train4_mv"
+echo "train_error_pct = $&train_error_pct"
+.endc
+.end
