@@ -5,7 +5,7 @@ modchargeamp noise bench: equivalent noise charge on the 2 pF, 1 nA detector mod
 * transient and a current source is noiseless: the detector's 2qI shot noise comes from a
 * resistor held at 300.15 K (4kT/R = 2qI for R = 2kT/(qI) = 51.73 MOhm) in its own loop,
 * copied into in by a noiseless current-controlled source.
-* Prints enc_e, and (post step benches/noise_post.py) the five largest contributors.
+* Prints enc_e, and (post step benches/noise_post.tcl) the five largest contributors.
 .include spice/mca_csa.spice
 .include spice/mca_channel.spice
 

@@ -8,9 +8,10 @@ modchargeamp recovery bench: two 20 fC charges 100 us apart through the whole ch
 * Then the sequencer's strobe pattern (architecture, Model and logic: strobe high 16 us, low
 * 16 us) through the injector at vinj_lo = 0, vinj_hi = 0.75 V (about 20 fC at every
 * corner's density): four periods from t = 205 us. Each rising strobe injects +Q, each falling
-* one -Q 16 us later, before a 20 fC charge has drained at the slow corners. Tester pins and loads as in the sign-off
-* benches (injector levels through 1 kOhm with 100 pF, strobe held low, threshold through
-* 10 kOhm, 5 pF probe on shout, 20 fF on hit).
+* one -Q 16 us later, before a 20 fC charge has drained at the slow corners. Tester pins and
+* loads as in the sign-off benches (injector levels through 1 kOhm with 100 pF, strobe through
+* 1 kOhm with 2 ns edges and low until 205 us, threshold through 10 kOhm, 5 pF probe on
+* shout, 20 fF on hit).
 * Figures:
 *  out_step_mv   the CSA output's step just after the first charge (baseline - minimum)
 *  recover_us    from the first charge to the last time the CSA output is more than 5 mV from

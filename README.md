@@ -37,7 +37,8 @@ Channel pins (`mca_channel`): `in vinj_lo vinj_hi strobe vth vbl hit shout vdd v
 Positive charge into `in` moves the CSA output down, the shaper's first stage up and `shout`
 down; `hit` is high while the shaper output is below `vth`. Set `vth` from the idle `shout`,
 read at the pin with the detector's leakage flowing: `vbl` is the baseline reference, not
-the baseline (idle `shout` sits 25-35 mV below it; see the datasheet, `docs/datasheet.md`).
+the baseline (idle `shout` sits 25-35 mV below it at 1 nA: schematic, the `function` bench
+of the sign-off run below; see the datasheet, `docs/datasheet.md`).
 
 ## Results
 

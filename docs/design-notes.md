@@ -50,8 +50,9 @@ from three 0.42/17 to three 0.42/14.5 um units: ss_cold nominal 1.747 nA, lowest
 1.389 nA (ss_cold sample 16); ENC at tt went from 230 to 236.7 e- and at ss_hot from 250.5 to
 257.6 e-. Kept as the rows `mf_isat_margin` and `mf_isat_margin_mismatch`.
 
-**The discriminator's hysteresis spreads over mismatch (mca_disc_tb, 10 tt seeds).** Two of
-ten seeds gave 11.4 and 11.5 mV against the 5-10 mV budget, the nominal corners 5.4-9.2 mV.
+**The discriminator's hysteresis spreads over mismatch (mca_disc_tb, tt, seeds 1-10, three
+common modes).** Three of ten seeds exceed the 5-10 mV budget at one common mode or more:
+seed 2 at 10.04 mV, seeds 4 and 6 at 11.36-11.65 mV; the nominal corners give 5.4-9.2 mV.
 Cause: the hysteresis is the current ratio alpha = W5/W4 of the load devices, so their V_T
 mismatch moves alpha directly. Not fixed yet (larger load devices would narrow it); listed as
 `disc_hysteresis`.
@@ -64,8 +65,9 @@ bench's fourth level pair (0.1 / 0.95 V) keeps that point under test.
 ## Benches
 
 **`.noise` printed nothing to integrate.** The noise spectra are only kept when saved
-explicitly; fix: the noise deck saves `onoise_spectrum` and the post step (noise_post.tcl)
-integrates it.
+explicitly. Fix: the noise deck asks ngspice for its own integrated noise (the `noise`
+command's summary, the noise2 plot): it takes `onoise_total` for the ENC and writes every
+device's integrated share to `noise_parts.txt`, which the post step (noise_post.tcl) ranks.
 
 **A comparison in a `.control` block wrote a file.** In nutmeg, `>` inside an `if` is output
 redirection; fix: `gt` and `lt`.
