@@ -105,7 +105,7 @@ On a fresh machine of this kind (ngspice 45, the sky130A kit under `$PDK_ROOT`, 
 
 `.ci/run` is the CI: it installs the Debian packages the project uses, prints
 `signoff/pending` and runs `make test`. Its last whole run on a clean clone, with an empty
-HOME, took 115 s on this machine's 8 cores (the `ci: wall time` line it prints; 1 min 55 s by `time`), and ended in SIGNOFF OPEN.
+HOME, took 117 s on this machine's 8 cores (the `ci: wall time` line it prints), and ended in SIGNOFF OPEN.
 
 `signoff` is the project's sign-off and a tool this project needs: `make test` ends with
 `signoff run` on each configuration in `signoff/` (the channel is
