@@ -3,8 +3,9 @@
 // bench reads its baseline and gain at the ports and sets the test charge and both
 // thresholds from them. Checks: outputs known from reset on, the 4096-clock wait, two
 // consecutive runs at two thresholds (every injection a hit, then none) read after en has
-// fallen, an abort mid-run, n_inj = 0, a second reset mid-run, strobe timing against 16 us.
-// Strobes are counted here, not taken from the sequencer.
+// fallen, an abort mid-run, n_inj = 0, a second reset mid-run, a reset with en held high,
+// a re-enable 150 ns after an abort, strobe timing against 16 us (high, period, and the low
+// time before every rise). Strobes are counted here, not taken from the sequencer.
 // Prints a FAIL line per failed check, then failures and unknown_outputs.
 `timescale 1ns / 1ps
 
@@ -56,8 +57,14 @@ module seq_bench;
   // strobe counter and timing
   int      strobes = 0, run_strobes = 0;
   bit      cut_ok = 1'b0;              // the aborted strobe may end early
-  realtime t_rise = -1.0, t_first = -1.0;
+  realtime t_rise = -1.0, t_first = -1.0, t_fall = -1.0, low_min = -1.0;
   always @(posedge strobe) if (watch && !$isunknown(strobe)) begin
+    if (t_fall >= 0) begin
+      if (low_min < 0 || $realtime - t_fall < low_min) low_min = $realtime - t_fall;
+      check($realtime - t_fall > THALF - 0.5,
+            $sformatf("strobe low %0.3f us before a rise, not 16 us",
+                      ($realtime - t_fall) / 1000.0));
+    end
     if (run_strobes > 0)
       check($realtime - t_rise > 2 * THALF - 0.5 && $realtime - t_rise < 2 * THALF + 0.5,
             $sformatf("strobe period %0.3f us, not 32 us", ($realtime - t_rise) / 1000.0));
@@ -66,6 +73,7 @@ module seq_bench;
     t_rise = $realtime;
     if (t_first < 0) t_first = $realtime;
   end
+  always @(negedge strobe) if (watch && !$isunknown(strobe)) t_fall = $realtime;
   always @(negedge strobe) if (watch && !$isunknown(strobe) && !cut_ok)
     check($realtime - t_rise > THALF - 0.5 && $realtime - t_rise < THALF + 0.5,
           $sformatf("strobe high %0.3f us, not 16 us", ($realtime - t_rise) / 1000.0));
@@ -74,11 +82,11 @@ module seq_bench;
     repeat (n) @(posedge clk);
   endtask
 
-  // wait for done, at most the run's length and a margin
+  // wait for done, at most a half period of rest, the run's length and a margin
   task automatic wait_done(input int n, output bit ok);
     realtime t0 = $realtime;
     ok = 1'b0;
-    while ($realtime - t0 < (n * 2 * THALF + 20000.0)) begin
+    while ($realtime - t0 < ((2 * n + 1) * THALF + 20000.0)) begin
       @(posedge clk);
       if (done === 1'b1) begin ok = 1'b1; break; end
     end
@@ -211,10 +219,48 @@ module seq_bench;
     check_wait("after the second reset: ");
     finish_run(3, 3, "after the second reset");
 
+    // reset mid-run with en held high: no run until en has been seen low after reset
+    vth = vth_all;
+    n_inj = 8'd3;
+    run_strobes = 0;
+    clocks(20);
+    en = 1'b1;
+    @(posedge strobe);
+    #5000 cut_ok = 1'b1;
+    rst_n = 1'b0;
+    clocks(5);
+    @(negedge clk) rst_n = 1'b1;
+    cut_ok = 1'b0;
+    run_strobes = 0;
+    clocks(WAIT + 3 * 2 * 160 + 200);
+    check(run_strobes == 0,
+          $sformatf("reset with en high: %0d strobes without a rising en", run_strobes));
+    check(done === 1'b0, "reset with en high: done without a rising en");
+    en = 1'b0;
+    run(3, vth_all, 3, "en raised after a reset with en high");
+
+    // abort in the second strobe's high phase, en low 150 ns: the next run's first strobe
+    // waits a half period, so it does not ride on the aborted strobe's opposite charge
+    n_inj = 8'd6;
+    run_strobes = 0;
+    clocks(20);
+    en = 1'b1;
+    wait (run_strobes == 2);
+    #(THALF / 2);
+    cut_ok = 1'b1;
+    fork
+      begin @(negedge strobe); #1 cut_ok = 1'b0; end
+    join_none
+    en = 1'b0;
+    run_strobes = 0;
+    #150 en = 1'b1;
+    finish_run(6, 6, "re-enable 150 ns after an abort");
+
     $display("baseline_v = %0.4f", base_v);
     $display("gain_mv_fc = %0.3f", gain_mv_fc);
     $display("wait_clks = %0.0f", wait_clks);
     $display("strobes = %0d", strobes);
+    $display("strobe_low_min_us = %0.3f", low_min / 1000.0);
     $display("unknown_outputs = %0d", $countones(seen_x));
     $display("failures = %0d", failures);
     $finish;

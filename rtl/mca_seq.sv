@@ -4,7 +4,10 @@
 // of n_inj strobe periods, 16 us high and 16 us low; rising edges of the synchronised hit
 // inside each strobe-high window count into hits. hits and done hold until the next rising
 // en or reset. en falling mid-run aborts: no further strobe, hits keeps its count, done stays
-// low. The injection level is the analog pins vinj_lo and vinj_hi, not this block's.
+// low. A rising en counts only once en has been seen low after reset, and a run's first
+// strobe waits until the strobe has been low a half period, so it never rides on the opposite
+// charge of an aborted strobe's fall. The injection level is the analog pins vinj_lo and
+// vinj_hi, not this block's.
 `timescale 1ns / 1ps
 
 module mca_seq #(
@@ -31,10 +34,12 @@ module mca_seq #(
   wire rn = rst_sync[1];
 
   // two flip-flops each for en and hit, a third to find their rising edges
+  // en_s resets high, so an en held high through reset reads as no rising edge: a run needs
+  // en seen low after reset.
   logic [2:0] en_s, hit_s;
   always_ff @(posedge clk or negedge rn)
     if (!rn) begin
-      en_s  <= '0;
+      en_s  <= '1;
       hit_s <= '0;
     end else begin
       en_s  <= {en_s[1:0], en};
@@ -46,10 +51,12 @@ module mca_seq #(
 
   logic [WW-1:0] wait_cnt;   // counts up to WAIT_CLKS once after reset
   logic          ready;
-  logic          start;      // a rising en seen, run not yet started (waits out the power-up)
+  logic          start;      // a rising en seen, run not yet started (waits out power-up and rest)
   logic          running;
   logic [HW-1:0] half_cnt;   // clocks within the current half period
   logic [7:0]    left;       // strobe periods still to fire, the current one included
+  logic [HW-1:0] rest_cnt;   // clocks the strobe has been low, up to HALF_CLKS - 1
+  wire           rested = rest_cnt == HW'(HALF_CLKS - 1);
 
   always_ff @(posedge clk or negedge rn)
     if (!rn) begin
@@ -59,6 +66,12 @@ module mca_seq #(
       if (wait_cnt == WW'(WAIT_CLKS - 1)) ready <= 1'b1;
       wait_cnt <= wait_cnt + 1'b1;
     end
+
+  // strobe-low time before a run's first strobe
+  always_ff @(posedge clk or negedge rn)
+    if (!rn)          rest_cnt <= '0;
+    else if (strobe)  rest_cnt <= '0;
+    else if (!rested) rest_cnt <= rest_cnt + 1'b1;
 
   always_ff @(posedge clk or negedge rn)
     if (!rn) begin
@@ -82,7 +95,7 @@ module mca_seq #(
       start   <= 1'b0;
       running <= 1'b0;
       strobe  <= 1'b0;
-    end else if (start && ready) begin
+    end else if (start && ready && (rested || n_inj == 8'd0)) begin
       start    <= 1'b0;
       half_cnt <= '0;
       left     <= n_inj;
