@@ -5,10 +5,16 @@ modchargeamp core_ratio bench: Cinj/Cf of the CSA core seen from its input
 * Mf held off (vgf on vref): the kit gives Mf in weak inversion an intrinsic charge between in
 * and out that is no capacitor and is common to both paths; printed apart with Mf on
 * (ratio_mf_on_error_pct).
+* cinj_error_pct: the same charge for a step on inj, with Mf off, against the kit's unit at this
+* corner, ca (3.4 + dw)^2 from the kit's own sw_cap_mim_ca and sw_cap_mim_dw (the injector
+* bench's cinj_ff), so every extracted coupling from inj into in shows as an error in the
+* injected charge.
 vdd vdd 0 {vdd}
 vin in 0 dc {vdd-0.95} ac 0
 vout out 0 dc {vdd-0.97} ac 0
 vinj inj 0 dc 0.05 ac 0
+* the kit's unit at this corner, in fF, as a voltage
+vcunit ncunit 0 dc {sw_cap_mim_ca*1e15*(3.4+sw_cap_mim_dw*1e6)*(3.4+sw_cap_mim_dw*1e6)}
 vfold fold 0 dc 0.3
 vpld pld 0 dc {vdd-0.3}
 vcn vcn 0 dc 0.9
@@ -46,11 +52,15 @@ let ratio = cinj_ff/cf_ff
 let ratio_error_pct = (4*ratio - 1)*100
 let cfon = $cf_on
 let cinjon = $cinj_on
+let cinj_unit_ff = @vcunit[dc]
+let cinj_error_pct = (cinj_ff/cinj_unit_ff - 1)*100
 let ratio_mf_on_error_pct = (4*cinjon/cfon - 1)*100
 echo "core_cinj_ff = $&cinj_ff"
 echo "core_cf_ff = $&cf_ff"
 echo "core_cf_mf_on_ff = $&cfon"
 echo "ratio_mf_on_error_pct = $&ratio_mf_on_error_pct"
 echo "ratio_error_pct = $&ratio_error_pct"
+echo "cinj_unit_ff = $&cinj_unit_ff"
+echo "cinj_error_pct = $&cinj_error_pct"
 .endc
 .end

@@ -91,18 +91,23 @@ for {set r 0} {$r < 5} {incr r} {
     }
 }
 
-# ---- in: top plates on m4 only; one strap in the gap between rows 2 and 3
+# ---- in: top plates on m4 only; one strap in the gap between rows 2 and 3 feeds W, Cinj,
+# E and N, a second in the gap between rows 0 and 1 feeds S from below. Every unit's in
+# stub crosses its bottom-plate margin once, and none reaches Cinj's margin from the S side.
 set YIN [uy 2.5]
+set YIN0 [uy 0.5]
 set XTRUNK -5.2    ;# in's trunk, left of the array
 set XMF -7.8       ;# Mf, upright beside the trunk
 set YMF 6.0
-R m4 [ux 2 -0.93] [uy 1 1.2] [ux 2 -0.53] [uy 3 -1.2]                     ;# S, Cinj, N
+R m4 [ux 2 -0.93] [uy 2 1.2] [ux 2 -0.53] [uy 3 -1.2]                     ;# Cinj, N
 R m4 [expr {$XTRUNK - 0.2}] [expr {$YIN - 0.2}] [ux 3 -0.53] [expr {$YIN + 0.2}]
+R m4 [expr {$XTRUNK - 0.2}] [expr {$YIN0 - 0.2}] [ux 2 -0.53] [expr {$YIN0 + 0.2}]
+R m4 [ux 2 -0.93] [expr {$YIN0 - 0.2}] [ux 2 -0.53] [uy 1 -1.2]           ;# S
 R m4 [ux 1 -0.93] [uy 2 1.2] [ux 1 -0.53] [expr {$YIN + 0.2}]              ;# W
 R m4 [ux 3 -0.93] [uy 2 1.2] [ux 3 -0.53] [expr {$YIN + 0.2}]              ;# E
 
 # ---- vss shields on m4 in every column gap (no top plate faces a bottom-plate strip), cut
-# only where the in strap crosses, between two vss bars joined to m5 by via4
+# only where an in strap crosses, between two vss bars joined to m5 by via4
 set YB0 -3.9
 set YB1 -2.3
 set YT0 [uy 4 2.3]
@@ -110,7 +115,11 @@ set YT1 [uy 4 3.9]
 R m4 [ux -1 3.03] $YB0 [ux 4 4.0] $YB1
 R m4 [ux -1 3.03] $YT0 [ux 4 4.0] $YT1
 for {set c -1} {$c <= 4} {incr c} {
-    if {$c <= 2} {
+    if {$c <= 1} {
+        R m4 [ux $c 3.03] $YB1 [ux $c 4.0] [expr {$YIN0 - 0.6}]
+        R m4 [ux $c 3.03] [expr {$YIN0 + 0.6}] [ux $c 4.0] [expr {$YIN - 0.6}]
+        R m4 [ux $c 3.03] [expr {$YIN + 0.6}] [ux $c 4.0] $YT0
+    } elseif {$c == 2} {
         R m4 [ux $c 3.03] $YB1 [ux $c 4.0] [expr {$YIN - 0.6}]
         R m4 [ux $c 3.03] [expr {$YIN + 0.6}] [ux $c 4.0] $YT0
     } else {
@@ -126,17 +135,17 @@ proc cuts {cols} {
     return $xs
 }
 proc hline {y0 y1 cols} { foreach {x0 x1} [cuts $cols] { R m4 $x0 $y0 $x1 $y1 } }
-set ingap [dict create 0 {{} {2}} 1 {{2} {1 2 3}} 2 {{1 2 3} {2}} 3 {{2} {}}]
+set ingap [dict create 0 {{} {2}} 1 {{} {}} 2 {{1 2 3} {2}} 3 {{} {}}]
 dict for {r cc} $ingap {
     hline [uy $r 2.3] [uy $r 2.7] [lindex $cc 0]
     hline [uy [expr {$r + 1}] -2.7] [uy [expr {$r + 1}] -2.3] [lindex $cc 1]
 }
-# every Cf plate has in's m4 through both its top and bottom margins, as Cinj has:
-# dead ends to the middle of the gap on the side away from the centre
-R m4 [ux 1 -0.93] [uy 1.5] [ux 1 -0.53] [uy 2 -1.2]
-R m4 [ux 3 -0.93] [uy 1.5] [ux 3 -0.53] [uy 2 -1.2]
-R m4 [ux 2 -0.93] [uy 0.5] [ux 2 -0.53] [uy 1 -1.2]
-R m4 [ux 2 -0.93] [uy 3 1.2] [ux 2 -0.53] [uy 3.5]
+# a vss line down the middle of every active unit, from one row-gap line to the next: it
+# stands between the top-plate contact (in) and the bottom-plate strip on m4, which would
+# otherwise face each other across 2.7 um (about 0.15 fF of in to inj on Cinj)
+foreach {c r} {2 2 1 2 3 2 2 1 2 3} {
+    R m4 [ux $c -0.2] [uy $r -2.7] [ux $c 0.2] [uy $r 2.7]
+}
 for {set c -1} {$c <= 4} {incr c} {
     V via4 [ux $c 3.515] [expr {($YB0 + $YB1) / 2}] 1.18 1.18
     V via4 [ux $c 3.515] [expr {($YT0 + $YT1) / 2}] 1.18 1.18
@@ -201,8 +210,8 @@ foreach sg {-1 1} {
     R m2 [expr {$XM1 - 14.9}] [expr {$YM1 + $sg * 6.985 - 0.13}] [m1gate 1] [expr {$YM1 + $sg * 6.985 + 0.13}]
 }
 R m2 [expr {$XM1 - 14.9}] [expr {$YM1 - 7.115}] [expr {$XM1 - 14.5}] [expr {$YM1 + 7.115}]
-# in's trunk (m4) from Mf's source up past the strap to the gate straps
-R m4 [expr {$XTRUNK - 0.2}] [expr {$YMF + 3.945}] [expr {$XTRUNK + 0.2}] [expr {$YM1 - 6.6}]
+# in's trunk (m4) from the lower strap past Mf's source and the upper strap to the gate straps
+R m4 [expr {$XTRUNK - 0.2}] [expr {$YIN0 - 0.2}] [expr {$XTRUNK + 0.2}] [expr {$YM1 - 6.6}]
 stack $XTRUNK [expr {$YM1 - 6.985}] 2 4
 R m2 [expr {$XTRUNK - 0.2}] [expr {$YM1 - 7.115}] [expr {$XM1 - 14.5}] [expr {$YM1 - 6.855}]
 
