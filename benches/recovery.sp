@@ -5,6 +5,8 @@ modchargeamp recovery bench: two 20 fC charges 100 us apart through the whole ch
 * 20 fC has drained at the slow corners. Pins and loads as in pulse.
 * recover_us: to the last time out is over 5 mV from its baseline; pair_error_pct:
 * (peak2 - peak1)/peak1; train_error_pct: worst (train_k - train1)/train1.
+* headroom_*_mv: the least V_DS - V_DSAT of the CSA's fold sink, p source and both cascodes
+* over the run (at rest, both charges, every strobe edge); headroom_min_mv is the least of all.
 .include spice/mca_csa.spice
 .include spice/mca_channel.spice
 
@@ -29,8 +31,23 @@ chit hit 0 20f
 
 xch in vinj_lo vinj_hi strobe vth vbl hit shout vdd 0 mca_channel
 
+* replicas of the cascodes for their V_DSAT
+* The drawn core's devices are renumbered in its extraction, so each cascode has a replica
+* here of its size whose terminals copy the real nodes through E sources: at the same V_GS
+* and V_DS it carries the same current and has the same V_DSAT, and it loads no node of the IP.
+encd rncd 0 xch.out 0 1
+encg rncg 0 xch.vcn 0 1
+encs rncs 0 xch.xcsa.fold 0 1
+xrnc rncd rncg rncs 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036
+epcd rpcd 0 xch.out 0 1
+epcg rpcg 0 xch.vcp 0 1
+epcs rpcs 0 xch.xcsa.pld 0 1
+xrpc rpcd rpcg rpcs vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018 nrs=0.018
+
 .control
-save v(xch.out) v(xch.shi)
+save v(xch.out) v(xch.shi) v(xch.xcsa.fold) v(xch.xcsa.ns) v(xch.xcsa.pld) v(vdd)
+save @m.xch.xcsa.xmsink.msky130_fd_pr__nfet_01v8[vdsat] @m.xch.xcsa.xmpl.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xrnc.msky130_fd_pr__nfet_01v8[vdsat] @m.xrpc.msky130_fd_pr__pfet_01v8[vdsat]
 tran 5n 320u 0 20n
 meas tran obase avg v(xch.out) from=3u to=4.9u
 meas tran omin min v(xch.out) from=5u to=6u
@@ -76,5 +93,30 @@ echo "train2_mv = $&train2_mv"
 echo "train3_mv = $&train3_mv"
 echo "train4_mv = $&train4_mv"
 echo "train_error_pct = $&train_error_pct"
+
+* headroom of each source and cascode, least over the run
+let hsink = (v(xch.xcsa.fold) - v(xch.xcsa.ns) - abs(@m.xch.xcsa.xmsink.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+let hpl = (v(vdd) - v(xch.xcsa.pld) - abs(@m.xch.xcsa.xmpl.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+let hnc = (v(xch.out) - v(xch.xcsa.fold) - abs(@m.xrnc.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+let hpc = (v(xch.xcsa.pld) - v(xch.out) - abs(@m.xrpc.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+meas tran least_msink min hsink from=3u to=320u
+meas tran least_mpl min hpl from=3u to=320u
+meas tran least_mnc min hnc from=3u to=320u
+meas tran least_mpc min hpc from=3u to=320u
+let headroom_min_mv = least_msink
+if least_mpl lt headroom_min_mv
+  let headroom_min_mv = least_mpl
+end
+if least_mnc lt headroom_min_mv
+  let headroom_min_mv = least_mnc
+end
+if least_mpc lt headroom_min_mv
+  let headroom_min_mv = least_mpc
+end
+echo "headroom_msink_mv = $&least_msink"
+echo "headroom_mpl_mv = $&least_mpl"
+echo "headroom_mnc_mv = $&least_mnc"
+echo "headroom_mpc_mv = $&least_mpc"
+echo "headroom_min_mv = $&headroom_min_mv"
 .endc
 .end

@@ -40,14 +40,16 @@ XMST pbi st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 
 * ---- cascode biases ------------------------------------------------------------------
 * vcn: two pfet units (2 uA) into a diode at the CSA n-cascode's density (8/0.5 at 15 uA
-* -> 1.07/0.5 at 2 uA) on 150 kOhm, so its source sits 0.3 V up like the fold node:
-* vcn = 0.3 V + Vgs, leaving the fold sink (Vdsat ~0.15 V) its margin.
+* -> 1.07/0.5 at 2 uA) on 131 kOhm, so the fold node sits ~0.26 V up: enough for the fold
+* sink (V_DSAT ~80 mV over its 0.12 V degeneration) and no more, because the n-cascode's
+* drain (out) falls to ~0.44 V at x_ss_lowrc_cold after 20 fC.
 XMVCNS vcnd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=2 ad=0.46 as=0.93 pd=3.78 ps=7.56 nrd=0.09 nrs=0.09
 XMVCN vcnd vcnd vcns vss sky130_fd_pr__nfet_01v8 w=1.07 l=0.5 ad=0.31 as=0.31 pd=2.72 ps=2.72 nrd=0.27 nrs=0.27
-XRVCN vcns vss vss sky130_fd_pr__res_high_po_0p35 l=150
+XRVCN vcns vss vss sky130_fd_pr__res_high_po_0p35 l=140
 * vcp: pfet diode at the p-cascode's density (16/0.5 at 15 uA -> 2.7/0.5 at 2.5 uA) under
-* 120 kOhm from vdd: vcp = vdd - 0.3 V - Vsg.
-XRVCP vdd vcps vss sky130_fd_pr__res_high_po_0p35 l=119
+* 131 kOhm from vdd: vcp = vdd - 0.33 V - Vsg, so the p source (V_DSAT ~0.2 V) keeps its
+* margin at ss_cold.
+XRVCP vdd vcps vss sky130_fd_pr__res_high_po_0p35 l=140
 XMVCP vcpd vcpd vcps vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 ad=0.78 as=0.78 pd=6.18 ps=6.18 nrd=0.107 nrs=0.107
 XMVCPS vcpd vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
