@@ -36,7 +36,7 @@ xch in vinj_lo vinj_hi strobe vth vbl hit shout vdd 0 mca_channel
 .include $ROOT/benches/channel_shot.spice
 
 .control
-set mca_root = $ROOT
+setcs mca_root = "$ROOT"
 * the detector's 2qI, and Mf's and Mpz's full shot noise at this corner's operating point
 source $mca_root/benches/channel_shot.ngs
 

@@ -127,8 +127,8 @@ def device_groups(parts, cells, top, root):
                 continue
             if cell and cell not in labels_of_cell:
                 labels_of_cell[cell] = schematic_names(root, cell)
-            label = labels_of_cell.get(cell, {}).get(key, device)
-            add(("mos", parent) + key, f"{parent}.{label}".lstrip("."), device, value)
+            label = labels_of_cell.get(cell, {}).get(key)
+            add(("mos", parent) + key, label and f"{parent}.{label}".lstrip("."), device, value)
         elif resistor:
             path = resistor.group(1)
             add(("resistor", path), path, resistor.group(2), value)
@@ -136,6 +136,13 @@ def device_groups(parts, cells, top, root):
             add(("element", name), name, name, value)
         else:
             raise PostError(f"unparsed contributor name '{name}'")
+
+    # parallel units with no schematic name take their first member's, in natural order
+    for key, group in groups.items():
+        if group["label"] is None:
+            first = min(group["members"], key=lambda m: [int(t) if t.isdigit() else t
+                                                          for t in re.split(r"(\d+)", m)])
+            group["label"] = f"{key[1]}.{first}".lstrip(".")
     return groups
 
 

@@ -31,7 +31,7 @@ vnin nin 0 0 ac 0
 rnin nin 0 1
 
 .control
-set mca_root = $ROOT
+setcs mca_root = "$ROOT"
 * hold the gate at the diode's level
 op
 let vgd = v(gd)

@@ -1,0 +1,62 @@
+#!/usr/bin/env bash
+# Tests of the noise bench's own measurements: full shot noise and the contributor ranking
+set -u
+cd "$(dirname "$0")/.."
+root=$PWD
+pass=0; fail=0
+check() { if eval "$2"; then echo "PASS $1"; pass=$((pass+1)); else echo "FAIL $1"; fail=$((fail+1)); fi; }
+work=$(mktemp -d)
+trap '[ -n "${KEEP:-}" ] || rm -rf "$work"' EXIT
+
+# run the ranking on a copy of a case folder; prints its figures, returns its exit code
+rank() { local d=$work/$1; rm -rf "$d"; mkdir -p "$d"; cp "$2"/* "$d"/; shift 2
+  for edit in "$@"; do sed -i "$edit" "$d/noise_parts.txt" "$d/run.log"; done
+  SIGNOFF_DIR=$d python3 benches/noise_post.py 2>"$d/stderr"; }
+
+echo "== contributor ranking"
+out=$(rank known tests/cases/noise_parts_known); rc=$?
+check ranking_known_answer '[ $rc -eq 0 ] && [ "$(echo "$out" | head -5)" = "noise_top1_xch_xcsa_xcore_xmf_e = 100
+noise_top2_detector_e = 70
+noise_top3_xch_xcsa_xcore_xm1_e = 50
+noise_top4_xch_xsh_xpz_xmpz1_e = 30
+noise_top5_xch_xsh_xr1_e = 25" ] && [[ "$out" == *"enc_kit_model_e = 111.47"* ]]'
+out=$(rank swapped tests/cases/noise_parts_swapped); rc=$?
+check ranking_other_order '[ $rc -eq 0 ] && [ "$(echo "$out" | head -2)" = "noise_top1_detector_e = 120
+noise_top2_xch_xcsa_xcore_xmf_e = 100" ]'
+out=$(rank garbled tests/cases/noise_parts_known 's/^\(onoise_total_rshot = \).*/\17.0e-O5/'); rc=$?
+check ranking_refuses_garbled_line '[ $rc -ne 0 ] && grep -q "unparsed line" $work/garbled/stderr'
+out=$(rank missing tests/cases/noise_parts_known '/xcore.x1.msky130_fd_pr__pfet_01v8 = /d'); rc=$?
+check ranking_refuses_missing_contributor '[ $rc -ne 0 ] && grep -q "contributors sum to" $work/missing/stderr'
+out=$(rank nogen tests/cases/noise_parts_known '/^onoise_total_rgmf /d'); rc=$?
+check ranking_refuses_missing_generator '[ $rc -ne 0 ] && grep -q "generator rgmf" $work/nogen/stderr'
+out=$(rank nopeak tests/cases/noise_parts_known '/^noise_v_per_e/d'); rc=$?
+check ranking_refuses_missing_peak '[ $rc -ne 0 ] && grep -q "no noise_v_per_e" $work/nopeak/stderr'
+
+echo "== full shot noise of Mf (tests/cases/mf_shot_tb.sp at tt)"
+# run the known-answer deck against a project tree; prints ratio, or nothing on an error
+shot() { local d=$work/$1 tree=$2 deck=$3
+  mkdir -p "$d"; tools/kit_header.sh tt > "$d/kit.spice" || return 1
+  printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n' > "$d/.spiceinit"
+  # put the kit in and the project's folder for $ROOT, as a sign-off run does
+  { head -n 1 "$deck"; echo ".include kit.spice"; tail -n +2 "$deck" | sed "s|\$ROOT|$tree|g"; } > "$d/run.sp"
+  (cd "$d" && ngspice -b run.sp > run.log 2>&1) || return 1
+  grep -qiE '^error|no such' "$d/run.log" && return 1
+  sed -n 's/^ratio = \([-+0-9.eE]*\)$/\1/p' "$d/run.log"; }
+within() { awk -v r="$1" -v t="$2" 'BEGIN { exit !(r != "" && r - 1 < t && 1 - r < t) }'; }
+
+ratio=$(shot known "$root" tests/cases/mf_shot_tb.sp)
+echo "ratio of the bench's total to 2q(I_f + I_r): ${ratio:-none}"
+check shot_noise_known_answer 'within "$ratio" 0.02'
+
+mkdir -p "$work/double" && cp -r benches "$work/double/"
+(cd "$work/double" && patch -s -p1 < "$root/tests/cases/wi_shot_double.patch")
+ratio=$(shot double_run "$work/double" tests/cases/mf_shot_tb.sp)
+echo "with the generator doubled: ${ratio:-none}"
+check shot_noise_catches_factor_two '[ -n "$ratio" ] && ! within "$ratio" 0.02'
+
+sed 's/^set wi_d = d$/set wi_d = nonode/' tests/cases/mf_shot_tb.sp > "$work/no_node.sp"
+ratio=$(shot no_node "$root" "$work/no_node.sp"); rc=$?
+check shot_noise_refuses_missing_node '[ $rc -ne 0 ] || [ -z "$ratio" ]'
+
+echo "$pass passed, $fail failed"
+[ "$fail" -eq 0 ]
