@@ -72,6 +72,13 @@ def mos_key(nodes, master):
     return (master, gate, tuple(sorted((drain, source))), bulk)
 
 
+def res_key(nodes, master):
+    """Parallel kit resistors share their master, their pair of ends and their body."""
+    if len(nodes) != 3 or not master.startswith("sky130_fd_pr__res"):
+        return None
+    return (master, tuple(sorted(nodes[:2])), nodes[2])
+
+
 def schematic_names(root, cell):
     """The hand-written schematic's device names by their parallel key, where one exists."""
     path = os.path.join(root, "spice", f"{cell}.spice")
@@ -131,7 +138,14 @@ def device_groups(parts, cells, top, root):
             add(("mos", parent) + key, label and f"{parent}.{label}".lstrip("."), device, value)
         elif resistor:
             path = resistor.group(1)
-            add(("resistor", path), path, resistor.group(2), value)
+            parent, _, device = path.rpartition(".")
+            table = cells.get(cell_of(parent), {}) if parent else top
+            instance = table.get(device)
+            key = res_key(*instance) if instance else None
+            if key is None:
+                add(("resistor", path), path, f"{device}.{resistor.group(2)}", value)
+            else:
+                add(("resistor", parent) + key, None, device, value)
         elif re.fullmatch(r"[a-z]\w*", name):
             add(("element", name), name, name, value)
         else:
@@ -217,7 +231,7 @@ def main():
     # rank in electrons; the full list beside the run, the largest as figures
     ranked = sorted(groups.values(), key=lambda g: (-g["square"], g["label"]))
     with open(os.path.join(folder, "noise_rank.txt"), "w") as handle:
-        handle.write("# contributor, e- rms, share of the ENC squared, units\n")
+        handle.write("# contributor, e- rms, share of the ENC squared, parts summed\n")
         for group in ranked:
             electrons = math.sqrt(group["square"]) / volts_per_electron
             share = group["square"] / (total * total)
