@@ -15,10 +15,6 @@ vdd vdd 0 {vdd}
 cdet in 0 2p
 ileak 0 in 1n
 iq 0 in pulse(0 0.2u 1u 1n 1n 4n 100u) ac 1
-* detector shot noise, 2qI at 1 nA (4kT/R at 300.15 K, R = 2kT/(qI)), copied into in
-vnsh nsh 0 0
-rshot nsh 0 51.73meg temp=27
-fshot 0 in vnsh 1
 * tester pins
 vlo plo 0 0.05
 rlo plo vinj_lo 1k
@@ -38,6 +34,9 @@ btemp ntemp 0 v=temper
 
 xch in vinj_lo vinj_hi strobe vth vbl hit shout vdd 0 mca_channel
 
+* the detector's shot noise, and Mf's and Mpz's in full, as in the noise bench
+.include @ROOT@/benches/channel_shot.spice
+
 .control
 op
 let ut = 8.617333e-5*(v(ntemp)+273.15)
@@ -50,9 +49,12 @@ echo "mf_isat_na = $&mf_isat_na"
 echo "base_v = $&base_v"
 echo "vbl_v = $&vbl_v"
 echo "cunit_ff = $&cunit"
-* noise on the pad: plots noise1, noise2
+* noise on the pad, the shot noise counted in full
+setcs mca_root = "@ROOT@"
+source @ROOT@/benches/channel_shot.ngs
 noise v(xch.shi) iq dec 20 100 100meg 1
-set onz = "$&noise2.onoise_total"
+let x = onoise_total
+set onz = "$&x"
 save v(xch.shi)
 * 1 fC
 tran 1n 4u 0 5n

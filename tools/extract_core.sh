@@ -6,7 +6,7 @@
 # The kit's tech lists them last ("purposely put out of order"), so metal4 over a MIM's top
 # plate is extracted as coupling to the bottom plate (84 aF/um2 and its fringe), although the
 # top plate lies between the two and the kit's MIM model already holds the plate's area and
-# edge: 0.49 fF on each unit (0.74 fF of in-to-inj where 0.25 fF is wiring).
+# edge: 0.49 fF on each unit (0.425 fF of in-to-inj where 0.064 fF is wiring).
 # Writes build/pex/mca_csa_core.spice, the flat netlist with the schematic's port order.
 # Usage: tools/extract_core.sh   (from the project's root, after make layout)
 set -euo pipefail
