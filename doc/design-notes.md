@@ -137,6 +137,25 @@ Mpz's DC current in R1 (68 % of the spread), OTA2's x4.8 (30 %); vref - in x2.0 
 make the rest (mca_baseline_tb, seeds 1-30, with tools/baseline_terms.py). Fix: 80 um2 pairs
 (40/2, W/L kept): 0.624-0.695 V, sigma 14.5 mV at ss_cold; 14.8 mV at tt; ~4 e- less noise.
 
+**The fold sink and the p source sat at the edge of saturation (recovery bench, headroom
+figures).** MSINK was fifteen 4/2 fingers at 75 uA with V_DSAT near 140 mV over a 0.14 V
+degeneration drop. It kept -0.6 to 25 mV of V_DS - V_DSAT at the lowest point of a 20 fC pulse,
+and MPL kept 34-43 mV at the slow cold corners, so the fold node was set by the sink's output
+resistance rather than M1's. Fix: MSINK is ninety fingers (V_DSAT 70-85 mV) with its reference
+MSD widened to match, its degeneration is fifteen units of the reference's own resistor in
+parallel (1.6 kOhm, 0.12 V), vcn is about 20 mV lower and vcp about 50 mV lower. Every source
+and cascode of the CSA now keeps at least 58 mV (MNC at x_ss_lowrc_cold), held by the row
+`csa_headroom`, and ENC fell because the wider, more degenerated sink is quieter (tt 226.1 to
+219.1 e- on the kit's count).
+
+**A three times larger CFP held the bias reference off for 20-28 us (startup bench, 1 us ramp,
+ss_cold and x_ff_highrc_cold).** CFP's charge after power-up flows back through vbp into the
+beta multiplier's pfet diode. Fix: CFP is kept and RFP is lengthened from 1 to 3.7 MOhm. The
+gate's noise falls with the square root of R (RFP 34.5 to 19.8 e- at tt) and the disturbance
+current with R, so bias start-up is 0.5-2 us. CFP at twice its size with 3.7 MOhm failed
+`channel_startup` (416 us at x_ff_highrc_cold). CFN stops at twice its size: three times gave
+309 us at x_ff_highrc_cold, twice gives 235 us and cuts RFN from 24.2 to 15.7 e-.
+
 ## Layout (the CSA core)
 
 **Magic's kit tech extracts metal4 over a MIM top plate as coupling to the bottom plate.** The
@@ -181,12 +200,22 @@ in's metal4 across both its top and bottom margins and the Cf units across one. 
 plate has in's metal4 through both margins too (dead ends into the gap away from the centre);
 the layout's share of the ratio's error is now 0.03-0.04 % (core_ratio, extracted against schematic).
 
+**Cinj/Cf within 1 % did not prove the injected charge (core_ratio, tt and ff_hot).** Wiring adds
+almost the same share to Cinj and to Cf, so it cancels in the ratio, while the test charge is
+counted from the kit's unit alone. On the first drawn core `in` coupled 0.25 fF to `inj`
+(+0.99 % at tt, +1.17 % at ff_hot against the kit's unit). About 0.15 fF of that was the
+top-plate contact facing the bottom-plate strip on metal4 across 2.7 um, and 0.04 fF was the `in`
+stub crossing Cinj's bottom-plate margin from the S unit. Fix: a vss line on metal4 runs down the
+middle of every active unit, the S unit is fed from its own strap below the array, and every
+unit's `in` stub crosses its margin once. C(in, inj) is now 0.064 fF, and the core's
+configuration holds Cinj as drawn to the kit's unit within 1 % (row `cinj_unit`).
+
 ## Benches
 
 **`.noise` printed nothing to integrate.** The noise spectra are only kept when saved
 explicitly. Fix: the noise deck asks ngspice for its own integrated noise (the `noise`
 command's summary, the noise2 plot): it takes `onoise_total` for the ENC and writes every
-device's integrated share to `noise_parts.txt`, which the post step (noise_post.tcl) ranks.
+device's integrated share to `noise_parts.txt`, which the post step (noise_post.py) ranks.
 
 **A comparison in a `.control` block wrote a file.** In nutmeg, `>` inside an `if` is output
 redirection; fix: `gt` and `lt`.
@@ -226,6 +255,33 @@ plots failed.** Fix: the noise deck carries values across analyses in shell vari
 **The discriminator's block bench could not see chatter.** It measured only the first rise and
 fall of each triangle. Fix: it prints the number of rises and falls of each (tri_rises,
 tri_falls); each run gave exactly one of each.
+
+**The contributor list dropped the detector and every poly resistor's body (noise bench, tt).**
+The post step kept names with a hierarchy only and filtered MOS generators with a pattern that
+also matched a resistor's `rbody`, so the sources it kept added up to 205 of 226 e-. Fix: the
+post step (noise_post.py) ranks every device and resistor, joins parallel units, a resistor's
+body and heads, an extracted device's fingers (named from the schematic by their nets) and each
+added generator with its device, and fails unless the contributors add up in quadrature to the
+total within 0.1 %.
+
+**The kit's model under-states a weak-inversion channel's noise.** Mf at 1.000 nA and V_SD
+15.1 mV gives 58 % of its shot noise 2q(I_f + I_r) in `.noise` at tt (62 % at x_ff_highrc_hot).
+Fix: the noise bench adds the rest for Mf and for Mpz from a replica set to each device's
+operating point at the corner (benches/wi_shot.ngs), as a noise generator that carries no DC
+and loads no node. Counted in full, ENC at tt went from 219.1 to 240.0 e- and at
+x_ff_highrc_hot from 252.7 to 274.3 e- (the fold's change in, before the push of ENC).
+
+**ngspice 45 takes a resistor's `temp=27` as 327.15 K in noise** (a 1 MOhm resistor printed
+1.344e-13 A/rtHz at every circuit temperature, against 1.287e-13 at 300.15 K). The detector's
+51.73 MOhm at `temp=27` made 2qI 9 % too large in power (80.8 instead of 77.4 e- at tt). Fix:
+each generator's resistor is scaled from its own noise measured at 1 MOhm (benches/noise_gen.ngs),
+so no temperature setting enters.
+
+**A path set by `set` in a control section lost its case** (`set mca_root = "/tmp/tmp.Aidw..."`
+sourced `/tmp/tmp.aidw...`). Fix: the project's path is set with `setcs`.
+
+**The noise plots were renamed once the replicas' analyses ran** (`no such plot named noise4`).
+Fix: the deck keeps each integrated plot's name from `$curplot`.
 
 ### The sequencer through d_cosim (function_seq)
 
@@ -291,3 +347,17 @@ strobe is excused from the 16 us check, as an aborted one is.
 **Planted fault 2's patch stopped applying once the bias netlist's header was shortened** (its
 first hunk's context). Fix: the patch was made again against the new header, its comments
 saying only what the patched netlist does.
+
+**A reset with `en` held high started a run.** The `en` synchroniser reset to 000, so an `en`
+still high after the reset's release read as a rising edge. With n_inj = 3 and `rst_n` low for 5
+clocks mid-run, three strobes fired and `done` rose with no rising `en`. Fix: the `en`
+synchroniser resets high, so a run needs `en` seen low after reset. seq_bench (case "reset with
+en high") printed 2 failures on the old RTL and none on the new.
+
+**A re-enable soon after an abort fired on the aborted strobe's opposite charge.** The first
+strobe of a run fired as soon as the rising `en` passed the synchroniser. With `en` low for 150
+ns in a strobe-high phase, the next strobe rose 0.300 us after the abort's fall, and 5 of 6
+injections were counted at a half-pulse threshold. Fix: a counter of strobe-low clocks holds a
+run's first strobe until the strobe has been low for 160 clocks (16 us), as between the strobes
+of a run; `n_inj = 0` is not held. seq_bench printed 2 failures on the old RTL
+(strobe_low_min_us = 0.300, 5 of 6 hits) and none on the new (16.000).
