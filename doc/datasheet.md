@@ -351,6 +351,12 @@ Timing:
   the wait ends.
 - Each rising `en` clears `hits` and `done` and starts one run of `n_inj` strobe periods, 16 µs
   high and 16 µs low (160 clocks each). `n_inj` = 0 raises `done` at once.
+- A rising edge counts only when `en` was seen low after the reset's release. An `en` that is
+  high through reset, or rises within about 3 clocks of the release, starts no run until it
+  falls and rises again.
+- A run's first strobe comes at least 16 µs after the strobe's last fall, so the opposite
+  charge of an aborted strobe has passed before the next run fires. A run started soon after
+  an abort can therefore begin up to 16 µs late.
 - A hit is counted when its synchronised rising edge falls inside a strobe-high window; the
   shaper peaks about 1 µs after the strobe's rising edge, and the falling edge's opposite
   charge moves the shaper the other way, so it gives no hit.
@@ -373,15 +379,15 @@ Figures (the sign-off run; the table of figures above):
   184.0 µs, 1.1e-05 mV from its final value at the first strobe, 0 hit errors.
 - `hit` passes two flip-flops: a hit is counted 2 to 3 clocks (200 to 300 ns) after it
   rises, as `rtl/mca_seq.sv` is written; a hit shorter than a clock period may be missed.
-- Routed on sky130_fd_sc_hd by the kit's stock OpenROAD flow (`seq_flow`): 226 cells after
-  synthesis, 3621 µm² of cells at 61 % utilisation after repair and routing; setup
-  slack 75.35 ns and hold slack 0.184 ns, the worst of the slow (1.60 V, 100 °C) and fast
+- Routed on sky130_fd_sc_hd by the kit's stock OpenROAD flow (`seq_flow`): 266 cells after
+  synthesis, setup slack 74.40 ns and hold slack 0.197 ns, the worst of the slow (1.60 V, 100 °C) and fast
   (1.95 V, -40 °C) Liberty corners with a 5 % derate, clock 100 ns, inputs and outputs 0 to
   20 ns from the clock; no routing or antenna violation.
 - The self-checking bench (`seq_bench`: reset with every output known, the wait, two
   consecutive runs at two thresholds read after `en` falls, an abort, `n_inj` = 0, a reset
-  mid-run, every strobe's 16 µs and 32 µs) found no failure; with the deliberate extra strobe
-  of planted fault 4 it fails.
+  mid-run, a reset with `en` held high, a re-enable 150 ns after an abort, every strobe's 16 µs
+  and 32 µs and at least 16 µs of strobe-low before every rise) found no failure; with the
+  deliberate extra strobe of planted fault 4 it fails.
 
 ## Discriminator
 
