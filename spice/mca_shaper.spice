@@ -1,6 +1,6 @@
 * mca_shaper: pole-zero network and CR-RC^2 shaper of the modchargeamp channel
 * Stage 1 (CR): Cpz || Mpz into OTA1, R1 || C1 in feedback. Stage 2 (RC^2): one OTA,
-* multiple feedback, two real poles at tau, gain -3.7: 20 mV/fC at t_peak = 2 tau. A 20 ns
+* multiple feedback, two real poles at tau, gain -3.36: 20 mV/fC at t_peak = 2 tau. A 20 ns
 * output RC (Rf, Co) band-limits OTA2's wideband noise.
 * Every C is a single plate or the unit plate, so the RC products track (DR2). Every R of
 * a time constant is res_high_po 1.41 um wide: the kit narrows poly by the transistors'
@@ -21,11 +21,18 @@ XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=2 nf=4 ad=0.93 as=1.39 pd=7
 * 37 mV of baseline spread over mismatch at ss_cold, now 14.5 mV).
 XM1 d1 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725
 XM2 d2 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725
-* load mirror: nfet 4/15 at 2 uA: large area against the nfet's flicker noise (at 2/2 the
-* two loads of OTA1 made ~95 e- each) and low gm against its thermal noise; the output
-* nfet has another density, so a few mV of systematic offset stay, inside the loop.
-XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XM4 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* load mirror: nfet 4/15 at 2 uA, large area against the nfet's flicker noise (at 2/2 the
+* two loads of OTA1 made ~95 e- each). Each load sits on 100 kOhm (0.2 V): the kit puts a
+* load's channel noise at 2.3 x 4kT gm, and the degeneration halves the mirror's output
+* noise current (each load ~35 e- undegenerated). 150 kOhm cost OTA1 its linearity: while
+* the CSA's edge pulls s1 70 mV down, the pair steers the whole tail into d1, and the drop
+* across the diode side's resistor pushed M1 out of saturation (0.88 % FS at
+* x_ss_lowrc_cold). The output nfet has another density, so a few mV of systematic offset
+* stay, inside the loop.
+XM3 d1 d1 n3 vss sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XM4 d2 d1 n4 vss sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XRS3 n3 vss vss sky130_fd_pr__res_high_po_0p35 l=100
+XRS4 n4 vss vss sky130_fd_pr__res_high_po_0p35 l=100
 * output stage: nfet 8/2 at 8 uA (gm2 ~ 0.12 mS), pfet source of eight 1.6/2 units.
 XM5 out d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036
 XM6 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.8 l=2 nf=8 ad=1.86 as=2.32 pd=14.9 ps=18.6 nrd=0.023 nrs=0.023
@@ -152,35 +159,37 @@ CWS1 s1 vss 10f
 .ends mca_shaper_pz
 
 * ---- stage 1 feedback: R1 || C1 ----------------------------------------------------------
-* C1: one 20.5 um plate, 0.85 pF at typ (edge share 1.4%), so the gain follows C1 alone
-* (DR1); top plate on the summing node s1. The plan's 22.2 um (1.00 pF) gave 19.2 mV/fC:
-* the CSA's slow rise costs a few percent of ballistic deficit (the design notes).
-* R1: 0.376 MOhm (tau1 = R1 C1 = 0.32 us at typ).
+* C1: one 19.69 um plate, 0.79 pF at typ (edge share 1.5%), so the gain follows C1 alone
+* (DR1); top plate on the summing node s1.
+* R1: 0.411 MOhm (tau1 = R1 C1 = 0.32 us at typ). R1's noise is a current into s1, so it
+* falls as R1 rises: stage 1 carries 10 % more of the gain than the plan's split (R1 up and
+* C1 down by 1.1), stage 2 10 % less.
 .subckt mca_shaper_fb1 s1 st1 vss
-XC1 s1 st1 sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-XR1 s1 st1 vss sky130_fd_pr__res_high_po_1p41 l=1631.3
-* bottom-plate estimate of C1 on st1 (493 um2 x 12.4 aF + 89 um x 41 aF)
-CBP1 st1 vss 10f
+XC1 s1 st1 sky130_fd_pr__cap_mim_m3_1 w=19.69 l=19.69
+XR1 s1 st1 vss sky130_fd_pr__res_high_po_1p41 l=1781.0
+* bottom-plate estimate of C1 on st1 (388 um2 x 12.4 aF + 79 um x 41 aF)
+CBP1 st1 vss 8f
 .ends mca_shaper_fb1
 
-* ---- stage 2 network: multiple-feedback low-pass, gain 3.7, two real poles at tau ---------
-* H = -(R2/Ra) / (s^2 R2 R3 Ca Cb + s Cb (R2 + R3 + R2 R3 / Ra) + 1): with Ra = R2/3.7,
-* R3 = 0.2128 R2 and Ca = 4.7 Cb (the least total capacitance for Q = 0.5 at gain 3.7),
-* Cb = 0.70 pF: R2 = tau/Cb = 0.69 MOhm, R3 = 0.147 MOhm, Ra = 0.187 MOhm, Ca = 3.29 pF
-* for tau = 0.4825 us; the resistors carry the block's scale (R2 0.541, R3 0.115, Ra 0.146
-* MOhm at typ).
-* Cb = 0.35 pF at twice the resistance made ~70 e- of R3's thermal noise alone.
+* ---- stage 2 network: multiple-feedback low-pass, gain 3.36, two real poles at tau --------
+* H = -(R2/Ra) / (s^2 R2 R3 Ca Cb + s Cb (R2 + R3 + R2 R3 / Ra) + 1): with gain G,
+* Ra = R2/G, R3 = R2/(1 + G) and Ca = (1 + G) Cb give Q = 0.5 with the least total
+* capacitance. G = 3.7/1.1 = 3.36 and Cb = 1.40 pF: R2 = tau/Cb = 0.273 MOhm, R3 = 62.5 kOhm,
+* Ra = 81.1 kOhm, Ca = 6.11 pF for tau = 0.382 us at typ.
+* Resistor noise scales as sqrt(R): Cb = 0.35 pF made ~70 e- of R3's thermal noise alone,
+* 0.70 pF ~48 e-. Ra is OTA1's load: at 20 fC it draws 3.4 uA (tt) to 4.4 uA
+* (x_ss_lowrc_cold) of OTA1's 8 uA source.
 * ports: st1 (input), m2 (middle node), s2 (OTA2's inverting input), shout (OTA2 output)
 .subckt mca_shaper_fb2 st1 s2 shout vss
-XRA st1 m2 vss sky130_fd_pr__res_high_po_1p41 l=634.4
-XR2 shout m2 vss sky130_fd_pr__res_high_po_1p41 l=2344.5
-XR3 m2 s2 vss sky130_fd_pr__res_high_po_1p41 l=498.4
-* Ca: one 40.4 um plate (3.29 pF) to ground, bottom plate on vss
-XCA m2 vss sky130_fd_pr__cap_mim_m3_1 w=40.4 l=40.4
-* Cb: one 18.55 um plate (0.70 pF), top plate on the summing node s2
-XCB s2 shout sky130_fd_pr__cap_mim_m3_1 w=18.55 l=18.55
+XRA st1 m2 vss sky130_fd_pr__res_high_po_1p41 l=350.3
+XR2 shout m2 vss sky130_fd_pr__res_high_po_1p41 l=1181.0
+XR3 m2 s2 vss sky130_fd_pr__res_high_po_1p41 l=269.8
+* Ca: one 55.1 um plate (6.11 pF) to ground, bottom plate on vss
+XCA m2 vss sky130_fd_pr__cap_mim_m3_1 w=55.1 l=55.1
+* Cb: one 26.3 um plate (1.40 pF), top plate on the summing node s2
+XCB s2 shout sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 * bottom-plate estimate of Cb on shout; wire estimates
-CBPB shout vss 7.2f
+CBPB shout vss 12.9f
 CWM2 m2 vss 5f
 CWS2 s2 vss 5f
 .ends mca_shaper_fb2
@@ -190,7 +199,7 @@ CWS2 s2 vss 5f
 * (78 of the 239 e- at tt, in quadrature); the filter takes 12 e- off the ENC at tt, 16 at
 * ss_hot, and adds 0.04 us of peaking; Co's own kT/C is 14 e- in quadrature.
 .subckt mca_shaper_of so shout vss
-XRF so shout vss sky130_fd_pr__res_high_po_1p41 l=44.0
+XRF so shout vss sky130_fd_pr__res_high_po_1p41 l=44.4
 * Co: one 31 um plate, bottom plate on vss
 XCO shout vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 .ends mca_shaper_of
