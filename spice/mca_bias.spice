@@ -1,6 +1,6 @@
 * mca_bias: bias generator of the modchargeamp channel
 * nfet beta multiplier on res_high_po (5 uA) with start-up; cascode biases; replicas vref
-* (1:15 copy of the CSA input branch) and vgf (weak-inversion lvt replica of Mf: I_sat ~2.2 nA
+* (2:15 copy of the CSA input branch) and vgf (weak-inversion lvt replica of Mf: I_sat ~2.2 nA
 * at tt); a power-on pulse holds vgf low for the first microseconds so Mf sets the CSA's DC.
 * Sizes in um (scale 1e-6). Junctions: 0.29 um of diffusion a strip.
 
@@ -58,23 +58,35 @@ XCFCN vss vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 
 XRFCP vcpd vcp vss sky130_fd_pr__res_high_po_0p35 l=1000
 XCFCP vdd vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
 
-* ---- vref: the CSA input branch at 1/15 of its currents, closed on itself -------------
-* Every device is the CSA's own at 1/15, counted in the same units (same finger widths),
-* so the replica's current ratios do not depend on narrow-width effects.
-* MR1: two of M1's thirty 13.33 um fingers (M1 60 uA -> 4 uA), gate on vref.
-XMR1 xr vref vdd vdd sky130_fd_pr__pfet_01v8 w=26.667 l=0.5 nf=2 ad=3.87 as=7.73 pd=27.8 ps=55.6 nrd=0.011 nrs=0.011
-* MRS: one nfet unit 4/2 at 5 uA (the CSA's fold sink is fifteen).
-XMRS xr vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-* MRC: n-cascode copy at 1 uA (8/0.5 at 15 uA -> 0.54/0.5): holds xr at the fold's level,
+* ---- vref: the CSA input branch at 2/15 of its currents, closed on itself -------------
+* Every device is the CSA's own at 2/15, counted in the same units (same finger widths),
+* and the sink is fed as the CSA's is: from vbp through a degenerated local reference.
+* Fed from vbn instead, the beta multiplier's own mismatch (MN1 against MP1) moved vref
+* and not in, about 1.5 mV rms of vref - in at tt.
+* MR1: four of M1's thirty 13.33 um fingers (M1 60 uA -> 8 uA), gate on vref.
+XMR1 xr vref vdd vdd sky130_fd_pr__pfet_01v8 w=53.333 l=0.5 nf=4 ad=7.73 as=11.6 pd=55.7 ps=83.5 nrd=0.0054 nrs=0.0054
+* local reference of the sink, the CSA's own: five 1.6/2 pfet units from vbp (5 uA) into
+* one 4/2 nfet diode on 15 x 2 kOhm
+XMRSR rsd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=5 ad=1.39 as=1.86 pd=10.1 ps=13.4 nrd=0.036 nrs=0.036
+XMRSD rsd rsd rsr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XRRSR rsr vss vss sky130_fd_pr__res_high_po_0p35 l=28.4
+* its filter: 1 MOhm into ~7 pF of lvt gate, so the diode's noise does not reach vref
+XRRF rsd rsf vss sky130_fd_pr__res_high_po_0p35 l=1000
+XCRF vss rsf vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
+* MRS: two nfet units 4/2 at 5 uA (the CSA's fold sink is fifteen) on 7.5 x 2 kOhm
+XMRS xr rsf rsn vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036
+XRRS rsn vss vss sky130_fd_pr__res_high_po_0p35 l=13.72
+* MRC: n-cascode copy at 2 uA (8/0.5 at 15 uA -> 1.07/0.5): holds xr at the fold's level,
 * so MR1 sees M1's V_SD.
-XMRC vref vcn xr vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.5 ad=0.157 as=0.157 pd=1.66 ps=1.66 nrd=0.54 nrs=0.54
-* MRL: one pfet unit 1.6/2 at 1 uA (the CSA's p source is fifteen), with its cascode
-* (16/0.5 at 15 uA -> 1.07/0.5).
-XMRL xrp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78 nrd=0.18 nrs=0.18
-XMRPC vref vcp xrp vdd sky130_fd_pr__pfet_01v8 w=1.07 l=0.5 ad=0.31 as=0.31 pd=2.72 ps=2.72 nrd=0.27 nrs=0.27
-* CREF: the loop's dominant pole (~15 MHz unity gain against ~150 MHz at xr) and the
-* reference's filter; to vdd so vref follows the supply as the CSA input does.
-XCREF vdd vref sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+XMRC vref vcn xr vss sky130_fd_pr__nfet_01v8 w=1.07 l=0.5 ad=0.31 as=0.31 pd=2.72 ps=2.72 nrd=0.27 nrs=0.27
+* MRL: two pfet units 1.6/2 at 1 uA (the CSA's p source is fifteen), with its cascode
+* (16/0.5 at 15 uA -> 2.13/0.5).
+XMRL xrp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=2 ad=0.46 as=0.93 pd=3.78 ps=7.56 nrd=0.09 nrs=0.09
+XMRPC vref vcp xrp vdd sky130_fd_pr__pfet_01v8 w=2.13 l=0.5 ad=0.62 as=0.62 pd=4.84 ps=4.84 nrd=0.136 nrs=0.136
+* CREF: the loop's dominant pole (~15 MHz unity gain against ~150 MHz at xr; the plate
+* grows with MR1's gm) and the reference's filter; to vdd so vref follows the supply as
+* the CSA input does.
+XCREF vdd vref sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
 
 * ---- vgf: weak-inversion replica of Mf ----------------------------------------------
 * Ten units of Mf (pfet_01v8_lvt 1/8), sources and wells on vref, gates and drains on
@@ -98,9 +110,23 @@ XMG10 vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2
 * seeds), at ~+7 e- of ENC.
 * No single device this long: a 0.42/20 nfet has no operating point at ss, 0 C in the
 * kit's model.
-XMGS1 vgf vbn gs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XMGS2 gs1 vbn gs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XMGS3 gs2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMGS1 vgf vbn gs1 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS2 gs1 vbn gs2 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS3 gs2 vbn gs3 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS4 gs3 vbn gs4 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS5 gs4 vbn gs5 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS6 gs5 vbn gs6 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS7 gs6 vbn gs7 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS8 gs7 vbn gs8 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS9 gs8 vbn gs9 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS10 gs9 vbn gs10 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS11 gs10 vbn gs11 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS12 gs11 vbn gs12 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS13 gs12 vbn gs13 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS14 gs13 vbn gs14 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS15 gs14 vbn gs15 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS16 gs15 vbn gs16 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS17 gs16 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 * CGF: holds vgf to vref at high frequency (Mf's Vsg steady against vref's noise).
 XCGF vref vgf sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
@@ -133,5 +159,7 @@ CWST st vss 1f
 CWNS ns vss 1f
 CWNBI nbi vss 2f
 CWPBI pbi vss 2f
-CWXR xr vss 2f
+CWXR xr vss 3f
+CWRSD rsd vss 1f
+CWRSF rsf vss 2f
 .ends mca_bias
