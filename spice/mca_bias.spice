@@ -1,7 +1,7 @@
 * mca_bias: bias generator of the modchargeamp channel
 * nfet beta multiplier on res_high_po (5 uA) with start-up; cascode biases; replicas vref
-* (2:15 copy of the CSA input branch) and vgf (weak-inversion lvt replica of Mf: I_sat ~2.2 nA
-* at tt); a power-on pulse holds vgf low for the first microseconds so Mf sets the CSA's DC.
+* (2:15 copy of the CSA input branch) and vgf (weak-inversion lvt replica of Mf: I_sat ~2.0 nA
+* at tt); a power-on pulse holds vgf low for about 0.1 ms so Mf sets the CSA's DC.
 * Sizes in um (scale 1e-6). Junctions: 0.29 um of diffusion a strip.
 
 .subckt mca_bias vdd vss vbn vbp vcn vcp vgf vref
@@ -62,7 +62,7 @@ XCFCP vdd vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 
 * Every device is the CSA's own at 2/15, counted in the same units (same finger widths),
 * and the sink is fed as the CSA's is: from vbp through a degenerated local reference.
 * Fed from vbn instead, the beta multiplier's own mismatch (MN1 against MP1) moved vref
-* and not in, about 1.5 mV rms of vref - in at tt.
+* and not in, about 1.6 mV rms of vref - in at tt.
 * MR1: four of M1's thirty 13.33 um fingers (M1 60 uA -> 8 uA), gate on vref.
 XMR1 xr vref vdd vdd sky130_fd_pr__pfet_01v8 w=53.333 l=0.5 nf=4 ad=7.73 as=11.6 pd=55.7 ps=83.5 nrd=0.0054 nrs=0.0054
 * local reference of the sink, the CSA's own: five 1.6/2 pfet units from vbp (5 uA) into
@@ -71,6 +71,7 @@ XMRSR rsd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=5 ad=1.39 as=1.86 pd=10
 XMRSD rsd rsd rsr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 XRRSR rsr vss vss sky130_fd_pr__res_high_po_0p35 l=28.4
 * its filter: 1 MOhm into ~7 pF of lvt gate, so the diode's noise does not reach vref
+* (bypassed while por is high, below)
 XRRF rsd rsf vss sky130_fd_pr__res_high_po_0p35 l=1000
 XCRF vss rsf vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
 * MRS: two nfet units 4/2 at 5 uA (the CSA's fold sink is fifteen) on 7.5 x 2 kOhm
@@ -90,7 +91,7 @@ XCREF vdd vref sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
 
 * ---- vgf: weak-inversion replica of Mf ----------------------------------------------
 * Ten units of Mf (pfet_01v8_lvt 1/8), sources and wells on vref, gates and drains on
-* vgf, carrying ten times Mf's saturation current (about 2.2 nA at tt, 1.75 nA at ss_cold).
+* vgf, carrying ten times Mf's saturation current (about 2.0 nA at tt, 1.73 nA at ss_cold).
 XMG1  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMG2  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMG3  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
@@ -101,13 +102,13 @@ XMG7  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2
 XMG8  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMG9  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMG10 vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* its sink, ~25 nA: three nfets of 0.42/14.5 in series on vbn (W/L = 0.42/43.5, the vbn
-* diode's density at 1/207 of its current, near the same inversion level so the ratio
-* holds). Sized for the slow corners' mismatch: vref - in spreads ~3 mV sigma over seeds
-* and I_sat follows exp((in - vref)/UT), so at ss_cold the worst of 30 seeds sits ~0.79 x
-* nominal; 0.42/51 (1.56 nA nominal) gave 1.23 nA there, under the 1.3 x I_leak floor;
-* 0.42/43.5 gives 1.75 nA nominal, 1.39 nA at the worst seed (pulse bench, ss_cold, 30
-* seeds), at ~+7 e- of ENC.
+* its sink, ~21 nA: seventeen 2/15 nfets in series on vbn (W/L = 2/255 against the vbn
+* diode's 4/2, near the same inversion level). 2 um wide rather than 0.42: the narrow
+* sink's ratio to the 4 um diode moved by 38 % between ss and ff, so the fast and typical
+* corners carried 15-25 % more I_sat (and Mf noise) than ss_cold, which sets the floor.
+* Length set by that floor: at ss_cold the worst of 30 seeds sits ~0.77 x nominal, mostly
+* Mf's own lvt mismatch and the CSA's sink reference; 17 x 2/15 gives 1.73 nA nominal and
+* 1.34 nA at the worst seed (pulse bench, ss_cold, 30 seeds).
 * No single device this long: a 0.42/20 nfet has no operating point at ss, 0 C in the
 * kit's model.
 XMGS1 vgf vbn gs1 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
@@ -130,10 +131,19 @@ XMGS17 gs16 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58
 * CGF: holds vgf to vref at high frequency (Mf's Vsg steady against vref's noise).
 XCGF vref vgf sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* ---- power-on pulse: vgf low for the first microseconds --------------------------------
-* CPON charges from MPON (0.42/20, ~0.1 uA) after power-up; while it is below the
-* inverter's threshold, por is high and MPD pulls vgf to vss (Mf fully on).
-XMPON pon vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* ---- power-on pulse: vgf low for about 0.1 ms ----------------------------------------
+* CPON charges from MPON (seven 0.42/20 pfets in series on vbp, ~8 nA once the reference
+* runs); while it is below the inverter's threshold, por is high and MPD pulls vgf to vss
+* (Mf fully on). The pulse outlasts the CSA's own bias filters (1 MOhm into 20 pF at the
+* sink's gate), so in and out follow them through Mf; released earlier, in was left tens
+* of mV off and crept back at (I_sat - I_leak)/C_in, ~0.3 mV/us, for up to 290 us.
+XMPON1 pon vbp pn1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMPON2 pn1 vbp pn2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMPON3 pn2 vbp pn3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMPON4 pn3 vbp pn4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMPON5 pn4 vbp pn5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMPON6 pn5 vbp pn6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMPON7 pn6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XCPON pon vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XMPI1 por pon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMNI1 por pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
@@ -147,6 +157,7 @@ XMBVN nbi por vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 XMBVP pbi por vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMBCN vcnd por vcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMBCP vcpd por vcp vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMBRS rsd por rsf vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 
 * estimated wire loads on the bias nets
 CWBN vbn vss 5f
