@@ -125,6 +125,17 @@ module seq_bench;
           $sformatf("%sfirst strobe %0.0f clocks after reset, not 4096-4104", name, wait_clks));
   endtask
 
+  // start a run of n and stop in the middle of strobe k's high phase, a cut strobe excused
+  task automatic start_and_reach(input int n, input int k);
+    n_inj = 8'(n);
+    run_strobes = 0;
+    clocks(20);
+    en = 1'b1;
+    wait (run_strobes == k);
+    #(THALF / 2);
+    cut_ok = 1'b1;
+  endtask
+
   real base_v, gain_mv_fc, vth_all, vth_none, vmin;
   bit ok;
 
@@ -171,13 +182,7 @@ module seq_bench;
 
     // abort in the fourth strobe's high phase: no further strobe, hits kept, done low
     vth = vth_all;
-    n_inj = 8'd10;
-    run_strobes = 0;
-    clocks(20);
-    en = 1'b1;
-    wait (run_strobes == 4);
-    #(THALF / 2);
-    cut_ok = 1'b1;
+    start_and_reach(10, 4);
     en = 1'b0;
     clocks(6);
     check(strobe === 1'b0, "abort: strobe still high 6 clocks after en fell");
@@ -241,13 +246,7 @@ module seq_bench;
 
     // abort in the second strobe's high phase, en low 150 ns: the next run's first strobe
     // waits a half period, so it does not ride on the aborted strobe's opposite charge
-    n_inj = 8'd6;
-    run_strobes = 0;
-    clocks(20);
-    en = 1'b1;
-    wait (run_strobes == 2);
-    #(THALF / 2);
-    cut_ok = 1'b1;
+    start_and_reach(6, 2);
     fork
       begin @(negedge strobe); #1 cut_ok = 1'b0; end
     join_none
