@@ -132,19 +132,15 @@ XMGS17 gs16 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58
 XCGF vref vgf sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ---- power-on pulse: vgf low for about 0.1 ms ----------------------------------------
-* CPON charges from MPON (seven 0.42/20 pfets in series on vbp, ~8 nA once the reference
-* runs); while it is below the inverter's threshold, por is high and MPD pulls vgf to vss
-* (Mf fully on). The pulse outlasts the CSA's own bias filters (1 MOhm into 20 pF at the
-* sink's gate), so in and out follow them through Mf; released earlier, in was left tens
-* of mV off and crept back at (I_sat - I_leak)/C_in, ~0.3 mV/us, for up to 290 us.
-XMPON1 pon vbp pn1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XMPON2 pn1 vbp pn2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XMPON3 pn2 vbp pn3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XMPON4 pn3 vbp pn4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XMPON5 pn4 vbp pn5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XMPON6 pn5 vbp pn6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XMPON7 pn6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XCPON pon vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* CPON (~7 pF of lvt nfet gate) charges from MPON (0.42/20 on vbp, ~50 nA once the
+* reference runs); while it is below the inverter's threshold, por is high and MPD pulls
+* vgf to vss (Mf fully on). The pulse outlasts the CSA's own bias filters (1 MOhm into
+* 20 pF at the sink's gate), so in and out follow them through Mf; released earlier, in
+* was left tens of mV off and crept back at (I_sat - I_leak)/C_in, ~0.3 mV/us, for up to
+* 290 us. MPON is one device: a series stack of them floats at DC and made the operating
+* point need true gmin stepping.
+XMPON pon vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCPON vss pon vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
 XMPI1 por pon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMNI1 por pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMPD vgf por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
