@@ -1,6 +1,6 @@
 * mca_bias: bias generator of the modchargeamp channel
 * nfet beta multiplier on res_high_po (5 uA) with start-up; cascode biases; replicas vref
-* (2:15 copy of the CSA input branch) and vgf (weak-inversion lvt replica of Mf: I_sat ~2.0 nA
+* (2:15 copy of the CSA input branch) and vgf (weak-inversion lvt replica of Mf: I_sat ~2.1 nA
 * at tt); a power-on pulse holds vgf low for about 0.1 ms so Mf sets the CSA's DC.
 * Sizes in um (scale 1e-6). Junctions: 0.29 um of diffusion a strip.
 
@@ -91,7 +91,7 @@ XCREF vdd vref sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
 
 * ---- vgf: weak-inversion replica of Mf ----------------------------------------------
 * Ten units of Mf (pfet_01v8_lvt 1/8), sources and wells on vref, gates and drains on
-* vgf, carrying ten times Mf's saturation current (about 2.0 nA at tt, 1.73 nA at ss_cold).
+* vgf, carrying ten times Mf's saturation current (about 2.1 nA at tt, 1.87 nA at ss_cold).
 XMG1  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMG2  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMG3  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
@@ -102,32 +102,32 @@ XMG7  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2
 XMG8  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMG9  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMG10 vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* its sink, ~21 nA: seventeen 2/15 nfets in series on vbn (W/L = 2/255 against the vbn
+* its sink, ~23 nA: sixteen 2/14.5 nfets in series on vbn (W/L = 2/232 against the vbn
 * diode's 4/2, near the same inversion level). 2 um wide rather than 0.42: the narrow
 * sink's ratio to the 4 um diode moved by 38 % between ss and ff, so the fast and typical
 * corners carried 15-25 % more I_sat (and Mf noise) than ss_cold, which sets the floor.
-* Length set by that floor: at ss_cold the worst of 30 seeds sits ~0.77 x nominal, mostly
-* Mf's own lvt mismatch and the CSA's sink reference; 17 x 2/15 gives 1.73 nA nominal and
-* 1.34 nA at the worst seed (pulse bench, ss_cold, 30 seeds).
+* Length set by that floor: over 30 seeds at ss_cold ln(I_sat) spreads ~10 % rms (mostly
+* Mf's own lvt mismatch and the CSA's sink reference), and the lowest seed fell between
+* 0.71 and 0.80 x nominal as unrelated netlist changes reordered the draws; 1.87 nA
+* nominal keeps 0.71 x above 1.3 nA (pulse bench, ss_cold).
 * No single device this long: a 0.42/20 nfet has no operating point at ss, 0 C in the
 * kit's model.
-XMGS1 vgf vbn gs1 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS2 gs1 vbn gs2 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS3 gs2 vbn gs3 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS4 gs3 vbn gs4 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS5 gs4 vbn gs5 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS6 gs5 vbn gs6 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS7 gs6 vbn gs7 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS8 gs7 vbn gs8 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS9 gs8 vbn gs9 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS10 gs9 vbn gs10 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS11 gs10 vbn gs11 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS12 gs11 vbn gs12 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS13 gs12 vbn gs13 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS14 gs13 vbn gs14 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS15 gs14 vbn gs15 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS16 gs15 vbn gs16 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS17 gs16 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS1 vgf vbn gs1 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS2 gs1 vbn gs2 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS3 gs2 vbn gs3 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS4 gs3 vbn gs4 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS5 gs4 vbn gs5 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS6 gs5 vbn gs6 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS7 gs6 vbn gs7 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS8 gs7 vbn gs8 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS9 gs8 vbn gs9 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS10 gs9 vbn gs10 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS11 gs10 vbn gs11 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS12 gs11 vbn gs12 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS13 gs12 vbn gs13 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS14 gs13 vbn gs14 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS15 gs14 vbn gs15 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS16 gs15 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 * CGF: holds vgf to vref at high frequency (Mf's Vsg steady against vref's noise).
 XCGF vref vgf sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
