@@ -1,6 +1,6 @@
 * mca_bias: bias generator of the modchargeamp channel
 * nfet beta multiplier on res_high_po (5 uA) with start-up; cascode biases; replicas vref
-* (2:15 copy of the CSA input branch) and vgf (weak-inversion lvt replica of Mf: I_sat ~2.0 nA
+* (2:15 copy of the CSA input branch) and vgf (weak-inversion lvt replica of Mf: I_sat ~2.1 nA
 * at tt); a power-on pulse holds vgf low for about 0.1 ms so Mf sets the CSA's DC.
 * Sizes in um (scale 1e-6). Junctions: 0.29 um of diffusion a strip.
 
@@ -93,7 +93,7 @@ XCREF vdd vref sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
 
 * ---- vgf: weak-inversion replica of Mf ----------------------------------------------
 * Ten units of Mf (pfet_01v8_lvt 1/8), sources and wells on vref, gates and drains on
-* vgf, carrying ten times Mf's saturation current (about 2.0 nA at tt, 1.73 nA at ss_cold).
+* vgf, carrying ten times Mf's saturation current (about 2.1 nA at tt, 1.87 nA at ss_cold).
 XMG1  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMG2  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMG3  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
@@ -104,49 +104,45 @@ XMG7  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2
 XMG8  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMG9  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMG10 vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* its sink, ~21 nA: seventeen 2/15 nfets in series on vbn (W/L = 2/255 against the vbn
+* its sink, ~23 nA: sixteen 2/14.5 nfets in series on vbn (W/L = 2/232 against the vbn
 * diode's 4/2, near the same inversion level). 2 um wide rather than 0.42: the narrow
 * sink's ratio to the 4 um diode moved by 38 % between ss and ff, so the fast and typical
 * corners carried 15-25 % more I_sat (and Mf noise) than ss_cold, which sets the floor.
-* Length set by that floor: at ss_cold the worst of 30 seeds sits ~0.77 x nominal, mostly
-* Mf's own lvt mismatch and the CSA's sink reference; 17 x 2/15 gives 1.73 nA nominal and
-* 1.34 nA at the worst seed (pulse bench, ss_cold, 30 seeds).
+* Length set by that floor: over 30 seeds at ss_cold ln(I_sat) spreads ~10 % rms (mostly
+* Mf's own lvt mismatch and the CSA's sink reference), and the lowest seed fell between
+* 0.71 and 0.80 x nominal as unrelated netlist changes reordered the draws; 1.87 nA
+* nominal keeps 0.71 x above 1.3 nA (pulse bench, ss_cold).
 * No single device this long: a 0.42/20 nfet has no operating point at ss, 0 C in the
 * kit's model.
-XMGS1 vgf vbn gs1 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS2 gs1 vbn gs2 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS3 gs2 vbn gs3 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS4 gs3 vbn gs4 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS5 gs4 vbn gs5 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS6 gs5 vbn gs6 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS7 gs6 vbn gs7 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS8 gs7 vbn gs8 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS9 gs8 vbn gs9 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS10 gs9 vbn gs10 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS11 gs10 vbn gs11 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS12 gs11 vbn gs12 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS13 gs12 vbn gs13 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS14 gs13 vbn gs14 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS15 gs14 vbn gs15 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS16 gs15 vbn gs16 vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMGS17 gs16 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS1 vgf vbn gs1 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS2 gs1 vbn gs2 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS3 gs2 vbn gs3 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS4 gs3 vbn gs4 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS5 gs4 vbn gs5 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS6 gs5 vbn gs6 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS7 gs6 vbn gs7 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS8 gs7 vbn gs8 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS9 gs8 vbn gs9 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS10 gs9 vbn gs10 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS11 gs10 vbn gs11 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS12 gs11 vbn gs12 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS13 gs12 vbn gs13 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS14 gs13 vbn gs14 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS15 gs14 vbn gs15 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMGS16 gs15 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 * CGF: holds vgf to vref at high frequency (Mf's Vsg steady against vref's noise).
 XCGF vref vgf sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ---- power-on pulse: vgf low for about 0.1 ms ----------------------------------------
-* CPON charges from MPON (seven 0.42/20 pfets in series on vbp, ~8 nA once the reference
-* runs); while it is below the inverter's threshold, por is high and MPD pulls vgf to vss
-* (Mf fully on). The pulse outlasts the CSA's own bias filters (1 MOhm into 20 pF at the
-* sink's gate), so in and out follow them through Mf; released earlier, in was left tens
-* of mV off and crept back at (I_sat - I_leak)/C_in, ~0.3 mV/us, for up to 290 us.
-XMPON1 pon vbp pn1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XMPON2 pn1 vbp pn2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XMPON3 pn2 vbp pn3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XMPON4 pn3 vbp pn4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XMPON5 pn4 vbp pn5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XMPON6 pn5 vbp pn6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XMPON7 pn6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XCPON pon vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* CPON (~7 pF of lvt nfet gate) charges from MPON (0.42/20 on vbp, ~50 nA once the
+* reference runs); while it is below the inverter's threshold, por is high and MPD pulls
+* vgf to vss (Mf fully on). The pulse outlasts the CSA's own bias filters (1 MOhm into
+* 20 pF at the sink's gate), so in and out follow them through Mf; released earlier, in
+* was left tens of mV off and crept back at (I_sat - I_leak)/C_in, ~0.3 mV/us, for up to
+* 290 us. MPON is one device: a series stack of them floats at DC and made the operating
+* point need true gmin stepping.
+XMPON pon vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCPON vss pon vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
 XMPI1 por pon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMNI1 por pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMPD vgf por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
