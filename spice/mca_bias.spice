@@ -134,14 +134,16 @@ XMGS16 gs15 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.
 XCGF vref vgf sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ---- power-on pulse: vgf low for about 0.1 ms ----------------------------------------
-* CPON (~7 pF of lvt nfet gate) charges from MPON (0.42/20 on vbp, ~50 nA once the
+* CPON (~7 pF of lvt nfet gate) charges from MPON (0.42/20 on pbi, ~50 nA once the
 * reference runs); while it is below the inverter's threshold, por is high and MPD pulls
 * vgf to vss (Mf fully on). The pulse outlasts the CSA's own bias filters (1 MOhm into
 * 20 pF at the sink's gate), so in and out follow them through Mf; released earlier, in
 * was left tens of mV off and crept back at (I_sat - I_leak)/C_in, ~0.3 mV/us, for up to
 * 290 us. MPON is one device: a series stack of them floats at DC and made the operating
-* point need true gmin stepping.
-XMPON pon vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* point need true gmin stepping. Its gate is on pbi, not on the filtered vbp: vbp's bypass
+* switch is closed by por itself, and with MPON on vbp the operating point failed at
+* ss_hot and fell back to a transient one with por still high (vgf 0.015 V).
+XMPON pon pbi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XCPON vss pon vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
 XMPI1 por pon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMNI1 por pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69

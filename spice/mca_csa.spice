@@ -32,7 +32,7 @@ XMSR vsn vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=5 ad=1.39 as=1.86 pd=10
 XMSD vsn vsn nsr vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.012 nrs=0.012
 XRSR nsr vss vss sky130_fd_pr__res_high_po_0p35 l=25
 
-* p source, 15 uA: fifteen 1.6/2 pfet units at 1 uA (the vref replica has one); long for
+* p source, 15 uA: fifteen 1.6/2 pfet units at 1 uA (the vref replica has two); long for
 * output resistance at pld.
 XMPL pld vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=15 ad=3.71 as=3.25 pd=28.6 ps=25.0 nrd=0.012 nrs=0.012
 

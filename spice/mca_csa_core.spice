@@ -8,7 +8,7 @@
 .subckt mca_csa_core in out inj fold pld vdd vss vcn vcp vgf vref
 
 * M1 input pfet, 60 uA: W/L = 400/0.5 in 30 fingers of 13.33 um (the vref replica in
-* mca_bias is two of them, at 4 uA). L >= 0.5 for flicker and
+* mca_bias is four of them, at 8 uA). L >= 0.5 for flicker and
 * matching; W sets in = VDD - Vsg = 0.85 V at tt (0.81 V at W=200 leaves the out floor no
 * room at ss_cold) at gm ~ 1.0 mS, near its weak-inversion ceiling; Cgs ~ 1.1 pF against the
 * 2 pF detector. Drawn with a dummy finger at each end, all its terminals on vdd: LVS drops

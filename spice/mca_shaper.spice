@@ -161,12 +161,12 @@ CWS1 s1 vss 10f
 * ---- stage 1 feedback: R1 || C1 ----------------------------------------------------------
 * C1: one 19.69 um plate, 0.79 pF at typ (edge share 1.5%), so the gain follows C1 alone
 * (DR1); top plate on the summing node s1.
-* R1: 0.411 MOhm (tau1 = R1 C1 = 0.32 us at typ). R1's noise is a current into s1, so it
+* R1: 0.416 MOhm (tau1 = R1 C1 = 0.324 us at typ). R1's noise is a current into s1, so it
 * falls as R1 rises: stage 1 carries 10 % more of the gain than the plan's split (R1 up and
 * C1 down by 1.1), stage 2 10 % less.
 .subckt mca_shaper_fb1 s1 st1 vss
 XC1 s1 st1 sky130_fd_pr__cap_mim_m3_1 w=19.69 l=19.69
-XR1 s1 st1 vss sky130_fd_pr__res_high_po_1p41 l=1781.0
+XR1 s1 st1 vss sky130_fd_pr__res_high_po_1p41 l=1800.6
 * bottom-plate estimate of C1 on st1 (388 um2 x 12.4 aF + 79 um x 41 aF)
 CBP1 st1 vss 8f
 .ends mca_shaper_fb1
@@ -174,16 +174,17 @@ CBP1 st1 vss 8f
 * ---- stage 2 network: multiple-feedback low-pass, gain 3.36, two real poles at tau --------
 * H = -(R2/Ra) / (s^2 R2 R3 Ca Cb + s Cb (R2 + R3 + R2 R3 / Ra) + 1): with gain G,
 * Ra = R2/G, R3 = R2/(1 + G) and Ca = (1 + G) Cb give Q = 0.5 with the least total
-* capacitance. G = 3.7/1.1 = 3.36 and Cb = 1.40 pF: R2 = tau/Cb = 0.273 MOhm, R3 = 62.5 kOhm,
-* Ra = 81.1 kOhm, Ca = 6.11 pF for tau = 0.382 us at typ.
+* capacitance. G = 3.7/1.1 = 3.36 and Cb = 1.40 pF: R2 = tau/Cb = 0.276 MOhm, R3 = 63.2 kOhm,
+* Ra = 82.0 kOhm, Ca = 6.11 pF for tau = 0.386 us at typ (every time constant centred between
+* the peaking limits over the corners and crossings).
 * Resistor noise scales as sqrt(R): Cb = 0.35 pF made ~70 e- of R3's thermal noise alone,
 * 0.70 pF ~48 e-. Ra is OTA1's load: at 20 fC it draws 3.4 uA (tt) to 4.4 uA
 * (x_ss_lowrc_cold) of OTA1's 8 uA source.
 * ports: st1 (input), m2 (middle node), s2 (OTA2's inverting input), shout (OTA2 output)
 .subckt mca_shaper_fb2 st1 s2 shout vss
-XRA st1 m2 vss sky130_fd_pr__res_high_po_1p41 l=350.3
-XR2 shout m2 vss sky130_fd_pr__res_high_po_1p41 l=1181.0
-XR3 m2 s2 vss sky130_fd_pr__res_high_po_1p41 l=269.8
+XRA st1 m2 vss sky130_fd_pr__res_high_po_1p41 l=354.2
+XR2 shout m2 vss sky130_fd_pr__res_high_po_1p41 l=1194.0
+XR3 m2 s2 vss sky130_fd_pr__res_high_po_1p41 l=272.8
 * Ca: one 55.1 um plate (6.11 pF) to ground, bottom plate on vss
 XCA m2 vss sky130_fd_pr__cap_mim_m3_1 w=55.1 l=55.1
 * Cb: one 26.3 um plate (1.40 pF), top plate on the summing node s2
