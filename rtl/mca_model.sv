@@ -13,18 +13,18 @@ module mca_model #(
   parameter real STEP_NS        = 25.0,    // fixed step, tau/19: a sampled peak within 0.02 %
   parameter real CF_FF          = 100.82,  // Cf, 4 MIM units: the kit's ca (w+dw)(l+dw) at the corner
   parameter real CINJ_FF        = 25.205,  // Cinj, 1 MIM unit: the same
-  parameter real ISAT_NA        = 2.25871, // Mf's saturation current, 1 nA flowing
+  parameter real ISAT_NA        = 2.06217, // Mf's saturation current, 1 nA flowing
   parameter real ILEAK_NA       = 1.0,     // detector leakage into in: the application's 1 nA
   parameter real UT_MV          = 25.8649, // kT/q at the corner's temperature
   parameter real PZ_RATIO       = 20.0,    // Cpz/Cf: 80 units over 4 (the netlist)
   parameter real MPZ_RATIO      = 20.0,    // Mpz/Mf: 20 units over 1 (the netlist)
-  parameter real GAIN_MV_PER_FC = 19.9147, // shaper peak for 1 fC through the detector
-  parameter real TAU_NS         = 486.571, // shaper tau: the 1 fC peaking time over 2
-  parameter real BASE_V         = 0.829049, // idle shaper output, 1 nA leakage flowing
-  parameter real VBL_V          = 0.855699, // the bias's vref
-  parameter real ENC_E          = 226.115, // ENC from .noise, pad load
-  parameter real TRIP_UP_MV     = 2.8182,  // vth - shout where hit rises
-  parameter real TRIP_DN_MV     = -3.7836, // vth - shout where hit falls
+  parameter real GAIN_MV_PER_FC = 20.1414, // shaper peak for 1 fC through the detector
+  parameter real TAU_NS         = 483.082, // shaper tau: the 1 fC peaking time over 2
+  parameter real BASE_V         = 0.828536, // idle shaper output, 1 nA leakage flowing
+  parameter real VBL_V          = 0.856476, // the bias's vref
+  parameter real ENC_E          = 215.694, // ENC from .noise, pad load, shot noise in full
+  parameter real TRIP_UP_MV     = 2.8177,  // vth - shout where hit rises
+  parameter real TRIP_DN_MV     = -3.7834, // vth - shout where hit falls
   parameter int  SEED           = 1        // noise generator
 ) (
   input  real  in,       // charge into in since time 0, fC

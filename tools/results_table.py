@@ -13,7 +13,7 @@ Usage: python3 tools/results_table.py [README.md [doc/datasheet.md]]
 Replaces the text between the README's 'results:begin' and 'results:end' markers, and between
 the datasheet's 'corners:begin' and 'corners:end' markers. The datasheet's figures that are
 not rows (idle baseline, vbl's offset, Cinj, recovery) are the "name = value" lines the
-benches printed in that run's logs (build/signoff/modchargeamp/spec/BENCH/CORNER/run.log).
+benches and their post steps printed in that run's logs (build/signoff/modchargeamp/spec/BENCH/CORNER/run.log, post.log).
 Standard library only (Python 3.11 or later for tomllib).
 """
 import csv
@@ -47,7 +47,9 @@ BENCH_NETLIST = {
 DATASHEET = [
     ("Charge gain at the shaper peak, 1 fC", "mV/fC", "row:charge_gain", "one"),
     ("Peaking time, 1 fC", "us", "row:peaking_time", "one"),
-    ("ENC, 2 pF and 1 nA detector, from .noise (an estimate)", "e- rms", "row:enc", "one"),
+    ("ENC, 2 pF and 1 nA detector, from .noise (an estimate), Mf's and Mpz's shot noise in full", "e- rms", "row:enc", "one"),
+    ("ENC as the kit's model alone counts it (Mf's and Mpz's shot noise under-stated)", "e- rms", "log:noise.enc_kit_model_e", "one"),
+    ("Mf's shot noise in the kit's model, share of 2q(I_f + I_r)", "ratio", "log:noise.mf_kit_fraction", "one"),
     ("Shaper peak at 20 fC", "mV", "log:linearity.peak_20fc_mv", "one"),
     ("Integral non-linearity, 0.5-20 fC", "% FS", "row:linearity", "one"),
     ("Cinj, one 3.40 um unit, the corner's density and edge", "fF", "log:injector.cinj_deck_ff", "one"),
@@ -59,6 +61,7 @@ DATASHEET = [
     ("vref - in", "mV", "log:pulse.vref_in_mv", "one"),
     ("Mf's saturation current, 1 nA flowing", "nA", "row:mf_isat_margin", "one"),
     ("CSA recovery to 5 mV after 20 fC", "us", "row:recovery_20fc", "one"),
+    ("Least V_DS - V_DSAT of the CSA's sources and cascodes, 20 fC and strobe edges", "mV", "row:csa_headroom", "one"),
     ("Second 20 fC peak, 100 us later, against the first", "%", "log:recovery.pair_error_pct", "one"),
     ("Peak change over four strobe periods (16 us high, 16 us low) at about 20 fC", "%", "log:recovery.train_error_pct", "one"),
     ("CSA phase margin, least over 1, 2 and 5 pF", "deg", "row:csa_phase_margin", "min"),
@@ -120,21 +123,19 @@ def values():
 
 
 def bench_log(bench, corner, name):
-    path = os.path.join(RUN, "spec", bench, corner, "run.log")
-    if not os.path.exists(path):
-        # a command bench's output
-        path = os.path.join(RUN, "spec", bench, corner, "command.log")
-    if not os.path.exists(path):
-        return None
+    # the deck's log and its post step's, or a command bench's output
+    folder = os.path.join(RUN, "spec", bench, corner)
+    paths = [os.path.join(folder, f) for f in ("run.log", "post.log", "command.log")]
     got = None
-    with open(path) as fh:
-        for line in fh:
-            parts = line.split("=")
-            if len(parts) == 2 and parts[0].strip() == name:
-                try:
-                    got = float(parts[1].split()[0])
-                except (ValueError, IndexError):
-                    fail("unparsed line in %s: %s" % (path, line.strip()))
+    for path in filter(os.path.exists, paths):
+        with open(path) as fh:
+            for line in fh:
+                parts = line.split("=")
+                if len(parts) == 2 and parts[0].strip() == name:
+                    try:
+                        got = float(parts[1].split()[0])
+                    except (ValueError, IndexError):
+                        fail("unparsed line in %s: %s" % (path, line.strip()))
     return got
 
 

@@ -58,37 +58,38 @@ From `signoff run signoff/modchargeamp.toml` of 2026-12-25, verdict **SIGNOFF PA
 
 | Row | Limit | Typical | Worst (where) | Unit | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
-| `enc` | at most 300 | 226.1 | 259.75 (x_ff_highrc_hot) | e- rms | mca_csa_core extracted, rest schematic | `noise`, 8 values | met on the schematic |
-| `enc_typ_stretch` | at most 200 | 226.1 | 226.12 (tt) | e- rms | mca_csa_core extracted, rest schematic | `noise`, 1 value | missed on the schematic (stretch) |
-| `charge_gain_typ` | at least 19.6, at most 20.4 | 19.91 | 19.915 (tt) | mV/fC | mca_csa_core extracted, rest schematic | `pulse`, 1 value | met on the schematic |
-| `charge_gain` | at least 16.32, at most 23.52 | 19.91 | 22.504 (x_ss_lowrc_cold) | mV/fC | mca_csa_core extracted, rest schematic | `pulse`, 8 values | met on the schematic |
-| `injector_agreement` | at least -3, at most 3 | 1.893 | 2.1302 (ff_hot) | % | mca_csa_core extracted, rest schematic | `injector`, 8 values | met on the schematic |
-| `injector_mismatch` | at least -3, at most 3 | 1.646 to 2.152 | 2.1524 (tt sample 9) | % | mca_csa_core extracted, rest schematic | `injector`, 30 values | met on the schematic |
-| `peaking_time` | at least 0.7, at most 1.3 | 0.9731 | 0.71592 (x_ss_lowrc_cold) | us | mca_csa_core extracted, rest schematic | `pulse`, 8 values | met on the schematic |
-| `linearity` | at most 1 | 0.01923 | 0.35279 (x_ss_lowrc_cold) | % FS | mca_csa_core extracted, rest schematic | `linearity`, 8 values | met on the schematic |
-| `csa_phase_margin` | at least 60 | 101.8 to 120.3 | 98.438 (ff_hot cdet=5p) | deg | mca_csa_core extracted, rest schematic | `csa_loop`, 24 values | met on the schematic |
-| `power` | at most 270 | 235.2 | 235.22 (tt) | uW | mca_csa_core extracted, rest schematic | `power`, 1 value | met on the schematic |
-| `model_agreement` | at least -3, at most 3 | -0.09067 | -0.090668 (tt) | % | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) | `model`, 1 value | met on the schematic |
+| `enc` | at most 300 | 215.7 | 234.31 (x_ff_highrc_hot) | e- rms | mca_csa_core extracted, rest schematic | `noise`, 8 values | met on the schematic |
+| `enc_typ_stretch` | at most 200 | 215.7 | 215.71 (tt) | e- rms | mca_csa_core extracted, rest schematic | `noise`, 1 value | missed on the schematic (stretch) |
+| `charge_gain_typ` | at least 19.6, at most 20.4 | 20.14 | 20.141 (tt) | mV/fC | mca_csa_core extracted, rest schematic | `pulse`, 1 value | met on the schematic |
+| `charge_gain` | at least 16.32, at most 23.52 | 20.14 | 22.76 (ff_hot) | mV/fC | mca_csa_core extracted, rest schematic | `pulse`, 8 values | met on the schematic |
+| `injector_agreement` | at least -3, at most 3 | 1.157 | 1.2547 (ff_hot) | % | mca_csa_core extracted, rest schematic | `injector`, 8 values | met on the schematic |
+| `injector_mismatch` | at least -3, at most 3 | 0.822 to 1.478 | 1.4784 (tt sample 26) | % | mca_csa_core extracted, rest schematic | `injector`, 30 values | met on the schematic |
+| `peaking_time` | at least 0.7, at most 1.3 | 0.9662 | 0.71207 (x_ss_lowrc_cold) | us | mca_csa_core extracted, rest schematic | `pulse`, 8 values | met on the schematic |
+| `linearity` | at most 1 | 0.02531 | 0.18997 (x_ss_lowrc_cold) | % FS | mca_csa_core extracted, rest schematic | `linearity`, 8 values | met on the schematic |
+| `csa_phase_margin` | at least 60 | 100.6 to 113.5 | 99.581 (ss_hot cdet=1p) | deg | mca_csa_core extracted, rest schematic | `csa_loop`, 24 values | met on the schematic |
+| `power` | at most 270 | 254.3 | 254.3 (tt) | uW | mca_csa_core extracted, rest schematic | `power`, 1 value | met on the schematic |
+| `model_agreement` | at least -3, at most 3 | -0.158 | -0.15801 (tt) | % | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) | `model`, 1 value | met on the schematic |
 | `function` | at most 0 | 0 | 0 (tt) | hits | mca_csa_core extracted, rest schematic | `function`, 8 values | met on the schematic |
 | `function_sequencer` | at most 0 | 0 | 0 (tt) | hits | mca_csa_core extracted, rest schematic; sequencer RTL in Icarus (d_cosim) | `function_seq`, 1 value | met on the schematic |
-| `shaper1_phase_margin` | at least 60 | 86.4 | 81.027 (ff_hot) | deg | mca_csa_core extracted, rest schematic | `shaper_loop`, 8 values | met on the schematic |
-| `shaper2_phase_margin` | at least 60 | 81.27 | 80.301 (ss_hot) | deg | mca_csa_core extracted, rest schematic | `shaper_loop`, 8 values | met on the schematic |
-| `bias_startup` | at most 20 | 0 to 8.105 | 8.8099 (x_ff_highrc_cold tramp=1u) | us | mca_csa_core extracted, rest schematic | `startup`, 16 values | met on the schematic |
-| `channel_startup` | at most 400 | 2.739 to 119.6 | 183.54 (ss_cold tramp=1u) | us | mca_csa_core extracted, rest schematic | `startup`, 16 values | met on the schematic |
+| `shaper1_phase_margin` | at least 60 | 85.09 | 81.491 (ff_hot) | deg | mca_csa_core extracted, rest schematic | `shaper_loop`, 8 values | met on the schematic |
+| `shaper2_phase_margin` | at least 60 | 76.19 | 75.447 (ss_hot) | deg | mca_csa_core extracted, rest schematic | `shaper_loop`, 8 values | met on the schematic |
+| `bias_startup` | at most 20 | 0 to 6.374 | 7.5183 (ss_cold tramp=1u) | us | mca_csa_core extracted, rest schematic | `startup`, 16 values | met on the schematic |
+| `channel_startup` | at most 400 | 3.596 to 145.8 | 181.72 (x_ff_highrc_cold tramp=1u) | us | mca_csa_core extracted, rest schematic | `startup`, 16 values | met on the schematic |
 | `sequencer_bench` | at most 0 | 0 | 0 (tt) | failures | sequencer RTL and the model (Icarus) | `seq_bench`, 1 value | met |
 | `sequencer_reset` | at most 0 | 0 | 0 (tt) | outputs | sequencer RTL and the model (Icarus) | `seq_bench`, 1 value | met |
-| `sequencer_setup_slack` | at least 0 | 75.35 | 75.346 (tt) | ns | sequencer's routed layout (sky130_fd_sc_hd) | `seq_flow`, 1 value | met |
-| `sequencer_hold_slack` | at least 0 | 0.184 | 0.184 (tt) | ns | sequencer's routed layout (sky130_fd_sc_hd) | `seq_flow`, 1 value | met |
+| `sequencer_setup_slack` | at least 0 | 74.4 | 74.403 (tt) | ns | sequencer's routed layout (sky130_fd_sc_hd) | `seq_flow`, 1 value | met |
+| `sequencer_hold_slack` | at least 0 | 0.197 | 0.197 (tt) | ns | sequencer's routed layout (sky130_fd_sc_hd) | `seq_flow`, 1 value | met |
 | `sequencer_route` | at most 0 | 0 | 0 (tt) | violations | sequencer's routed layout (sky130_fd_sc_hd) | `seq_flow`, 1 value | met |
-| `injector_low_charge` | at least -3, at most 3 | 1.893 | 2.1302 (ff_hot) | % | mca_csa_core extracted, rest schematic | `injector`, 8 values | met on the schematic |
+| `injector_low_charge` | at least -3, at most 3 | 1.157 | 1.2547 (ff_hot) | % | mca_csa_core extracted, rest schematic | `injector`, 8 values | met on the schematic |
 | `function_low_threshold` | at most 0 | 0 | 0 (tt) | hits | mca_csa_core extracted, rest schematic | `function`, 8 values | met on the schematic |
 | `function_high_threshold` | at most 0 | 0 | 0 (tt) | hits | mca_csa_core extracted, rest schematic | `function`, 8 values | met on the schematic |
-| `mf_isat_margin` | at least 1.3 | 2.259 | 1.7866 (ss_cold) | nA | mca_csa_core extracted, rest schematic | `pulse`, 8 values | met on the schematic |
-| `mf_isat_margin_mismatch` | at least 1.3 | - | 1.3633 (ss_cold sample 10) | nA | mca_csa_core extracted, rest schematic | `pulse`, 60 values | met on the schematic |
-| `recovery_20fc` | at most 100 | 16.2 | 27.49 (ss_cold) | us | mca_csa_core extracted, rest schematic | `recovery`, 8 values | met on the schematic |
-| `linearity_mismatch` | at most 1 | - | 0.19963 (ss_cold sample 24) | % FS | mca_csa_core extracted, rest schematic | `linearity`, 30 values | met on the schematic |
+| `mf_isat_margin` | at least 1.3 | 2.062 | 1.7398 (x_ff_highrc_cold) | nA | mca_csa_core extracted, rest schematic | `pulse`, 8 values | met on the schematic |
+| `mf_isat_margin_mismatch` | at least 1.3 | - | 1.4765 (ss_cold sample 16) | nA | mca_csa_core extracted, rest schematic | `pulse`, 60 values | met on the schematic |
+| `recovery_20fc` | at most 100 | 19.71 | 27.715 (x_ff_highrc_cold) | us | mca_csa_core extracted, rest schematic | `recovery`, 8 values | met on the schematic |
+| `csa_headroom` | at least 50 | 75.85 | 56.883 (x_ss_lowrc_cold) | mV | mca_csa_core extracted, rest schematic | `recovery`, 8 values | met on the schematic |
+| `linearity_mismatch` | at most 1 | - | 0.1191 (ss_cold sample 28) | % FS | mca_csa_core extracted, rest schematic | `linearity`, 30 values | met on the schematic |
 | `function_high_threshold_mismatch` | at most 0 | - | 0 (ss_cold sample 1) | hits | mca_csa_core extracted, rest schematic | `function`, 30 values | met on the schematic |
-| `scan_enc` | at most 300 | 223.6 | 223.56 (tt) | e- rms | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) | `model`, 1 value | met on the schematic |
+| `scan_enc` | at most 300 | 214 | 213.97 (tt) | e- rms | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) | `model`, 1 value | met on the schematic |
 
 <!-- results:end -->
 
@@ -110,13 +111,23 @@ by `tools/plots.py`.*
 *The drawn core, 47.6 x 54.6 µm (2600 µm², signoff's area figure): M1's 30 fingers with a
 dummy at each end (top), the p- and n-cascodes (right), Mf in its own n-well on `vref` (left),
 the 5 x 5 MIM array with Cinj at the centre and Cf at its four neighbours, `in` on metal 4 in
-a grounded cage under a metal 5 ground plate. Drawn by `tools/layout_png.py` from the GDS that
+a grounded cage under a metal 5 ground plate, a vss line between each unit's top-plate contact
+and its bottom-plate strip. Drawn by `tools/layout_png.py` from the GDS that
 `make layout` builds (the GDS is not committed).*
 
+ENC is an estimate from .noise. The kit's pfet model gives a channel in weak inversion only 52
+to 66 % of its shot noise 2q(I_f + I_r), so the noise bench adds the rest for Mf and Mpz at each
+corner's own operating point (`benches/wi_shot.ngs`, checked on a known answer by
+`tests/noise_test.sh`). Counted in full, ENC is 215.7 e- at tt, where the kit's model alone
+gives 192.6 e-. The bench's post step ranks every device and resistor
+(`noise_rank.txt` beside each run).
+
 The rows that stand open are in `signoff/pending`, with their reasons; CI prints that list.
-The drawn core has its own configuration, `signoff/mca_csa_core.toml` (DRC in KLayout and Magic,
-LVS, extraction, and the row `cinj_cf_ratio`: Cinj/Cf seen from `in` within 1 % of 1/4 at tt,
-ss_cold and ff_hot), whose last sign-off ended in SIGNOFF PASS (0.03 to 0.35 %).
+The drawn core has its own configuration, `signoff/mca_csa_core.toml`: DRC in KLayout and Magic,
+LVS, extraction, and two rows at tt, ss_cold and ff_hot. The row `cinj_cf_ratio` holds Cinj/Cf
+seen from `in` within 1 % of 1/4 (-0.05 to 0.24 % in its last sign-off), and `cinj_unit` holds
+Cinj as drawn, every extracted coupling counted, within 1 % of the kit's unit at the corner
+(0.22 to 0.30 %). That sign-off ended in SIGNOFF PASS.
 
 The core's extraction is the project's (`tools/extract_core.sh`, signoff's `extracted` key):
 Magic's, with one change to a run-time copy of the kit's tech. The kit's tech lists the MIM

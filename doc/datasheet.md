@@ -18,9 +18,14 @@ layers in their place in the plane order; see the README); the other blocks are 
 from their schematics with estimated wire loads, since the channel outside the core is not
 drawn. Each table names the run that made it. The sign-off run of the channel
 (`signoff run signoff/modchargeamp.toml`, 2026-12-25) ended in SIGNOFF PASS, every row met
-and the four planted faults caught; the stretch row of 200 e- at tt is missed (226.1 e-) and
-gates nothing. The drawn core's own sign-off (DRC, LVS, extraction, Cinj/Cf within 1 % of 1/4)
-ended in SIGNOFF PASS. Open items of the design, outside the locked rows (the CSA's rise
+and the five planted faults caught. The stretch row of 200 e- at tt is missed (215.7 e-) and
+gates nothing. The drawn core's own sign-off (DRC, LVS, extraction, Cinj/Cf within 1 % of 1/4,
+and Cinj as drawn within 1 % of the kit's unit) ended in SIGNOFF PASS.
+
+**Noise.** Every ENC figure is an estimate from .noise. The kit's pfet model gives a channel in
+weak inversion only 52 to 66 % of its shot noise 2q(I_f + I_r), so the noise bench adds the
+rest for Mf and Mpz at each corner's own operating point. The figures count that noise in full
+and are 23 e- above the kit's own count at tt (table below). Open items of the design, outside the locked rows (the CSA's rise
 against the architecture's 80 ns budget, the stretch), stand in `signoff/pending`.
 
 ## Block diagram
@@ -105,35 +110,38 @@ From the sign-off run of 2026-12-25 (verdict SIGNOFF PASS); mca_csa_core simulat
 
 | Quantity | Unit | min | typ | max | tt | ss_cold | ss_hot | ff_cold | ff_hot | Run | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Charge gain at the shaper peak, 1 fC | mV/fC | 17.68 | 19.91 | 22.5 | 19.91 | 17.76 | 17.81 | 22.42 | 22.4 | `pulse` | mca_csa_core extracted, rest schematic |
-| Peaking time, 1 fC | us | 0.7159 | 0.9731 | 1.282 | 0.9731 | 1.2 | 1.235 | 0.7455 | 0.7702 | `pulse` | mca_csa_core extracted, rest schematic |
-| ENC, 2 pF and 1 nA detector, from .noise (an estimate) | e- rms | 199 | 226.1 | 259.7 | 226.1 | 221.3 | 242.9 | 212.1 | 233.3 | `noise` | mca_csa_core extracted, rest schematic |
-| Shaper peak at 20 fC | mV | 354.5 | 398.5 | 449.6 | 398.5 | 355.1 | 356.4 | 448.4 | 449.6 | `linearity` | mca_csa_core extracted, rest schematic |
-| Integral non-linearity, 0.5-20 fC | % FS | 0.01355 | 0.01923 | 0.3528 | 0.01923 | 0.03661 | 0.01835 | 0.02972 | 0.02423 | `linearity` | mca_csa_core extracted, rest schematic |
+| Charge gain at the shaper peak, 1 fC | mV/fC | 17.93 | 20.14 | 22.76 | 20.14 | 17.96 | 17.99 | 22.72 | 22.76 | `pulse` | mca_csa_core extracted, rest schematic |
+| Peaking time, 1 fC | us | 0.7121 | 0.9662 | 1.271 | 0.9662 | 1.195 | 1.23 | 0.7377 | 0.7612 | `pulse` | mca_csa_core extracted, rest schematic |
+| ENC, 2 pF and 1 nA detector, from .noise (an estimate), Mf's and Mpz's shot noise in full | e- rms | 200.1 | 215.7 | 234.3 | 215.7 | 217.7 | 232.2 | 203.1 | 217.1 | `noise` | mca_csa_core extracted, rest schematic |
+| ENC as the kit's model alone counts it (Mf's and Mpz's shot noise under-stated) | e- rms | 176.2 | 192.6 | 214 | 192.6 | 192.1 | 213.3 | 177.9 | 197.4 | `noise` | mca_csa_core extracted, rest schematic |
+| Mf's shot noise in the kit's model, share of 2q(I_f + I_r) | ratio | 0.5175 | 0.5818 | 0.6624 | 0.5818 | 0.5473 | 0.6624 | 0.5267 | 0.6186 | `noise` | mca_csa_core extracted, rest schematic |
+| Shaper peak at 20 fC | mV | 359.8 | 404.1 | 457.7 | 404.1 | 359.8 | 360.8 | 456 | 457.7 | `linearity` | mca_csa_core extracted, rest schematic |
+| Integral non-linearity, 0.5-20 fC | % FS | 0.00744 | 0.02531 | 0.19 | 0.02531 | 0.00744 | 0.0129 | 0.04441 | 0.03776 | `linearity` | mca_csa_core extracted, rest schematic |
 | Cinj, one 3.40 um unit, the corner's density and edge | fF | 21.25 | 25.2 | 29.63 | 25.2 | 29.63 | 29.63 | 21.25 | 21.25 | `injector` | mca_csa_core extracted, rest schematic |
 | Injector level step for 20 fC (vinj_hi - vinj_lo) | V | 0.675 | 0.7935 | 0.9413 | 0.7935 | 0.675 | 0.675 | 0.9413 | 0.9413 | `injector` | mca_csa_core extracted, rest schematic |
-| Injector against detector, worst of 1 and 20 fC | % | 1.695 | 1.893 | 2.13 | 1.893 | 1.695 | 1.695 | 2.129 | 2.13 | `injector` | mca_csa_core extracted, rest schematic |
-| Injector against detector at 1 fC | % | 1.695 | 1.893 | 2.13 | 1.893 | 1.695 | 1.695 | 2.129 | 2.13 | `injector` | mca_csa_core extracted, rest schematic |
-| Idle shout (the baseline), 1 nA leakage | V | 0.6515 | 0.829 | 1.036 | 0.829 | 0.6634 | 0.7926 | 0.8934 | 1.022 | `function` | mca_csa_core extracted, rest schematic |
-| Idle shout - vbl | mV | -32.37 | -26.65 | -20.45 | -26.65 | -31.51 | -32.37 | -20.45 | -20.87 | `function` | mca_csa_core extracted, rest schematic |
-| vref - in | mV | -0.9845 | -0.01208 | 0.7332 | -0.01208 | 0.7332 | 0.6477 | -0.8135 | -0.9845 | `pulse` | mca_csa_core extracted, rest schematic |
-| Mf's saturation current, 1 nA flowing | nA | 1.787 | 2.259 | 2.957 | 2.259 | 1.787 | 1.937 | 2.659 | 2.957 | `pulse` | mca_csa_core extracted, rest schematic |
-| CSA recovery to 5 mV after 20 fC | us | 9.998 | 16.2 | 27.49 | 16.2 | 27.49 | 26.44 | 10.44 | 9.998 | `recovery` | mca_csa_core extracted, rest schematic |
-| Second 20 fC peak, 100 us later, against the first | % | -2.821e-05 | 0 | 0 | 0 | 0 | -2.806e-05 | 0 | 0 | `recovery` | mca_csa_core extracted, rest schematic |
-| Peak change over four strobe periods (16 us high, 16 us low) at about 20 fC | % | -0.1423 | 0.02139 | 0.1978 | 0.02139 | -0.08105 | 0.001451 | 0.1978 | -0.1423 | `recovery` | mca_csa_core extracted, rest schematic |
-| CSA phase margin, least over 1, 2 and 5 pF | deg | 98.44 | 101.8 | 105.2 | 101.8 | 105.2 | 104.7 | 99.11 | 98.44 | `csa_loop` | mca_csa_core extracted, rest schematic |
-| Shaper stage 1 / stage 2 phase margin | deg | 81.03 / 80.3 | 86.4 / 81.27 | 90.82 / 83.04 | 86.4 / 81.27 | 90.15 / 81.64 | 88.25 / 80.3 | 83.24 / 81.95 | 81.03 / 80.96 | `shaper_loop` | mca_csa_core extracted, rest schematic |
-| Channel start-up, longest of 1 us and 1 ms ramps | us | 94.62 | 119.6 | 183.5 | 119.6 | 183.5 | 183.1 | 94.62 | 100.3 | `startup` | mca_csa_core extracted, rest schematic |
-| Bias start-up, longest of 1 us and 1 ms ramps | us | 6.85 | 8.105 | 8.81 | 8.105 | 7.031 | 7.35 | 8.046 | 8.772 | `startup` | mca_csa_core extracted, rest schematic |
-| Supply power, idle | uW | 235.2 | 235.2 | 235.2 | 235.2 | - | - | - | - | `power` | mca_csa_core extracted, rest schematic |
-| Model's shaper peak for 5 fC against the transistors' | % | -0.09067 | -0.09067 | -0.09067 | -0.09067 | - | - | - | - | `model` | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) |
-| Threshold scan (model): noise from the S-curve's width | e- rms | 223.6 | 223.6 | 223.6 | 223.6 | - | - | - | - | `model` | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) |
-| Threshold scan (model): gain from the S-curve's 50 % point | mV/fC | 19.9 | 19.9 | 19.9 | 19.9 | - | - | - | - | `model` | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) |
+| Injector against detector, worst of 1 and 20 fC | % | 1.069 | 1.157 | 1.255 | 1.157 | 1.069 | 1.069 | 1.254 | 1.255 | `injector` | mca_csa_core extracted, rest schematic |
+| Injector against detector at 1 fC | % | 1.069 | 1.157 | 1.255 | 1.157 | 1.069 | 1.069 | 1.254 | 1.255 | `injector` | mca_csa_core extracted, rest schematic |
+| Idle shout (the baseline), 1 nA leakage | V | 0.6504 | 0.8285 | 1.036 | 0.8285 | 0.6642 | 0.7934 | 0.891 | 1.019 | `function` | mca_csa_core extracted, rest schematic |
+| Idle shout - vbl | mV | -32.68 | -27.94 | -23.53 | -27.94 | -30.94 | -32.68 | -23.53 | -25.07 | `function` | mca_csa_core extracted, rest schematic |
+| vref - in | mV | 0.9193 | 1.507 | 1.893 | 1.507 | 1.357 | 1.884 | 1.292 | 1.893 | `pulse` | mca_csa_core extracted, rest schematic |
+| Mf's saturation current, 1 nA flowing | nA | 1.74 | 2.062 | 2.429 | 2.062 | 1.823 | 1.999 | 2.199 | 2.429 | `pulse` | mca_csa_core extracted, rest schematic |
+| CSA recovery to 5 mV after 20 fC | us | 14.45 | 19.71 | 27.71 | 19.71 | 26.13 | 24.53 | 15.16 | 14.45 | `recovery` | mca_csa_core extracted, rest schematic |
+| Least V_DS - V_DSAT of the CSA's sources and cascodes, 20 fC and strobe edges | mV | 56.88 | 75.85 | 82.89 | 75.85 | 71.3 | 82.89 | 70.57 | 82.17 | `recovery` | mca_csa_core extracted, rest schematic |
+| Second 20 fC peak, 100 us later, against the first | % | -2.77e-05 | 2.473e-05 | 2.473e-05 | 2.473e-05 | 0 | -2.77e-05 | 2.191e-05 | -2.184e-05 | `recovery` | mca_csa_core extracted, rest schematic |
+| Peak change over four strobe periods (16 us high, 16 us low) at about 20 fC | % | -0.01116 | 0.005191 | 0.005191 | 0.005191 | -0.007904 | -0.003631 | -0.01116 | -0.001229 | `recovery` | mca_csa_core extracted, rest schematic |
+| CSA phase margin, least over 1, 2 and 5 pF | deg | 99.58 | 100.6 | 100.9 | 100.6 | 99.72 | 99.58 | 100.3 | 99.73 | `csa_loop` | mca_csa_core extracted, rest schematic |
+| Shaper stage 1 / stage 2 phase margin | deg | 81.49 / 75.45 | 85.09 / 76.19 | 87.16 / 77.53 | 85.09 / 76.19 | 87.08 / 76.58 | 85.66 / 75.45 | 83.64 / 76.72 | 81.49 / 75.61 | `shaper_loop` | mca_csa_core extracted, rest schematic |
+| Channel start-up, longest of 1 us and 1 ms ramps | us | 113.5 | 145.8 | 181.7 | 145.8 | 158.9 | 152.6 | 130 | 128.7 | `startup` | mca_csa_core extracted, rest schematic |
+| Bias start-up, longest of 1 us and 1 ms ramps | us | 6.084 | 6.374 | 7.518 | 6.374 | 7.518 | 6.564 | 6.423 | 6.084 | `startup` | mca_csa_core extracted, rest schematic |
+| Supply power, idle | uW | 254.3 | 254.3 | 254.3 | 254.3 | - | - | - | - | `power` | mca_csa_core extracted, rest schematic |
+| Model's shaper peak for 5 fC against the transistors' | % | -0.158 | -0.158 | -0.158 | -0.158 | - | - | - | - | `model` | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) |
+| Threshold scan (model): noise from the S-curve's width | e- rms | 214 | 214 | 214 | 214 | - | - | - | - | `model` | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) |
+| Threshold scan (model): gain from the S-curve's 50 % point | mV/fC | 20.12 | 20.12 | 20.12 | 20.12 | - | - | - | - | `model` | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) |
 | Sequencer through d_cosim: hit errors | hits | 0 | 0 | 0 | 0 | - | - | - | - | `function_seq` | mca_csa_core extracted, rest schematic; sequencer RTL in Icarus (d_cosim) |
 | Sequencer through d_cosim: first strobe after the supply ramp | us | 409.9 | 409.9 | 409.9 | 409.9 | - | - | - | - | `function_seq` | mca_csa_core extracted, rest schematic; sequencer RTL in Icarus (d_cosim) |
-| Sequencer through d_cosim: baseline within 1 mV after the supply ramp | us | 163.5 | 163.5 | 163.5 | 163.5 | - | - | - | - | `function_seq` | mca_csa_core extracted, rest schematic; sequencer RTL in Icarus (d_cosim) |
+| Sequencer through d_cosim: baseline within 1 mV after the supply ramp | us | 173.2 | 173.2 | 173.2 | 173.2 | - | - | - | - | `function_seq` | mca_csa_core extracted, rest schematic; sequencer RTL in Icarus (d_cosim) |
 | Sequencer bench: clocks from reset's release to the first strobe | clocks | 4098 | 4098 | 4098 | 4098 | - | - | - | - | `seq_bench` | sequencer RTL and the model (Icarus) |
-| Sequencer, routed: worst setup / hold slack, slow and fast Liberty, 5 % derate | ns | 75.35 / 0.184 | 75.35 / 0.184 | 75.35 / 0.184 | 75.35 / 0.184 | - / - | - / - | - / - | - / - | `seq_flow` | sequencer's routed layout (sky130_fd_sc_hd) |
+| Sequencer, routed: worst setup / hold slack, slow and fast Liberty, 5 % derate | ns | 74.4 / 0.197 | 74.4 / 0.197 | 74.4 / 0.197 | 74.4 / 0.197 | - / - | - / - | - / - | - / - | `seq_flow` | sequencer's routed layout (sky130_fd_sc_hd) |
 
 <!-- corners:end -->
 
@@ -198,13 +206,14 @@ blocks as schematics.
 
 ENC against detector capacitance, 1 to 5 pF with 1 nA, at the five corners: the `noise`
 bench through `make curves` (`signoff sim ... noise --at cdet=1p,...,5p`), from .noise (an
-estimate); extracted core. From `make curves` of 2026-12-25: 194.5-225.9 e- at 1 pF,
-212.1-242.9 at 2 pF (the specification's point), 283.8-315.8 at 5 pF; at tt 17 e- per pF from
-1 to 2 pF and 26 from 4 to 5. The series noise grows with the capacitance: the CSA's fold sink
-gives 48.7 e- at 2 pF and 94.8 at 5 pF, its p source 62.5 at 5 pF (tt, the noise bench's five
-largest contributors), while Mf's 118-122 e- stays. Past
-about 4.4 pF the hot corners (ss_hot 315.8, ff_hot 312.8 e- at 5 pF) exceed 300 e-: the 300 e-
-of the specification holds for detectors up to 4 pF at every corner.
+estimate, Mf's and Mpz's shot noise in full); extracted core. From `make curves` of
+2026-12-25: 188.5-218.4 e- at 1 pF, 203.1-232.2 at 2 pF (the specification's point) and
+265.7-292.6 at 5 pF over the five corners. At tt ENC grows by 14 e- per pF from 1 to 2 pF and by
+22 from 4 to 5, since the series noise grows with the capacitance while Mf's parallel noise
+stays. The worst corner of the sign-off run, x_ff_highrc_hot, was run the same way once
+(`signoff sim ... noise --corner x_ff_highrc_hot --at cdet=1p,...,5p`): 219.5 e- at 1 pF, 234.3
+at 2 pF and 298.2 at 5 pF. The specification's 300 e- therefore holds for detectors up to 5 pF
+at these six corners, with under 1 % to spare at 5 pF.
 
 ![Linearity over 0.5 to 20 fC](img/linearity.png)
 
@@ -273,8 +282,9 @@ strobe's edge, block bench mca_injector_tb at ss_cold). 1 fC is a 39.7 mV step a
 density. The strobe and the injector's controls couple into `in` through at most 5 aF in the
 channel's estimate (0.009 fC a 1.8 V edge, 0.9 % of 1 fC): they lie outside the drawn core,
 and the channel's wiring is not drawn yet. Inside the core, `inj` couples into `in` through
-0.25 fF of wiring (extraction), 1 % of a unit; the injector's agreement with the detector is
-1.7 to 2.1 % over the corners with it (the table above).
+0.064 fF of wiring (extraction), 0.25 % of a unit. The injector's agreement with the detector
+is 1.07 to 1.25 % over the corners with it (the table above), most of it the strobe's
+estimate.
 
 Production test, with the sequencer below:
 
@@ -294,9 +304,10 @@ Production test, with the sequencer below:
 Mf's own charge. In weak inversion the kit's model gives Mf an intrinsic charge between `in`
 and `out` that a step on `out` puts into `in` against Cf's: 0.5 to 1.1 fF less feedback at
 the shaper's frequency (330 kHz), so the gain through the injector, C(in,inj)/C(in,out), sits
-0.35 to 1.1 % above 1/4 (the most at ff_hot; core_ratio bench, `ratio_mf_on_error_pct`). It is
-common to the injector's and the detector's charge, so the agreement above does not see it;
-with Mf held off, the drawn core's ratio is within 0.35 % of 1/4 at tt, ss_cold and ff_hot.
+0.31 to 1.07 % above 1/4 (the most at ff_hot; core_ratio bench, `ratio_mf_on_error_pct`). It is
+common to the injector's and the detector's charge, so the agreement above does not see it.
+With Mf held off, the drawn core's ratio is within 0.24 % of 1/4 at tt, ss_cold and ff_hot, and
+Cinj as drawn is within 0.31 % of the kit's unit (the core's sign-off).
 
 ## Rate and recovery
 
@@ -346,9 +357,8 @@ Timing:
 ```
 
 - After reset the sequencer waits 4096 clocks (409.6 µs) once, longer than the channel's
-  start-up (183.5 µs at most in the table above; 184.1 µs in another sign-off run of the same
-  design): a rising `en` during the wait starts its run when
-  the wait ends.
+  start-up (181.7 µs at most in the table above). A rising `en` during the wait starts its
+  run when the wait ends.
 - Each rising `en` clears `hits` and `done` and starts one run of `n_inj` strobe periods, 16 µs
   high and 16 µs low (160 clocks each). `n_inj` = 0 raises `done` at once.
 - A rising edge counts only when `en` was seen low after the reset's release. An `en` that is
@@ -374,9 +384,9 @@ Figures (the sign-off run; the table of figures above):
   synchroniser, then the 4096-clock wait): 409.8 µs at 10 MHz (`seq_bench`). With the supply
   ramping from 0 and `rst_n` released at the ramp's end, the first strobe reached the
   transistor channel 409.9 µs after the ramp, when its baseline had been within 1 mV of its
-  final value since 163.5 µs (`function_seq` at tt). The same bench at ss_cold, the slowest
-  start-up (`make function-seq-ss-cold`, 2026-12-25, outside CI): baseline within 1 mV at
-  184.0 µs, 1.1e-05 mV from its final value at the first strobe, 0 hit errors.
+  final value since 173.2 µs (`function_seq` at tt). The same bench at ss_cold
+  (`make function-seq-ss-cold`, 2026-12-25, outside CI): baseline within 1 mV at 184.3 µs,
+  0.023 mV from its final value at the first strobe, 0 hit errors.
 - `hit` passes two flip-flops: a hit is counted 2 to 3 clocks (200 to 300 ns) after it
   rises, as `rtl/mca_seq.sv` is written; a hit shorter than a clock period may be missed.
 - Routed on sky130_fd_sc_hd by the kit's stock OpenROAD flow (`seq_flow`): 266 cells after
@@ -397,7 +407,7 @@ comparator's offset. The hysteresis H is a current that `hit` steers into the fi
 load, H = 2 I_h/gm of the input pair: 5.6 to 7.7 mV over the five corners, 5.35 to 7.05 mV
 over 30 seeds at tt and ss_cold (block bench mca_disc_tb, three common modes each). The
 window the function needs is 4.5 to 8.85 mV: at least six sigma of the noise at the
-comparator's input (0.66 to 0.75 mV rms, from the noise bench at tt, ss_cold and ss_hot), and
+comparator's input (0.63 to 0.70 mV rms, from the noise bench at tt, ss_cold and ss_hot), and
 at most a quarter of a femtocoulomb of threshold shift (H/2) at the lowest gain (17.7 mV/fC).
 The offset is 2.7 mV sigma (0.15 fC at 17.7 mV/fC); it moves both trip points alike and is
 part of the threshold's error, which setting `vth` from the idle `shout` does not remove. The
@@ -444,18 +454,18 @@ Its parameters come from transistor runs at the same corner, made by the `model`
 trip points. The model's defaults are the figures of the tt run. It leaves out the
 discriminator's delay and the CSA's own rise (folded into the time constant), takes a charge at
 the next step (up to 25 ns late), and uses the kit's Cinj, where the transistor injector
-gives 1.9 % more at tt (the injector's agreement above).
+gives 1.2 % more at tt (the injector's agreement above).
 
 The `model` bench compares the model's peak for 5 fC with the transistor channel's (row
 `model_agreement`) and runs a threshold scan of 2 fC (200 pulses at each of 17 thresholds,
 noise seed 1), whose S-curve, fitted by probit maximum likelihood, gives the gain from its 50 %
 point and a noise figure from its width (row `scan_enc`). In the sign-off run at tt: the model's
-5 fC peak within -0.091 % of the transistors', the scan's gain 19.90 mV/fC against 19.91 from
-the transistor pulse, and its noise 223.6 e- against 226.1 e- from .noise (the scan's own
-statistical error is about 7.6 e-). Under planted fault 2 (Mf's gate replica sized for ten times
-its current) the ENC from .noise became 458.6 e- and the scan's noise 450.2 e- (the `model` and
-`noise` benches on the patched copy at tt): the model carries the circuit's fault into its
-scans.
+5 fC peak within -0.158 % of the transistors', the scan's gain 20.12 mV/fC against 20.14 from
+the transistor pulse, and its noise 214.0 e- against 215.7 e- from .noise (the scan's own
+statistical error is about 7.2 e-). Under planted fault 2 (Mf's gate replica sized for ten times
+its current) the ENC from .noise became 577.7 e- and the scan's noise 568.1 e- (the `noise` and
+`model` benches of the sign-off run's planted faults, at tt): the model carries the circuit's
+fault into its scans.
 
 The long scan over 0.5 to 20 fC (`make scan`, outside CI; failures are kept in the table):
 
@@ -465,14 +475,14 @@ From `make scan` of 2026-12-25 (the model at tt, its parameters from that run's 
 
 | Charge (fC) | 50 % point below the baseline (mV) | Gain (mV/fC) | Width (e- rms) | Pass |
 |---|---|---|---|---|
-| 0.5 | 7.11 | 19.865 +- 0.053 | 224.7 +- 7.6 | pass |
-| 1 | 17.09 | 19.906 +- 0.027 | 222.0 +- 7.5 | pass |
-| 2 | 36.99 | 19.906 +- 0.013 | 223.9 +- 7.6 | pass |
-| 5 | 96.77 | 19.917 +- 0.005 | 223.1 +- 7.6 | pass |
-| 10 | 196.37 | 19.918 +- 0.003 | 230.6 +- 7.7 | pass |
-| 20 | 395.45 | 19.914 +- 0.001 | 226.8 +- 7.6 | pass |
+| 0.5 | 7.23 | 20.090 +- 0.052 | 214.5 +- 7.3 | pass |
+| 1 | 17.31 | 20.131 +- 0.026 | 212.2 +- 7.2 | pass |
+| 2 | 37.45 | 20.134 +- 0.013 | 212.1 +- 7.2 | pass |
+| 5 | 97.90 | 20.143 +- 0.005 | 212.2 +- 7.2 | pass |
+| 10 | 198.61 | 20.143 +- 0.003 | 219.3 +- 7.3 | pass |
+| 20 | 399.96 | 20.139 +- 0.001 | 218.6 +- 7.3 | pass |
 
-Gain from the slope of the 50 % points over 0.5-20 fC: 19.915 mV/fC; largest deviation from that line 0.010 % of full scale (20 fC).
-Pass: width at most 300 e- rms (the specification's ENC) and gain within 19.6-20.4 mV/fC (the typical band). Model parameters from build/scan/sim/spec/model/tt: gain 19.91 mV/fC, ENC 226.1 e-, trip points 2.82 / -3.78 mV; 200 pulses at each of 17 thresholds, noise seeds 1 to 6 in the order of the charges.
+Gain from the slope of the 50 % points over 0.5-20 fC: 20.140 mV/fC; largest deviation from that line 0.008 % of full scale (20 fC).
+Pass: width at most 300 e- rms (the specification's ENC) and gain within 19.6-20.4 mV/fC (the typical band). Model parameters from build/scan/sim/spec/model/tt: gain 20.14 mV/fC, ENC 215.7 e-, trip points 2.82 / -3.78 mV; 200 pulses at each of 17 thresholds, noise seeds 1 to 6 in the order of the charges.
 
 <!-- scan:end -->
