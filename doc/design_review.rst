@@ -269,7 +269,8 @@ would not see a fault; *low*, a figure or a statement.
        replicas of the extracted core's devices).
      - Sign-off run, ``recovery`` (row ``csa_headroom``): 56.9 (x_ss_lowrc_cold) to 82.9 mV
        over the eight corners (before: -0.6 mV at x_ff_1v7_hot). At the other five crossings
-       (``benches/crossings.toml``): XREC.
+       (``benches/crossings.toml``, ``signoff sim ... recovery``, this design): 62.1 (x_sf) to
+       90.0 mV (x_fs).
    * - D-D Cinj as drawn against the kit's unit
      - medium
      - Wiring adds the same share to Cinj and Cf, so the ratio row cannot see it. Row
