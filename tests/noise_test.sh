@@ -8,28 +8,31 @@ check() { if eval "$2"; then echo "PASS $1"; pass=$((pass+1)); else echo "FAIL $
 work=$(mktemp -d)
 trap '[ -n "${KEEP:-}" ] || rm -rf "$work"' EXIT
 
-# run the ranking on a copy of a case folder; prints its figures, returns its exit code
-rank() { local d=$work/$1; rm -rf "$d"; mkdir -p "$d"; cp "$2"/* "$d"/; shift 2
+# run the ranking on a copy of the known case, with another parts file and edits; prints
+# its figures and returns its exit code
+case_dir=tests/cases/noise_parts_known
+rank() { local d=$work/$1 parts=$2; shift 2; rm -rf "$d"; mkdir -p "$d"; cp "$case_dir"/* "$d"/
+  cp "$parts" "$d/noise_parts.txt"
   for edit in "$@"; do sed -i "$edit" "$d/noise_parts.txt" "$d/run.log"; done
   SIGNOFF_DIR=$d python3 benches/noise_post.py 2>"$d/stderr"; }
 
 echo "== contributor ranking"
-out=$(rank known tests/cases/noise_parts_known); rc=$?
+out=$(rank known $case_dir/noise_parts.txt); rc=$?
 check ranking_known_answer '[ $rc -eq 0 ] && [ "$(echo "$out" | head -5)" = "noise_top1_xch_xcsa_xcore_xmf_e = 100
 noise_top2_detector_e = 70
 noise_top3_xch_xcsa_xcore_xm1_e = 50
 noise_top4_xch_xsh_xpz_xmpz1_e = 30
 noise_top5_xch_xsh_xr1_e = 25" ] && [[ "$out" == *"enc_kit_model_e = 111.47"* ]]'
-out=$(rank swapped tests/cases/noise_parts_swapped); rc=$?
+out=$(rank swapped tests/cases/noise_parts_swapped.txt); rc=$?
 check ranking_other_order '[ $rc -eq 0 ] && [ "$(echo "$out" | head -2)" = "noise_top1_detector_e = 120
 noise_top2_xch_xcsa_xcore_xmf_e = 100" ]'
-out=$(rank garbled tests/cases/noise_parts_known 's/^\(onoise_total_rshot = \).*/\17.0e-O5/'); rc=$?
+out=$(rank garbled $case_dir/noise_parts.txt 's/^\(onoise_total_rshot = \).*/\17.0e-O5/'); rc=$?
 check ranking_refuses_garbled_line '[ $rc -ne 0 ] && grep -q "unparsed line" $work/garbled/stderr'
-out=$(rank missing tests/cases/noise_parts_known '/xcore.x1.msky130_fd_pr__pfet_01v8 = /d'); rc=$?
+out=$(rank missing $case_dir/noise_parts.txt '/xcore.x1.msky130_fd_pr__pfet_01v8 = /d'); rc=$?
 check ranking_refuses_missing_contributor '[ $rc -ne 0 ] && grep -q "contributors sum to" $work/missing/stderr'
-out=$(rank nogen tests/cases/noise_parts_known '/^onoise_total_rgmf /d'); rc=$?
+out=$(rank nogen $case_dir/noise_parts.txt '/^onoise_total_rgmf /d'); rc=$?
 check ranking_refuses_missing_generator '[ $rc -ne 0 ] && grep -q "generator rgmf" $work/nogen/stderr'
-out=$(rank nopeak tests/cases/noise_parts_known '/^noise_v_per_e/d'); rc=$?
+out=$(rank nopeak $case_dir/noise_parts.txt '/^noise_v_per_e/d'); rc=$?
 check ranking_refuses_missing_peak '[ $rc -ne 0 ] && grep -q "no noise_v_per_e" $work/nopeak/stderr'
 
 echo "== full shot noise of Mf (tests/cases/mf_shot_tb.sp at tt)"
