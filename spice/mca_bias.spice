@@ -61,14 +61,17 @@ XRFCP vcpd vcp vss sky130_fd_pr__res_high_po_0p35 l=1000
 XCFCP vdd vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
 
 * ---- vref: the CSA input branch at 2/15 of its currents, closed on itself -------------
-* Every device is the CSA's own at 2/15, counted in the same units (same finger widths),
-* and the sink is fed as the CSA's is: from vbp through a degenerated local reference.
+* M1's and the output branch's devices are the CSA's own at 2/15, counted in the same units
+* (same finger widths), and the sink is fed as the CSA's is: from vbp through a degenerated
+* local reference.
 * Fed from vbn instead, the beta multiplier's own mismatch (MN1 against MP1) moved vref
 * and not in, about 1.6 mV rms of vref - in at tt.
 * MR1: four of M1's thirty 13.33 um fingers (M1 60 uA -> 8 uA), gate on vref.
 XMR1 xr vref vdd vdd sky130_fd_pr__pfet_01v8 w=53.333 l=0.5 nf=4 ad=7.73 as=11.6 pd=55.7 ps=83.5 nrd=0.0054 nrs=0.0054
-* local reference of the sink, the CSA's own: five 1.6/2 pfet units from vbp (5 uA) into
-* one 4/2 nfet diode on 15 x 2 kOhm
+* local reference of the sink, as the CSA's is made: five 1.6/2 pfet units from vbp (5 uA)
+* into one 4/2 nfet diode on 15 x 2 kOhm. The CSA's own runs its 4/2 fingers at 0.83 uA (six
+* fingers, ninety in the sink); at 5 uA a finger here, vref sits 0.9-1.9 mV above in over
+* the corners (pulse bench), which the vgf sink's length already takes in.
 XMRSR rsd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=5 ad=1.39 as=1.86 pd=10.1 ps=13.4 nrd=0.036 nrs=0.036
 XMRSD rsd rsd rsr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 XRRSR rsr vss vss sky130_fd_pr__res_high_po_0p35 l=28.4
@@ -76,7 +79,7 @@ XRRSR rsr vss vss sky130_fd_pr__res_high_po_0p35 l=28.4
 * (bypassed while por is high, below)
 XRRF rsd rsf vss sky130_fd_pr__res_high_po_0p35 l=1000
 XCRF vss rsf vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
-* MRS: two nfet units 4/2 at 5 uA (the CSA's fold sink is fifteen) on 7.5 x 2 kOhm
+* MRS: two nfet units 4/2 at 5 uA on 7.5 x 2 kOhm, 10 uA
 XMRS xr rsf rsn vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036
 XRRS rsn vss vss sky130_fd_pr__res_high_po_0p35 l=13.72
 * MRC: n-cascode copy at 2 uA (8/0.5 at 15 uA -> 1.07/0.5): holds xr at the fold's level,
