@@ -147,12 +147,15 @@ kit under `$PDK_ROOT`, and the `signoff` command):
     make test    # the tests: tool tests, block benches, the core's layout, then signoff run, whole
 
 `.ci/run` is the CI: it installs the Debian packages the project uses, prints
-`signoff/pending` and runs `make test`. Its last whole run on a clean clone of commit 32cac92,
-with an empty HOME, took 635 s on this machine's 8 cores (the `ci: wall time` line it prints)
-and ended in SIGNOFF PASS for both configurations: `signoff/mca_csa_core.toml` and the
-channel (30 of 30 rows, the stretch row missed and printed, gating nothing), the five planted
-faults caught. In a clone outside the project's folder signoff finds no ../shared/lock and
-prints the lock check as not applicable; in the project's folder it passed.
+`signoff/pending` and runs `make test`. Its last whole run was on a clean clone of commit
+2538ea3 with an empty HOME and a copy of the shared folder beside it. It took 479 s on this
+machine's 8 cores (the `ci: wall time` line it prints) and ended in SIGNOFF PASS for both
+configurations, `signoff/mca_csa_core.toml` and the channel. The channel met 31 of 31 rows,
+printed the stretch row as missed (it gates nothing) and caught the five planted faults, and
+the lock check passed. That run's figures match the table above except the start-up times,
+which move by about 1 us between runs of the same design (channel start-up at most 182.9 us in
+the CI run, 181.7 us above). In a clone with no ../shared/lock beside it, signoff prints the
+lock check as not applicable.
 
 `signoff` is the project's sign-off and a tool this project needs: `make test` ends with
 `signoff run` on each configuration in `signoff/` (the channel is `signoff/modchargeamp.toml`,

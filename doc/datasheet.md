@@ -170,24 +170,25 @@ From `make crossings` of 2026-12-25 (`signoff sim benches/crossings.toml`, every
 
 | Block | Bench | Row | Limit | `ss_lowrc_cold` | `ff_highrc_cold` | `ff_highrc_hot` | `ff_1v7_hot` | `ss_1v9_cold` | `ss_lowrc_hot` | `sf` | `fs` | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| mca_bias | `startup` | `bias_startup` | at most 20 | 7.6375 | 8.8109 | 6.8498 | 9.051 | 5.3728 | 7.7869 | 5.4554 | 10.962 | met at every crossing |
-| mca_bias | `startup` | `channel_startup` | at most 400 | 114.73 | 134.52 | 139.98 | 100.34 | 174.89 | 107.44 | 104.02 | 165.39 | met at every crossing |
-| mca_csa_core | `csa_loop` | `csa_phase_margin` | at least 60 | 100.02 | 104.7 | 104.25 | 98.564 | 105.32 | 99.405 | 101.25 | 102.42 | met at every crossing |
-| mca_csa_core, mca_shaper | `pulse` | `charge_gain_typ` | at least 19.6, at most 20.4 | 22.504 | 17.683 | 17.728 | 22.295 | 17.809 | 22.491 | 19.824 | 19.982 | typical-corner row: not judged here |
-| mca_csa_core, mca_shaper | `pulse` | `charge_gain` | at least 16.32, at most 23.52 | 22.504 | 17.683 | 17.728 | 22.295 | 17.809 | 22.491 | 19.824 | 19.982 | met at every crossing |
-| mca_csa_core, mca_shaper | `pulse` | `peaking_time` | at least 0.7, at most 1.3 | 0.71592 | 1.2464 | 1.282 | 0.77403 | 1.1954 | 0.74028 | 0.9845 | 0.96461 | met at every crossing |
-| mca_csa_core, mca_shaper | `pulse` | `mf_isat_margin` | at least 1.3 | 2.3022 | 2.0902 | 2.2889 | 2.9217 | 1.8256 | 2.5978 | 2.6034 | 1.959 | met at every crossing |
-| mca_shaper | `shaper_loop` | `shaper1_phase_margin` | at least 60 | 83.15 | 90.817 | 89.01 | 80.823 | 90.278 | 80.83 | 86.528 | 86.201 | met at every crossing |
-| mca_shaper | `shaper_loop` | `shaper2_phase_margin` | at least 60 | 80.874 | 83.854 | 82.522 | 81.848 | 81.924 | 79.807 | 81.991 | 81.758 | met at every crossing |
+| mca_bias | `startup` | `bias_startup` | at most 20 | 6.3273 | 7.1376 | 6.5079 | 6.5918 | 6.5385 | 5.9877 | 6.5189 | 6.9812 | met at every crossing |
+| mca_bias | `startup` | `channel_startup` | at most 400 | 113.64 | 182.14 | 178.74 | 126.59 | 160.24 | 112.09 | 138.04 | 149.75 | met at every crossing |
+| mca_csa_core | `csa_loop` | `csa_phase_margin` | at least 60 | 100.86 | 99.851 | 99.692 | 100.39 | 99.913 | 100.56 | 100.14 | 100.71 | met at every crossing |
+| mca_csa_core, mca_shaper | `pulse` | `charge_gain_typ` | at least 19.6, at most 20.4 | 22.747 | 17.929 | 17.969 | 22.657 | 17.991 | 22.758 | 20.102 | 20.162 | typical-corner row: not judged here |
+| mca_csa_core, mca_shaper | `pulse` | `charge_gain` | at least 16.32, at most 23.52 | 22.747 | 17.929 | 17.969 | 22.657 | 17.991 | 22.758 | 20.102 | 20.162 | met at every crossing |
+| mca_csa_core, mca_shaper | `pulse` | `peaking_time` | at least 0.7, at most 1.3 | 0.71207 | 1.2367 | 1.271 | 0.77059 | 1.1905 | 0.7377 | 0.97036 | 0.96458 | met at every crossing |
+| mca_csa_core, mca_shaper | `pulse` | `mf_isat_margin` | at least 1.3 | 2.3013 | 1.7398 | 1.911 | 2.3865 | 1.8636 | 2.5797 | 2.053 | 2.0601 | met at every crossing |
+| mca_shaper | `shaper_loop` | `shaper1_phase_margin` | at least 60 | 83.794 | 87.159 | 85.579 | 83.058 | 87.082 | 82.329 | 85.256 | 85.064 | met at every crossing |
+| mca_shaper | `shaper_loop` | `shaper2_phase_margin` | at least 60 | 75.977 | 77.535 | 76.217 | 77.573 | 76.472 | 75.615 | 76.162 | 76.575 | met at every crossing |
 | mca_disc | `function` | `function` | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met at every crossing |
 | mca_disc | `function` | `function_low_threshold` | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met at every crossing |
 | mca_disc | `function` | `function_high_threshold` | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met at every crossing |
-| mca_injector | `injector` | `injector_agreement` | at least -3, at most 3 | 2.0294 | 1.7956 | 1.7938 | 2.0286 | 1.7919 | 2.03 | 1.8936 | 1.8921 | met at every crossing |
-| mca_injector | `injector` | `injector_low_charge` | at least -3, at most 3 | 2.0294 | 1.7956 | 1.7938 | 2.0286 | 1.7919 | 2.03 | 1.8936 | 1.8921 | met at every crossing |
-| channel | `noise` | `enc` | at most 300 | 198.99 | 237.51 | 259.75 | 234.15 | 221.35 | 220.74 | 236.43 | 217.53 | met at every crossing |
-| channel | `linearity` | `linearity` | at most 1 | 0.35279 | 0.013548 | 0.018256 | 0.093321 | 0.010077 | 0.22442 | 0.040457 | 0.0076848 | met at every crossing |
-| channel | `recovery` | `recovery_20fc` | at most 100 | 14.674 | 17.881 | 17.419 | 10.222 | 26.011 | 13.306 | 12.862 | 20.973 | met at every crossing |
-| channel | `power` | `power` | at most 270 | 268.08 | 187.99 | 222.55 | 282.08 | 210.05 | 318.56 | 229.68 | 240.68 | typical-corner row: not judged here |
+| mca_injector | `injector` | `injector_agreement` | at least -3, at most 3 | 1.1543 | 1.1686 | 1.1744 | 1.1541 | 1.1662 | 1.156 | 1.1565 | 1.1566 | met at every crossing |
+| mca_injector | `injector` | `injector_low_charge` | at least -3, at most 3 | 1.1543 | 1.1686 | 1.1744 | 1.1541 | 1.1662 | 1.156 | 1.1565 | 1.1566 | met at every crossing |
+| channel | `noise` | `enc` | at most 300 | 200.08 | 219.93 | 234.31 | 216.43 | 219.1 | 215.42 | 214.57 | 217.29 | met at every crossing |
+| channel | `linearity` | `linearity` | at most 1 | 0.18997 | 0.041212 | 0.047428 | 0.34894 | 0.024367 | 0.26861 | 0.031314 | 0.024902 | met at every crossing |
+| channel | `recovery` | `recovery_20fc` | at most 100 | 14.679 | 27.715 | 26.066 | 14.971 | 24.74 | 13.477 | 20.842 | 18.676 | met at every crossing |
+| channel | `recovery` | `csa_headroom` | at least 50 | 56.883 | 65.514 | 76.623 | 77.358 | 75.479 | 89.683 | 62.066 | 89.955 | met at every crossing |
+| channel | `power` | `power` | at most 270 | 291.68 | 202.98 | 239.18 | 305.35 | 226.94 | 345.2 | 249.25 | 259.36 | typical-corner row: not judged here |
 
 <!-- crossings:end -->
 
