@@ -36,7 +36,7 @@ test: test-tools blocks layout signoff
 test-tools:
 	tclsh tests/capcalc_test.tcl
 	bash tests/tools_test.sh
-	bash tests/noise_test.sh
+	bash tests/bench_test.sh
 
 # each bench at each corner in its own folder, JOBS at a time; any failure fails the target
 JOBS ?= $(shell nproc)

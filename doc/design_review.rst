@@ -231,7 +231,7 @@ would not see a fault; *low*, a figure or a statement.
        2q(I_f + I_r) over the corners. The noise bench adds the rest for Mf and for Mpz from a
        replica set to each device's operating point at the corner (``benches/wi_shot.ngs``), a
        generator that carries no DC and loads no node; the model bench counts the same.
-     - ``tests/noise_test.sh`` (``make test``): Mf alone at a set bias, the bench's total
+     - ``tests/bench_test.sh`` (``make test``): Mf alone at a set bias, the bench's total
        1.000 of 2q(I_f + I_r), a doubled generator 2.000 (fails the 2 % check), a missing
        node fails. Sign-off run, ``noise``: 215.7 e- at tt (192.6 on the kit's count), 234.3
        at x_ff_highrc_hot (214.0).
@@ -240,14 +240,14 @@ would not see a fault; *low*, a figure or a statement.
      - ngspice 45 takes a resistor's ``temp=27`` as 327 K in noise. Every generator's resistor
        is scaled from its own noise measured at 1 MOhm (``benches/noise_gen.ngs``).
      - Sign-off run, ``noise`` at tt: detector 78.3 e- (80.8 with ``temp=27``); the known
-       answer of ``tests/noise_test.sh`` holds within 0.0001 %.
+       answer of ``tests/bench_test.sh`` holds within 0.0001 %.
    * - D-A2 contributor ranking incomplete
      - medium
      - The post step (``benches/noise_post.py``) ranks every device and resistor: parallel
        units, a resistor's body and heads, an extracted device's fingers (named from the
        schematic by their nets) and each added generator with its device; it fails unless the
        parts add up in quadrature to the total within 0.1 %.
-     - ``tests/noise_test.sh``: two known cases in both orders, and a garbled line, a missing
+     - ``tests/bench_test.sh``: two known cases in both orders, and a garbled line, a missing
        device, a missing generator and a missing peak each fail. Sign-off run at tt: Mf 146.6,
        detector 78.3, M1 69.1, RSS 44.4, R1 44.1, MSINK 37.1, Mpz 32.6, MPL 32.0, R3 31.2 e-
        (``noise_rank.txt``), the sum within 3e-10 % of the total.
@@ -268,7 +268,9 @@ would not see a fault; *low*, a figure or a statement.
        MPC over two 20 fC charges and four strobe periods, the cascodes through bench-side
        replicas of the extracted core's devices).
      - Sign-off run, ``recovery`` (row ``csa_headroom``): 56.9 (x_ss_lowrc_cold) to 82.9 mV
-       over the eight corners (before: -0.6 mV at x_ff_1v7_hot). At the other five crossings
+       over the eight corners (before: -0.6 mV at x_ff_1v7_hot); ``tests/bench_test.sh``: each
+       replica's V_DSAT and current equal the device's own, and a replica with drain and source
+       swapped fails. At the other five crossings
        (``benches/crossings.toml``, ``signoff sim ... recovery``, this design): 62.1 (x_sf) to
        90.0 mV (x_fs).
    * - D-D Cinj as drawn against the kit's unit

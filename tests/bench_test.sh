@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Tests of the noise bench's own measurements: full shot noise and the contributor ranking
+# Tests of the benches' own measurements: full shot noise, the contributor ranking, the cascode replicas
 set -u
 cd "$(dirname "$0")/.."
 root=$PWD
@@ -36,15 +36,17 @@ out=$(rank nopeak $case_dir/noise_parts.txt '/^noise_v_per_e/d'); rc=$?
 check ranking_refuses_missing_peak '[ $rc -ne 0 ] && grep -q "no noise_v_per_e" $work/nopeak/stderr'
 
 echo "== full shot noise of Mf (tests/cases/mf_shot_tb.sp at tt)"
-# run the known-answer deck against a project tree; prints ratio, or nothing on an error
-shot() { local d=$work/$1 tree=$2 deck=$3
+# run a known-answer deck at tt against a project tree; fails on an ngspice error
+deck() { local d=$work/$1 tree=$2 deck=$3
   mkdir -p "$d"; tools/kit_header.sh tt > "$d/kit.spice" || return 1
   printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n' > "$d/.spiceinit"
   # put the kit in and the project's folder for $ROOT, as a sign-off run does
   { head -n 1 "$deck"; echo ".include kit.spice"; tail -n +2 "$deck" | sed "s|\$ROOT|$tree|g"; } > "$d/run.sp"
   (cd "$d" && ngspice -b run.sp > run.log 2>&1) || return 1
-  grep -qiE '^error|no such' "$d/run.log" && return 1
-  sed -n 's/^ratio = \([-+0-9.eE]*\)$/\1/p' "$d/run.log"; }
+  ! grep -qiE '^error|no such' "$d/run.log"; }
+# a figure the deck printed, or nothing
+figure() { sed -n "s/^$2 = \([-+0-9.eE]*\)\$/\1/p" "$work/$1/run.log"; }
+shot() { deck "$@" && figure "$1" ratio; }
 within() { awk -v r="$1" -v t="$2" 'BEGIN { exit !(r != "" && r - 1 < t && 1 - r < t) }'; }
 
 ratio=$(shot known "$root" tests/cases/mf_shot_tb.sp)
@@ -60,6 +62,22 @@ check shot_noise_catches_factor_two '[ -n "$ratio" ] && ! within "$ratio" 0.02'
 sed 's/^set wi_d = d$/set wi_d = nonode/' tests/cases/mf_shot_tb.sp > "$work/no_node.sp"
 ratio=$(shot no_node "$root" "$work/no_node.sp"); rc=$?
 check shot_noise_refuses_missing_node '[ $rc -ne 0 ] || [ -z "$ratio" ]'
+
+echo "== cascode replicas of the recovery bench (tests/cases/cascode_replica_tb.sp at tt)"
+# the replica's V_DSAT and current against the real device's, within 0.1 %
+agree() { awk -v a="$1" -v b="$2" 'BEGIN { exit !(a != "" && b != "" && b != 0 && (a/b - 1)^2 < 1e-6) }'; }
+replica_ok() { local r=$1 f; for f in nc_vdsat nc_id pc_vdsat pc_id; do
+    agree "$(figure $r ${f/_/_replica_})" "$(figure $r $f)" || return 1; done; }
+deck replica "$root" tests/cases/cascode_replica_tb.sp; rc=$?
+echo "n-cascode V_DSAT $(figure replica nc_vdsat) V, replica $(figure replica nc_replica_vdsat) V"
+check replica_matches_device '[ $rc -eq 0 ] && replica_ok replica'
+sed 's/^encd rncd 0 out 0 1$/encd rncd 0 fold 0 1/; s/^encs rncs 0 fold 0 1$/encs rncs 0 out 0 1/' \
+  tests/cases/cascode_replica_tb.sp > "$work/swapped.sp"
+deck replica_swapped "$root" "$work/swapped.sp"; rc=$?
+check replica_catches_swapped_drain_and_source '[ $rc -eq 0 ] && ! replica_ok replica_swapped'
+sed 's/^encg rncg 0 vcn 0 1$/encg rncg 0 nonode 0 1/' tests/cases/cascode_replica_tb.sp > "$work/nonode.sp"
+deck replica_nonode "$root" "$work/nonode.sp"; rc=$?
+check replica_refuses_missing_node '[ $rc -ne 0 ] || ! replica_ok replica_nonode'
 
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]

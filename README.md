@@ -118,7 +118,7 @@ and its bottom-plate strip. Drawn by `tools/layout_png.py` from the GDS that
 ENC is an estimate from .noise. The kit's pfet model gives a channel in weak inversion only 52
 to 66 % of its shot noise 2q(I_f + I_r), so the noise bench adds the rest for Mf and Mpz at each
 corner's own operating point (`benches/wi_shot.ngs`, checked on a known answer by
-`tests/noise_test.sh`). Counted in full, ENC is 215.7 e- at tt, where the kit's model alone
+`tests/bench_test.sh`). Counted in full, ENC is 215.7 e- at tt, where the kit's model alone
 gives 192.6 e-. The bench's post step ranks every device and resistor
 (`noise_rank.txt` beside each run).
 
@@ -185,9 +185,9 @@ with the klayout module, `$PYTHON_EXE` here). These targets run outside CI.
 | `layout/` | `mca_csa_core.tcl`, the drawn core: one Magic script from the kit's generators |
 | `rtl/` | `mca_model.sv` (the channel's real-number model) and `mca_seq.sv` (the test-mode sequencer) |
 | `flow/` | `mca_seq/`: the sequencer's configuration, constraints and timing report for the stock OpenROAD flow |
-| `benches/` | the sign-off benches, one plain ngspice deck each (`pulse`, `noise`, `linearity`, `injector`, `csa_loop`, `shaper_loop`, `startup`, `power`, `function`, `recovery`, `function_seq` with its Icarus wrapper, and the core's `core_ratio`), their post steps, the command benches `model` (`model.py` with its decks and Icarus bench), `seq_bench` and `seq_flow`, and `crossings.toml` |
+| `benches/` | the sign-off benches, one plain ngspice deck each (`pulse`, `noise`, `linearity`, `injector`, `csa_loop`, `shaper_loop`, `startup`, `power`, `function`, `recovery`, `function_seq` with its Icarus wrapper, and the core's `core_ratio`), their post steps, the noise bench's shot-noise scripts (`channel_shot`, `wi_shot`, `noise_gen`), the command benches `model` (`model.py` with its decks and Icarus bench), `seq_bench` and `seq_flow`, and `crossings.toml` |
 | `benches/blocks/` | block design benches: discriminator, injector, the CSA's step and its loop by Tian's method, the baseline's terms |
 | `signoff/` | the two configurations, the locked limits, the core's own limits and `pending` |
 | `tools/` | the capacitor helper `capcalc.tcl`, the kit header and block-bench runner, the core's extraction, the generators of the results tables, the crossings table, the scan table, the plots, the S-curve plot and the layout picture, the tabulators of seed runs |
-| `tests/` | the helper's test, the tools' test, planted faults (`tests/faults/`) |
+| `tests/` | the capacitor helper's test, the tools' test, the benches' own measurements (`bench_test.sh`: full shot noise, the noise ranking, the cascode replicas) with their cases (`tests/cases/`), planted faults (`tests/faults/`) |
 | `doc/` | `datasheet.md`, `design-notes.md` (each design failure, cause and fix), `design_review.rst` (the one review table: each case, its severity, its fix and the run that covers it), `img/` |
