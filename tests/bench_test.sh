@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Tests of the benches' own measurements: full shot noise, the contributor ranking, the cascode replicas
+# Tests of the benches' own measurements: shot noise, ranking, cascode replicas, Cinj as drawn
 set -u
 cd "$(dirname "$0")/.."
 root=$PWD
@@ -78,6 +78,27 @@ check replica_catches_swapped_drain_and_source '[ $rc -eq 0 ] && ! replica_ok re
 sed 's/^encg rncg 0 vcn 0 1$/encg rncg 0 nonode 0 1/' tests/cases/cascode_replica_tb.sp > "$work/nonode.sp"
 deck replica_nonode "$root" "$work/nonode.sp"; rc=$?
 check replica_refuses_missing_node '[ $rc -ne 0 ] || ! replica_ok replica_nonode'
+
+echo "== Cinj as drawn, core_ratio on a stand-in core (tests/cases/core_stub.spice at tt)"
+# the core_ratio deck with the stand-in core in place of the drawn one
+ratio_deck() { { echo "core_ratio on a stand-in core"; echo ".param vdd=1.8"; cat "$1"
+    tail -n +2 benches/core_ratio.sp; } > "$2"; }
+# within a tolerance in percentage points: 0.01 for Cinj against the kit's unit, 0.05 for the
+# ratio, whose Cf side also holds Mf's own capacitance between in and out
+near() { awk -v a="$1" -v b="$2" -v t="$3" 'BEGIN { exit !(a != "" && (a - b)^2 < t^2) }'; }
+ratio_deck tests/cases/core_stub.spice "$work/core.sp"
+deck core "$root" "$work/core.sp"; rc=$?
+echo "cinj_error_pct $(figure core cinj_error_pct), ratio_error_pct $(figure core ratio_error_pct)"
+check core_cinj_known_coupling '[ $rc -eq 0 ] && near "$(figure core cinj_error_pct)" 0.992 0.01 && near "$(figure core ratio_error_pct)" 0.992 0.05'
+sed 's/^CCPL in inj 0.25f$/CCPL in out 0.25f/' tests/cases/core_stub.spice > "$work/stub_out.spice"
+ratio_deck "$work/stub_out.spice" "$work/core_out.sp"
+deck core_out "$root" "$work/core_out.sp"; rc=$?
+echo "coupling on out instead: cinj_error_pct $(figure core_out cinj_error_pct), ratio_error_pct $(figure core_out ratio_error_pct)"
+check core_cinj_other_plate '[ $rc -eq 0 ] && near "$(figure core_out cinj_error_pct)" 0 0.01 && near "$(figure core_out ratio_error_pct)" -0.247 0.05'
+grep -v '^XCI1 ' tests/cases/core_stub.spice | sed 's/^\.subckt mca_csa_core /.subckt mca_csa_cor /' > "$work/stub_none.spice"
+ratio_deck "$work/stub_none.spice" "$work/core_none.sp"
+deck core_none "$root" "$work/core_none.sp"; rc=$?
+check core_cinj_refuses_missing_core '[ $rc -ne 0 ] || [ -z "$(figure core_none cinj_error_pct)" ]'
 
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]
