@@ -280,7 +280,8 @@ would not see a fault; *low*, a figure or a statement.
        against ``ca (3.4 + dw)^2`` at the corner, within 1 %); in's metal4 taken off Cinj's
        bottom-plate margin and a vss line between each unit's contact and strap.
      - Core sign-off (row ``cinj_unit``): 0.25, 0.22, 0.30 % at tt, ss_cold, ff_hot (+0.99 % at
-       tt before); in to inj 0.064 fF (0.25 before).
+       tt before); in to inj 0.064 fF (0.25 before). ``tests/bench_test.sh``: on a stand-in core
+       with 0.25 fF from in to inj the bench prints +0.992 %, and 0.000 % with it on out.
    * - D-E1 a reset with en held high started a run
      - high
      - The en synchroniser resets high, so a run needs en seen low after reset.

@@ -189,5 +189,5 @@ with the klayout module, `$PYTHON_EXE` here). These targets run outside CI.
 | `benches/blocks/` | block design benches: discriminator, injector, the CSA's step and its loop by Tian's method, the baseline's terms |
 | `signoff/` | the two configurations, the locked limits, the core's own limits and `pending` |
 | `tools/` | the capacitor helper `capcalc.tcl`, the kit header and block-bench runner, the core's extraction, the generators of the results tables, the crossings table, the scan table, the plots, the S-curve plot and the layout picture, the tabulators of seed runs |
-| `tests/` | the capacitor helper's test, the tools' test, the benches' own measurements (`bench_test.sh`: full shot noise, the noise ranking, the cascode replicas) with their cases (`tests/cases/`), planted faults (`tests/faults/`) |
+| `tests/` | the capacitor helper's test, the tools' test, the benches' own measurements (`bench_test.sh`: full shot noise, the noise ranking, the cascode replicas, Cinj as drawn) with their cases (`tests/cases/`), planted faults (`tests/faults/`) |
 | `doc/` | `datasheet.md`, `design-notes.md` (each design failure, cause and fix), `design_review.rst` (the one review table: each case, its severity, its fix and the run that covers it), `img/` |
