@@ -25,7 +25,9 @@ and Cinj as drawn within 1 % of the kit's unit) ended in SIGNOFF PASS.
 **Noise.** Every ENC figure is an estimate from .noise. The kit's pfet model gives a channel in
 weak inversion only 52 to 66 % of its shot noise 2q(I_f + I_r), so the noise bench adds the
 rest for Mf and Mpz at each corner's own operating point. The figures count that noise in full
-and are 23 e- above the kit's own count at tt (table below). Open items of the design, outside the locked rows (the CSA's rise
+and are 23 e- above the kit's own count at tt (table below). The shaper's OTA input pairs sit
+in moderate inversion (gm/Id about 17 at tt), where the kit gives 0.62 of 2qI in a
+single-device run, as channel-noise theory expects there, so they keep the kit's figure. Open items of the design, outside the locked rows (the CSA's rise
 against the architecture's 80 ns budget, the stretch), stand in `signoff/pending`.
 
 ## Block diagram
