@@ -148,12 +148,12 @@ kit under `$PDK_ROOT`, and the `signoff` command):
 
 `.ci/run` is the CI: it installs the Debian packages the project uses, prints
 `signoff/pending` and runs `make test`. Its last whole run was on a clean clone of commit
-2538ea3 with an empty HOME and a copy of the shared folder beside it. It took 479 s on this
+35cb189 with an empty HOME and a copy of the shared folder beside it. It took 303 s on this
 machine's 8 cores (the `ci: wall time` line it prints) and ended in SIGNOFF PASS for both
 configurations, `signoff/mca_csa_core.toml` and the channel. The channel met 31 of 31 rows,
 printed the stretch row as missed (it gates nothing) and caught the five planted faults, and
 the lock check passed. That run's figures match the table above except the start-up times,
-which move by about 1 us between runs of the same design (channel start-up at most 182.9 us in
+which move by about 1 us between runs of the same design (channel start-up at most 182.0 us in
 the CI run, 181.7 us above). In a clone with no ../shared/lock beside it, signoff prints the
 lock check as not applicable.
 
