@@ -26,7 +26,7 @@ XM2 d2 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=4
 * load's channel noise at 2.3 x 4kT gm, and the degeneration halves the mirror's output
 * noise current (each load ~35 e- undegenerated). 150 kOhm cost OTA1 its linearity: while
 * the CSA's edge pulls s1 70 mV down, the pair steers the whole tail into d1, and the drop
-* across the diode side's resistor pushed M1 out of saturation (0.88 % FS at
+* across the diode side's resistor pushed M1 out of saturation (0.80 % FS at
 * x_ss_lowrc_cold). The output nfet has another density, so a few mV of systematic offset
 * stay, inside the loop.
 XM3 d1 d1 n3 vss sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
