@@ -58,7 +58,12 @@ cprobe shout 0 5p
 * hit's load: the sequencer's synchroniser input
 chit hit 0 20f
 
-xch in vinj_lo vinj_hi strobe vth vbl hit shout vdd 0 mca_channel
+* the range pin, a static CMOS input: normal range at 0, high range at 1 (--at rng=1)
+.param rng=0
+vrng prng 0 {rng*vdd}
+rrng prng rng 1k
+
+xch in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd 0 mca_channel
 
 * the sequencer's tester pins, 10 ns edges
 vrstn prstn 0 pwl(0 0 {tup} 0 {tup+10n} {vdd})

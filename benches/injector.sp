@@ -36,7 +36,12 @@ chit hit 0 20f
 * the corner's temperature as a voltage, for the thermal voltage of Mf's law
 btemp ntemp 0 v=temper
 
-xch in vinj_lo vinj_hi strobe vth vbl hit shout vdd 0 mca_channel
+* the range pin, a static CMOS input: normal range at 0, high range at 1 (--at rng=1)
+.param rng=0
+vrng prng 0 {rng*vdd}
+rrng prng rng 1k
+
+xch in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd 0 mca_channel
 
 .control
 save v(xch.shi) v(ncinj)

@@ -18,6 +18,9 @@ vhi phi 0 0.09
 rhi phi vinj_hi 1k
 chi vinj_hi 0 100p
 vst pst 0 0
+* the range pin, normal range
+vrng prng 0 0
+rrng prng rng 1k
 rst pst strobe 1k
 vvth pth 0 0.3
 rth pth vth 10k
@@ -28,7 +31,8 @@ chit hit 0 20f
 * mca_channel, as wired in spice/mca_channel.spice
 xbias vdd 0 vbn vbp vcn vcp vgf vbl mca_bias
 xinj strobe vinj_lo vinj_hi inj vdd 0 mca_injector
-xcsa in out inj vdd 0 vbn vbp vcn vcp vgf vbl mca_csa
+xrange rng vgf rngp rngn vgfx vdd 0 mca_range
+xcsa in out inj vdd 0 vbn vbp vcn vcp vgf vbl vgfx rngp rngn mca_csa
 xdisc vth shi vbn hit vdd 0 mca_disc
 xriso shi shout 0 sky130_fd_pr__res_high_po_0p35 l=19.5
 cwinj inj 0 3f
@@ -36,6 +40,9 @@ cwout out 0 8f
 cwshi shi 0 8f
 cwsh shout 0 10f
 cwbn vbn 0 10f
+cwrp rngp 0 5f
+cwrn rngn 0 5f
+cwgx vgfx 0 5f
 cwbp vbp 0 10f
 cwgf vgf 0 10f
 cwbl vbl 0 10f

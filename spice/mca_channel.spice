@@ -3,10 +3,11 @@
 * layout). Pins and their use: the datasheet, Pins. vbl is vref brought out, not the
 * baseline: set vth from the idle shout.
 
-.subckt mca_channel in vinj_lo vinj_hi strobe vth vbl hit shout vdd vss
+.subckt mca_channel in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd vss
 XBIAS vdd vss vbn vbp vcn vcp vgf vbl mca_bias
 XINJ strobe vinj_lo vinj_hi inj vdd vss mca_injector
-XCSA in out inj vdd vss vbn vbp vcn vcp vgf vbl mca_csa
+XRANGE rng vgf rngp rngn vgfx vdd vss mca_range
+XCSA in out inj vdd vss vbn vbp vcn vcp vgf vbl vgfx rngp rngn mca_csa
 XSH out vbl vgf vbn vbp shi vdd vss mca_shaper
 XDISC vth shi vbn hit vdd vss mca_disc
 * pin isolation of the shaper output: 20 kOhm against a ~5 pF probe is a 0.1 us filter on
@@ -26,6 +27,10 @@ CWBN vbn vss 10f
 CWBP vbp vss 10f
 CWGF vgf vss 10f
 CWBL vbl vss 10f
+* range control to the core
+CWRP rngp vss 5f
+CWRN rngn vss 5f
+CWGX vgfx vss 5f
 * Coupling from the strobe (and the injector's controls, which swing with it) into in:
 * 5 aF, the layout's budget under grounded shielding (second review of the plan, case 1:
 * 0.25 fF would inject 0.45 fC, 45% of a 1 fC test charge).

@@ -2,8 +2,8 @@
 * A parent: included by the benches, never listed in signoff. Sink 75 uA at fold = M1 60 uA
 * + output branch 15 uA (tt). vbn: bias diode 4/2 at 5 uA; vbp: 1.6/2 pfet units at 1 uA.
 
-.subckt mca_csa in out inj vdd vss vbn vbp vcn vcp vgf vref
-Xcore in out inj fold pld vdd vss vcn vcp vgf vref mca_csa_core
+.subckt mca_csa in out inj vdd vss vbn vbp vcn vcp vgf vref vgfx rngp rngn
+Xcore in out inj fold pld vdd vss vcn vcp vgf vref vgfx rngp rngn mca_csa_core
 
 * fold sink, 75 uA: ninety fingers of 4/2 over fifteen 25 um res_high_po units in parallel
 * (1.6 kOhm, 0.12 V), biased by the local reference below (a 1:15 copy, each unit at 5 uA as
