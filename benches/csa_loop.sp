@@ -9,7 +9,10 @@ modchargeamp csa_loop bench: phase margin of the CSA loop for detector capacitan
 vdd vdd 0 {vdd}
 * detector model, its capacitance swept by the row (1, 2 and 5 pF)
 .param cdet=2p
-.param cf_model={4*sw_cap_mim_ca*(3.4+sw_cap_mim_dw*1e6)*(3.4+sw_cap_mim_dw*1e6)}
+* the range pin (static CMOS, through 1 kOhm): normal range at 0, high range at 1 (--at rng=1)
+.param rng=0
+* Cf: 4 units in the normal range, 16 in the high range
+.param cf_model={(4+12*rng)*sw_cap_mim_ca*(3.4+sw_cap_mim_dw*1e6)*(3.4+sw_cap_mim_dw*1e6)}
 * Cf of the model, carried into the AC results as the magnitude of a source
 vcfm ncfm 0 dc 0 ac {cf_model*1e15}
 cdet in 0 {cdet}
@@ -34,7 +37,10 @@ chit hit 0 20f
 * the corner's temperature as a voltage, for the thermal voltage of Mf's law
 btemp ntemp 0 v=temper
 
-xch in vinj_lo vinj_hi strobe vth vbl hit shout vdd 0 mca_channel
+vrng prng 0 {rng*vdd}
+rrng prng rng 1k
+
+xch in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd 0 mca_channel
 
 .control
 save v(xch.out) v(ncfm)
@@ -53,7 +59,9 @@ let t100k = tmag[80]
 let t1m = tmag[120]
 meas ac fc when tmag=1 fall=1
 meas ac phc find tph at=fc
-let pm_deg = 180 + phc
+* wrap the phase into (-180, 180]: cph can carry a whole turn from below the crossover
+let phw = phc - 360*floor((phc + 180)/360)
+let pm_deg = 180 + phw
 let cf_est_ff = cfb*1e15
 let gfn = gf*1e9
 echo "csa_cf_model_ff = $&cf_est_ff"

@@ -42,10 +42,17 @@ vrng prng 0 {rng*vdd}
 rrng prng rng 1k
 
 xch in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd 0 mca_channel
+.csparam rngv={rng}
 
 .control
 save v(xch.shi) v(ncinj)
-foreach q 1 20
+* test charges: 1 and 20 fC, in the high range 4 and 20 fC (the level window stops near 20 fC)
+set charges = ( 1 20 )
+if rngv > 0.5
+  set charges = ( 4 20 )
+end
+echo inj_charges = $charges
+foreach q $charges
   foreach path 1 0
     alterparam qfc = $q
     alterparam via_inj = $path

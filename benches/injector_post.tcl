@@ -33,8 +33,12 @@ puts [format "cinj_helper_ff = %.5f" $c_helper]
 puts [format "cinj_helper_vs_deck_pct = %.5f" $diff_pct]
 if {abs($diff_pct) > 0.1} { fail [format "the helper's Cinj %.4f fF and the deck's %.4f fF differ by %.3f%%" $c_helper $c_deck $diff_pct] }
 
+# the charges the deck ran, from its own line
+if {![regexp -line {^inj_charges = ([0-9 ]+)$} $text -> charges] || [llength $charges] < 2} {
+    fail "no 'inj_charges' list in run.log"
+}
 set worst 0.0
-foreach q {1 20} {
+foreach q $charges {
     set step [figure inj_step_v_q$q]
     set qdet [figure inj_charge_fc_q$q]
     set pi [figure inj_peak_inj_mv_q$q]

@@ -33,6 +33,7 @@ vrng prng 0 {rng*vdd}
 rrng prng rng 1k
 
 xch in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd 0 mca_channel
+.csparam rngv={rng}
 
 .control
 save v(xch.shi)
@@ -44,6 +45,13 @@ let q[2] = 2
 let q[3] = 5
 let q[4] = 10
 let q[5] = 20
+* the high range's full scale is four times the normal range's: 2 to 80 fC
+let charge_scale = 1
+if rngv > 0.5
+  let q = 4*q
+  let charge_scale = 4
+end
+echo "charge_scale = $&charge_scale"
 let i = 0
 while i < 6
   let amp = q[i]*1e-15/5e-9

@@ -40,7 +40,12 @@ rth pth vth 10k
 cprobe shout 0 5p
 chit hit 0 20f
 
-xch in vinj_lo vinj_hi strobe vth vbl hit shout vdd 0 mca_channel
+* the range pin, a static CMOS input: normal range at 0, high range at 1 (--at rng=1)
+.param rng=0
+vrng prng 0 {rng*vdd}
+rrng prng rng 1k
+
+xch in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd 0 mca_channel
 
 .control
 set num_threads=1

@@ -41,7 +41,8 @@ circbyline vvth pth 0 0.3
 circbyline rth pth vth 10k
 circbyline cprobe shout 0 5p
 circbyline chit hit 0 20f
-circbyline xch in g vinj_lo vinj_hi strobe vth vbl hit shout vdd 0 mca_channel_g
+circbyline vrng rng 0 0
+circbyline xch in g vinj_lo vinj_hi strobe vth vbl hit shout rng vdd 0 mca_channel_g
 circbyline .end
 save v(g) i(vti)
 foreach cd 1 2 5

@@ -1,0 +1,52 @@
+modchargeamp rate bench: mean input current above the leakage that each range holds with the CSA output inside its swing
+* A DC current irate adds to the detector's 1 nA: the mean signal current of a high photon
+* rate. Mf carries it at V_SD = -U_T ln(1 - I/(n I_sat)), so out falls slowly and then
+* runs away near n I_sat - I_leak. rate_current_*_na: the current at which out has fallen by
+* 200 mV, one full-scale pulse's swing in either range (20 fC on 100.8 fF, 80 fC on 403 fF).
+.include spice/mca_csa.spice
+.include spice/mca_channel.spice
+
+vdd vdd 0 {vdd}
+.csparam vsup={vdd}
+* detector model and the mean signal current
+cdet in 0 2p
+ileak 0 in 1n
+irate 0 in dc 0
+* tester pins
+vlo plo 0 0.05
+rlo plo vinj_lo 1k
+clo vinj_lo 0 100p
+vhi phi 0 0.09
+rhi phi vinj_hi 1k
+chi vinj_hi 0 100p
+vst pst 0 0
+rst pst strobe 1k
+vvth pth 0 0.3
+rth pth vth 10k
+* range pin, set per sweep below
+vrng prng 0 0
+rrng prng rng 1k
+cpad shout 0 1p
+chit hit 0 20f
+
+xch in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd 0 mca_channel
+
+.control
+save v(xch.out)
+
+* sweep the normal range, then the high range
+dc irate 0 4n 0.01n
+let drop = v(xch.out)[0] - v(xch.out)
+meas dc inorm when drop=0.2 cross=1
+let rn = inorm*1e9
+set rate_n = "$&rn"
+alter vrng dc = $&vsup
+dc irate 0 16n 0.02n
+let drop = v(xch.out)[0] - v(xch.out)
+meas dc ihigh when drop=0.2 cross=1
+let rate_current_high_na = ihigh*1e9
+let rate_current_normal_na = $rate_n
+echo "rate_current_normal_na = $&rate_current_normal_na"
+echo "rate_current_high_na = $&rate_current_high_na"
+.endc
+.end
