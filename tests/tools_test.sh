@@ -21,5 +21,33 @@ out=$(env -u PDK_ROOT tools/extract_core.sh 2>&1); rc=$?
 check extract_core_refuses_without_kit '[ $rc -ne 0 ] && [[ "$out" == *"PDK_ROOT is not set"* ]]'
 out=$(python3 tools/crossings_table.py /dev/null 2>&1); rc=$?
 check crossings_table_fails_without_its_runs_or_markers '[ $rc -ne 0 ] && [[ "$out" == *"crossings_table:"* ]]'
+# results table: min and max only where a quantity ran at all eight corners
+tmp=$(mktemp -d)
+out=$(RESULTS_RUN=$tmp python3 - 2>&1 <<'PY'
+import sys
+sys.path.insert(0, "tools")
+import results_table as rt
+net = "schematic"
+row_bench = {r["name"]: r["figure"].split(".")[0] for r in rt.rows_from_config()}
+power = [(c, 300.0 - 10 * i, net) for i, c in enumerate(rt.ALL_CORNERS)]
+for order in (power, power[::-1]):
+    vals = {"power_corners": order, "model_agreement": [("tt", -0.158, net)],
+            "charge_gain": [(c, 20.0, net) for c in rt.ALL_CORNERS[:-1]]}
+    for line in rt.datasheet(vals, "today", "PASS", row_bench).splitlines():
+        if line.startswith(("| Supply power", "| Model's shaper peak", "| Charge gain")):
+            print(" ".join(c.strip() for c in line.split("|")[3:6]))
+PY
+)
+rc=$?
+check results_table_spans_every_corner_in_both_orders '[ $rc -eq 0 ] && [ "$(grep -c "^230 300 300$" <<< "$out")" -eq 2 ]'
+check results_table_one_corner_row_has_no_min_max '[ $rc -eq 0 ] && [ "$(grep -c "^- -0.158 -$" <<< "$out")" -eq 2 ]'
+check results_table_seven_corners_have_no_min_max '[ $rc -eq 0 ] && [ "$(grep -c "^- 20 -$" <<< "$out")" -eq 2 ]'
+out=$(RESULTS_RUN=$tmp python3 tools/results_table.py /dev/null /dev/null 2>&1); rc=$?
+check results_table_fails_without_a_run '[ $rc -ne 0 ] && [[ "$out" == *"no $tmp/report.json"* ]]'
+mkdir -p "$tmp/spec" && echo '{"verdict": "PASS", "checks": {"spec": {"items": []}}}' > "$tmp/report.json"
+printf '| Row | Limit |\n|---|---|\n| x | 1 |\n' > "$tmp/spec/table.md"
+out=$(RESULTS_RUN=$tmp python3 tools/results_table.py /dev/null /dev/null 2>&1); rc=$?
+check results_table_refuses_a_garbled_table '[ $rc -ne 0 ] && [[ "$out" == *"spec/table.md has columns"* ]]'
+rm -rf "$tmp"
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]
