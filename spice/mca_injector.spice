@@ -1,12 +1,4 @@
 * mca_injector: test-charge injector of the modchargeamp channel
-* strobe high -> inj = vhi, low -> inj = vlo; Q = Cinj (vhi - vlo), Cinj one unit in the core.
-* Level window: vlo 0-0.1 V, vhi <= 1.0 V.
-* Break-before-make: each NOR waits for the other gate's nfet control (its last to turn off);
-* weak NOR pull-ups (L = 0.5) make a slow make and a fast break: gap 0.23-0.50 ns.
-* Transmission gates are lvt: a plain-Vt pair leaves a dead band near 0.9-1.05 V at ss 1.7 V
-* 0 C (DR10). No device here touches the CSA input; in layout, shield the rail-to-rail nets
-* (strobe sb s phi_hi phi_lo en_hi en_hi_b en_lo en_lo_b) from it.
-* Sizes in um (scale 1e-6). Junctions: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
 
 * Static CMOS inverter, plain Vt: logic only, no accuracy role.
 .subckt mca_injector_inv a y vdd vss wn=0.42 wp=0.84
@@ -35,6 +27,8 @@ CWm m vss 1f
 XIB1 strobe sb vdd vss mca_injector_inv wn=0.42 wp=0.84
 XIB2 sb s vdd vss mca_injector_inv wn=0.42 wp=0.84
 * non-overlap: cross-coupled NORs with the far end of each control chain fed back
+* Each NOR waits for the other gate's nfet control, the last to turn off. The weak NOR
+* pull-ups make a slow make and a fast break: gap 0.23-0.50 ns.
 XNH sb en_lo phi_hi vdd vss mca_injector_nor2
 XNL s en_hi phi_lo vdd vss mca_injector_nor2
 * control chains: each drives one TG (two lvt gates, ~2 fF) plus 2 fF wire; minimum inverters
@@ -42,6 +36,9 @@ XIH1 phi_hi en_hi_b vdd vss mca_injector_inv wn=0.42 wp=0.84
 XIH2 en_hi_b en_hi vdd vss mca_injector_inv wn=0.42 wp=0.84
 XIL1 phi_lo en_lo_b vdd vss mca_injector_inv wn=0.42 wp=0.84
 XIL2 en_lo_b en_lo vdd vss mca_injector_inv wn=0.42 wp=0.84
+* Level window: vlo 0-0.1 V, vhi up to 1.1 V. The gates are lvt because a plain-Vt pair left
+* a dead band near 0.9-1.05 V at ss 1.7 V 0 C (DR10); the lvt pair conducts over the whole
+* window at ss_cold (block bench mca_injector_tb).
 * TG_hi: vhi -> inj. W=1: peak Ron 16 kOhm (at 0.95 V, ss 1.7 V 0 C), tau ~0.6 ns on ~37 fF,
 * far inside the 100 ns settling budget, while keeping the gate-to-inj overlap near 0.3 fF.
 * nfet lvt at minimum L (0.15) for the most conductance per gate area.
@@ -53,6 +50,8 @@ XMPH vhi en_hi_b inj vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 XMNL vlo en_lo inj vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 nf=1
 XMPL vlo en_lo_b inj vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 nf=1
 * estimated wire loads to vss (estimates until the block is drawn)
+* In layout, shield the rail-to-rail nets (strobe sb s phi_hi phi_lo en_hi en_hi_b en_lo
+* en_lo_b) from the CSA input.
 CWsb sb vss 2f
 CWs s vss 2f
 CWph phi_hi vss 2f

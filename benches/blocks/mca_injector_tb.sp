@@ -1,13 +1,14 @@
-mca_injector design bench: settling, non-overlap and injected charge for four level pairs
-* Four copies of the injector share one strobe source; each has its own tester pins, supply
-* and load. Pairs: p1 vlo=0 vhi=1.0 (20 fC and more, top of the window), p2 vlo=0.05
+mca_injector design bench: settling, non-overlap and injected charge for five level pairs
+* Five copies of the injector share one strobe source; each has its own tester pins, supply
+* and load. Pairs: p1 vlo=0 vhi=1.1 (the widest step of the window), p2 vlo=0.05
 * vhi=0.0897 (1 fC at typ), p3 vlo=0.1 vhi=0.9, p4 vlo=0.1 vhi=0.95 (the gates' highest on-resistance,
-* ~16 kOhm at ss 1.7 V 0 C, lies near 0.95 V).
+* ~16 kOhm at ss 1.7 V 0 C, lies near 0.95 V), p5 vlo=0.1 vhi=1.1 (the window's top corner,
+* both levels at their highest).
 * Strobe: logic level 0..vdd, 2 ns edges, through 1 kOhm; rises at 0.2 us, falls at 1.202 us.
 * Tester pins: ideal level -> 1 kOhm -> block pin, 100 pF to ground at the block pin.
 * Load: Cinj = kit cap_mim_m3_1 w=3.4 l=3.4 from inj (bottom plate c1) to a 0.85 V source (the
 * CSA's virtual ground, top plate c0), plus the 0.7 fF bottom-plate estimate from inj to vss.
-* Figures (suffix _p1.._p4 per pair):
+* Figures (suffix _p1.._p5 per pair):
 *  settle_rise_ns / settle_fall_ns: strobe 50% to the last time inj is off its final level
 *    (taken just before the next edge) by more than 0.1% of the step |vhi - vlo|
 *  overlap_ns: time both TGs conduct; a TG counts as conducting from the first of its two
@@ -43,28 +44,32 @@ Cpb inj 0 0.7f
 Vcsa vtop 0 0.85
 .ends inj_load
 
-X1 sts inj1 vt1 inj_load lo=0 hi=1.0
+X1 sts inj1 vt1 inj_load lo=0 hi=1.1
 X2 sts inj2 vt2 inj_load lo=0.05 hi=0.0897
 X3 sts inj3 vt3 inj_load lo=0.1 hi=0.9
 X4 sts inj4 vt4 inj_load lo=0.1 hi=0.95
+X5 sts inj5 vt5 inj_load lo=0.1 hi=1.1
 * the levels as nodes for the .control section
 Vl1 l1 0 0
-Vh1 h1 0 1.0
+Vh1 h1 0 1.1
 Vl2 l2 0 0.05
 Vh2 h2 0 0.0897
 Vl3 l3 0 0.1
 Vh3 h3 0 0.9
 Vl4 l4 0 0.1
 Vh4 h4 0 0.95
+Vl5 l5 0 0.1
+Vh5 h5 0 1.1
 
 .options reltol=1e-5 vntol=1e-8 abstol=1e-15 chgtol=1e-19 method=trap
 
 .control
-save ncinj x1.vddl l1 h1 l2 h2 l3 h3 l4 h4
+save ncinj x1.vddl l1 h1 l2 h2 l3 h3 l4 h4 l5 h5
 save x1.st inj1 x1.xi.en_hi x1.xi.en_hi_b x1.xi.en_lo x1.xi.en_lo_b v.x1.vcsa#branch v.x1.vdd#branch
 save x2.st inj2 x2.xi.en_hi x2.xi.en_hi_b x2.xi.en_lo x2.xi.en_lo_b v.x2.vcsa#branch v.x2.vdd#branch
 save x3.st inj3 x3.xi.en_hi x3.xi.en_hi_b x3.xi.en_lo x3.xi.en_lo_b v.x3.vcsa#branch v.x3.vdd#branch
 save x4.st inj4 x4.xi.en_hi x4.xi.en_hi_b x4.xi.en_lo x4.xi.en_lo_b v.x4.vcsa#branch v.x4.vdd#branch
+save x5.st inj5 x5.xi.en_hi x5.xi.en_hi_b x5.xi.en_lo x5.xi.en_lo_b v.x5.vcsa#branch v.x5.vdd#branch
 tran 10p 1.8u 0 50p
 meas tran vddv find v(x1.vddl) at=0.1u
 meas tran cinjf find v(ncinj) at=0.1u
@@ -75,7 +80,7 @@ echo "cinj_ff = $&cinjf"
 let smax = 0
 let omax = -1e9
 let cemax = 0
-foreach k 1 2 3 4
+foreach k 1 2 3 4 5
   meas tran lo$k find v(l$k) at=0.1u
   meas tran hi$k find v(h$k) at=0.1u
   let tol = 1e-3*abs(hi$k - lo$k)
