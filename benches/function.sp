@@ -1,12 +1,4 @@
 modchargeamp function bench: discriminator hits for test charges above and below thresholds near both ends of the 0.5-20 fC range, through the injector and the detector
-* Whole channel as transistors. Baseline read as a tester reads it: shout (20 kOhm, 5 pF
-* probe) in an operating point with the 1 nA leakage on (DR5); vth = baseline - Qth x 20
-* mV/fC through 10 kOhm.
-* Thresholds near both ends of the range (second review of the plan, case 4):
-*   Qth 1 fC: 0.5 fC (no hit), 2 fC (one hit); Qth 16 fC: 12 fC (no hit), 20 fC (one hit)
-* Each charge through the injector and through the detector, one a transient (DR9).
-* Errors: missed or false rising edges of hit, plus one for hit high before the charge or at
-* the end. hit_idle_vbl_vth_v: hit's idle level were vth set from vbl (1 fC below it).
 .include spice/mca_csa.spice
 .include spice/mca_channel.spice
 

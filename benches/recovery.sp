@@ -1,12 +1,4 @@
 modchargeamp recovery bench: two 20 fC charges 100 us apart through the whole channel (design review DR9)
-* Two 20 fC charges 100 us apart (t = 5, 105 us): the second must find the CSA back at its
-* baseline (Mf drains Cf at I_sat - I_leak). Then four strobe periods (16 us high, 16 us
-* low) from 205 us at vinj_hi = 0.75 V (about 20 fC): each falling edge returns -Q before
-* 20 fC has drained at the slow corners. Pins and loads as in pulse.
-* recover_us: to the last time out is over 5 mV from its baseline; pair_error_pct:
-* (peak2 - peak1)/peak1; train_error_pct: worst (train_k - train1)/train1.
-* headroom_*_mv: the least V_DS - V_DSAT of the CSA's fold sink, p source and both cascodes
-* over the run (at rest, both charges, every strobe edge); headroom_min_mv is the least of all.
 .include spice/mca_csa.spice
 .include spice/mca_channel.spice
 

@@ -1,13 +1,4 @@
 * mca_disc: discriminator of the modchargeamp channel
-* pfet_01v8_lvt pair on diode loads (M3, M4) with a cross-coupled pair (M5, M6) at
-* alpha = 2/3: gains about 5, never latches; differential-to-single-ended stage (M7-M10);
-* inverter to hit. hit is high when inp > inn beyond the hysteresis.
-* Hysteresis: hit steers I_h (MH, 1/5 of a tail unit) into the load node holding the present
-* decision: H = 2 I_h/gm1, about 6.6 mV at tt. Load mismatch moves both trip points alike
-* (offset), not the window; a latching load spread H by 2.4 mV sigma.
-* All currents from vbn (nfet 1/2 at vbn: 1.06 uA at tt); 10.3 uA in all at tt. Matched
-* devices are separate instances of one unit (sky130 V_T depends on W).
-* Junctions: one finger ad = as = 0.29 W, pd = ps = 2 (W + 0.29); two fingers share the drain.
 
 .subckt mca_disc inp inn vbn hit vdd vss
 
@@ -19,6 +10,7 @@ XMB1 pb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 XMB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 nf=1
 
 * --- first stage --------------------------------------------------------------------------
+* Matched devices are separate instances of one unit, since the kit's V_T depends on W.
 * tail: 7 units -> about 7.3 uA; most of the budget (gm of the pair: speed, and H = 2 I_h/gm1)
 XMT1 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 nf=1
 XMT2 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 nf=1
@@ -52,6 +44,9 @@ XM6A a b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=
 XM6B a b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 nf=1
 
 * --- hysteresis ---------------------------------------------------------------------------
+* I_h is steered into the load node that holds the present decision, so H = 2 I_h/gm1 (about
+* 6.6 mV at tt) and load mismatch moves both trip points alike. A latching load spread H by
+* 2.4 mV sigma.
 * I_h: 5 pfet units in series at pb -> about 1/5 of a unit (0.21 uA at tt); from the tail's
 * unit so I_h/I_tail holds over process; 5 units put H mid-window at the nominal corners
 XMH1 h1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 nf=1

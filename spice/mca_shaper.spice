@@ -1,12 +1,4 @@
 * mca_shaper: pole-zero network and CR-RC^2 shaper of the modchargeamp channel
-* Stage 1 (CR): Cpz || Mpz into OTA1, R1 || C1 in feedback. Stage 2 (RC^2): one OTA,
-* multiple feedback, two real poles at tau, gain -3.36: 20 mV/fC at t_peak = 2 tau. A 20 ns
-* output RC (Rf, Co) band-limits OTA2's wideband noise.
-* Every C is a single plate or the unit plate, so the RC products track (DR2). Every R of
-* a time constant is res_high_po 1.41 um wide: the kit narrows poly by the transistors'
-* poly CD, 3.4 % at 0.35 um (peaking 1.314 us at ff, high RC, 70 C), 0.8 % at 1.41 um.
-* Built of its own subcircuits so shaper_loop opens each OTA's loop with these very cells.
-* Sizes in um (scale 1e-6).
 
 * ---- two-stage Miller OTA ---------------------------------------------------------------
 * inp, inn: inputs (pfet lvt pair, common mode near vref: 0.7-1.1 V over corners);
@@ -159,6 +151,9 @@ CWS1 s1 vss 10f
 .ends mca_shaper_pz
 
 * ---- stage 1 feedback: R1 || C1 ----------------------------------------------------------
+* Every time-constant resistor here is res_high_po 1.41 um wide. The kit narrows poly by the
+* transistors' poly CD, 3.4 % at 0.35 um (peaking 1.314 us at ff, high RC, 70 C) and 0.8 % at
+* 1.41 um. Every C is a single plate or the unit plate, so the RC products track (DR2).
 * C1: one 19.69 um plate, 0.79 pF at typ (edge share 1.5%), so the gain follows C1 alone
 * (DR1); top plate on the summing node s1.
 * R1: 0.416 MOhm (tau1 = R1 C1 = 0.324 us at typ). R1's noise is a current into s1, so it
@@ -206,6 +201,7 @@ XCO shout vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 .ends mca_shaper_of
 
 * ---- the shaper ---------------------------------------------------------------------------
+* Keep the stages as separate subcircuits: shaper_loop opens each OTA's loop with these cells.
 .subckt mca_shaper csa vref vgf vbn vbp shout vdd vss
 XPZ csa s1 vgf vref vss mca_shaper_pz
 XA1 vref s1 st1 vbp vdd vss mca_shaper_ota
