@@ -1,24 +1,7 @@
-# modchargeamp: charge-sensitive amplifier and shaper channel on sky130A.
-# Tools the project needs on the machine: ngspice (45), signoff, Magic, netgen, KLayout, tclsh,
-# python3, patch, rsync (sky130A under PDK_ROOT).
-#   make sim      the whole channel at typical: pulse, noise, injector, power, function
-#   make test     the project's tests: capacitor helper, block benches, the core's layout, signoff run
-#   make blocks   the block design benches (benches/blocks) at the five corners
-#   make signoff  signoff run, whole, on each configuration in signoff/
-#   make results  the README's table of results, from the last make signoff (tools/results_table.py)
-#   make plots    the README's plots, from the last make signoff's decks (tools/plots.py, matplotlib)
-#   make layout   the drawn CSA core's GDS (Magic, layout/mca_csa_core.tcl) and its extraction
-#   make layout-png the datasheet's picture of the drawn core (tools/layout_png.py, klayout module)
-#   make curves   the datasheet's ENC against detector capacitance (1-5 pF) at the five corners,
-#                 outside CI (build/curves/enc_cdet_CORNER.log; make plots draws it)
-#   make function-seq-ss-cold  the function_seq bench at ss_cold, outside CI: the sequencer's
-#                 4096-clock wait against the channel's slowest start-up (the design review, DR9)
-#   make seq      the sequencer's self-checking bench (Icarus) and its stock flow (OpenROAD), through signoff sim
-#   make crossings every bench at the crossings (benches/crossings.toml and the sign-off's own),
-#                 outside CI, and the datasheet's table of them (tools/crossings_table.py)
-#   make scan     the model's threshold scans over 0.5-20 fC at tt: build/scan/scan_table.md, put
-#                 in the datasheet (tools/scan_table.py), and doc/img/model_scurve.png
-#                 (tools/scan_plot.py, matplotlib: PLOT_PYTHON)
+# modchargeamp: charge-sensitive amplifier and shaper channel on sky130A
+# Tools: ngspice 45 with d_cosim, signoff, Icarus Verilog (iverilog), Yosys, OpenROAD with its
+# flow scripts under FLOW_HOME, Magic, netgen, KLayout, tclsh, python3, patch, rsync, and the
+# sky130A kit under PDK_ROOT
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
@@ -57,7 +40,7 @@ pending:
 	@cat signoff/pending
 
 signoff:
-	@set -e; for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
+	@set -e; mkdir -p build; for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)' ; done
 
@@ -83,16 +66,20 @@ crossings:
 seq:
 	signoff sim signoff/modchargeamp.toml seq_bench seq_flow --out build/seq
 
-# the noise bench at 1-5 pF; signoff sim exits non-zero on the stretch row, so a run counts as
-# failed only when a value is missing or ngspice failed
+# the noise bench at 1-5 pF at the five corners and the crossings kept as corners; signoff sim
+# exits non-zero on the stretch row, so a run counts as failed only when a value is missing or
+# ngspice failed
+CURVE_CORNERS := $(CORNERS) $(shell sed -n 's/^name = "\(x_[a-z0-9_]*\)"/\1/p' signoff/modchargeamp.toml)
+CURVES_DIR ?= build/curves
+CURVES_FLAGS ?=
 curves:
-	@set -e; mkdir -p build/curves; for c in $(CORNERS); do echo "== curves $$c"; \
-	  signoff sim signoff/modchargeamp.toml noise --corner $$c --samples 0 -j $(JOBS) \
-	    --at cdet=1p,2p,3p,4p,5p --out build/curves/enc_cdet_$$c > build/curves/enc_cdet_$$c.log 2>&1 || true; \
-	  grep -E '^noise ' build/curves/enc_cdet_$$c.log | sed -E 's/: .*[ ,]enc_e=([-0-9.e+]+).*/: enc_e=\1/'; \
-	  if [ "$$(grep -cE '^noise .*enc_e=' build/curves/enc_cdet_$$c.log)" != 5 ] || \
-	     grep -qE 'not measured|ngspice: Error' build/curves/enc_cdet_$$c.log; then \
-	    echo "curves: the noise bench did not run at $$c (build/curves/enc_cdet_$$c.log)"; exit 1; fi; done
+	@set -e; mkdir -p $(CURVES_DIR); for c in $(CURVE_CORNERS); do echo "== curves $$c"; \
+	  signoff sim signoff/modchargeamp.toml noise --corner $$c --samples 0 -j $(JOBS) $(CURVES_FLAGS) \
+	    --at cdet=1p,2p,3p,4p,5p --out $(CURVES_DIR)/enc_cdet_$$c > $(CURVES_DIR)/enc_cdet_$$c.log 2>&1 || true; \
+	  grep -E '^noise ' $(CURVES_DIR)/enc_cdet_$$c.log | sed -E 's/: .*[ ,]enc_e=([-0-9.e+]+).*/: enc_e=\1/'; \
+	  if [ "$$(grep -cE '^noise .*enc_e=' $(CURVES_DIR)/enc_cdet_$$c.log)" != 5 ] || \
+	     grep -qE 'not measured|ngspice: Error' $(CURVES_DIR)/enc_cdet_$$c.log; then \
+	    echo "curves: the noise bench did not run at $$c ($(CURVES_DIR)/enc_cdet_$$c.log)"; exit 1; fi; done
 
 # the row runs at tt only; this is the one run of the wait against the slowest start-up
 function-seq-ss-cold: layout
