@@ -48,6 +48,10 @@ def fail(msg):
     sys.exit(1)
 
 
+def progress(msg):
+    print("crossings_table: " + msg, flush=True)
+
+
 def load(path):
     with open(os.path.join(ROOT, path), "rb") as fh:
         cfg = tomllib.load(fh)
@@ -98,6 +102,7 @@ def main():
         if not os.path.exists(path):
             fail("no %s: run 'make crossings' first" % path)
         tables[c["name"]] = table(path)
+        progress("read %s (%d rows)" % (path, len(tables[c["name"]])))
     rows = [r for r in cfg["spec"] if not r.get("stretch") and "samples" not in r]
     when = time.strftime("%Y-%m-%d", time.gmtime(max(os.path.getmtime(
         os.path.join(RUN, c["name"], "spec", "table.md")) for c in crossings)))
@@ -137,6 +142,7 @@ def main():
                 block, bench, r["name"], lim, " | ".join(cells), verdict))
     out += ["", END]
     replace_between(sheet, BEGIN, END, "\n".join(out))
+    progress("wrote the table of %d crossings in %s" % (len(crossings), sheet))
 
 
 if __name__ == "__main__":

@@ -1,14 +1,5 @@
 #!/usr/bin/env bash
-# mca_csa_core's extraction for sign-off (the `extracted` key of its cell): Magic's own
-# capacitance extraction of build/layout/mca_csa_core.gds, with one change to the kit's tech,
-# made in a run-time copy under build/pex: the MIM plate layers take their place in the
-# extraction's plane order (cap1 between metal3 and metal4, cap2 between metal4 and metal5).
-# The kit's tech lists them last ("purposely put out of order"), so metal4 over a MIM's top
-# plate is extracted as coupling to the bottom plate (84 aF/um2 and its fringe), although the
-# top plate lies between the two and the kit's MIM model already holds the plate's area and
-# edge: 0.49 fF on each unit (0.425 fF of in-to-inj where 0.064 fF is wiring).
-# Writes build/pex/mca_csa_core.spice, the flat netlist with the schematic's port order.
-# Usage: tools/extract_core.sh   (from the project's root, after make layout)
+# mca_csa_core's extraction for sign-off
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 : "${PDK_ROOT:?PDK_ROOT is not set}"

@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the README's plots from the decks of the last whole sign-off run (the CSA core from
-its extraction, the other cells from their schematics).
-
-Re-runs, in build/plots/, copies of the decks that `signoff run signoff/modchargeamp.toml`
-wrote under build/signoff/modchargeamp/spec/ (the same netlists, kit header and corner),
-with one line added before .endc that writes the waveforms, and draws:
-  doc/img/pulse_corners.png   shaper output for 1 fC at the five corners (bench pulse)
-  doc/img/recovery_ss_cold.png CSA output and shaper output at ss_cold: two 20 fC charges
-                               100 us apart, then four strobe periods (bench recovery)
-  doc/img/linearity.png       shaper peak and its deviation from the best-fit line against
-                               charge at the five corners (bench linearity's printed peaks)
-  doc/img/enc_cdet.png        ENC against detector capacitance, 1 to 5 pF, from the noise
-                               bench's runs of `make curves` (build/curves/enc_cdet_CORNER.log)
-Needs ngspice and matplotlib (the only package it imports from a registry):
-  python3 -m venv /tmp/plotenv && /tmp/plotenv/bin/pip install matplotlib
-  /tmp/plotenv/bin/python tools/plots.py
-"""
+"""Plots of the README and the datasheet."""
 import os
 import shutil
 import subprocess
@@ -30,6 +14,9 @@ RUN = os.path.join(ROOT, "build", "signoff", "modchargeamp", "spec")
 OUT = os.path.join(ROOT, "build", "plots")
 IMG = os.path.join(ROOT, "doc", "img")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+# make curves also runs the crossings kept as corners of the sign-off
+CURVE_CORNERS = CORNERS + ["x_ss_lowrc_cold", "x_ff_highrc_cold", "x_ff_highrc_hot"]
+CURVES = os.environ.get("CURVES_DIR") or os.path.join(ROOT, "build", "curves")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 
 
@@ -38,8 +25,13 @@ def fail(msg):
     sys.exit(1)
 
 
+def progress(msg):
+    print("plots: " + msg, flush=True)
+
+
 def rerun(bench, corner, vectors):
     """Runs the sign-off deck of BENCH at CORNER again, writing VECTORS; returns columns."""
+    progress("running %s at %s again" % (bench, corner))
     src = os.path.join(RUN, bench, corner)
     if not os.path.exists(os.path.join(src, "run.sp")):
         fail("no %s/run.sp: run 'make signoff' first" % src)
@@ -79,6 +71,7 @@ def finish(fig, ax, title, name, legend_loc="best"):
     ax.legend(fontsize=8, loc=legend_loc)
     fig.tight_layout()
     fig.savefig(os.path.join(IMG, name))
+    progress("wrote doc/img/" + name)
 
 
 def pulse_corners():
@@ -147,16 +140,16 @@ def linearity():
     fig.suptitle("Linearity, 0.5-20 fC from the detector model (sign-off run, extracted core)", fontsize=10)
     fig.tight_layout()
     fig.savefig(os.path.join(IMG, "linearity.png"))
+    progress("wrote doc/img/linearity.png")
 
 
 def enc_cdet():
     import re
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    found = False
-    for c in CORNERS:
-        log = os.path.join(ROOT, "build", "curves", "enc_cdet_%s.log" % c)
+    for c in CURVE_CORNERS:
+        log = os.path.join(CURVES, "enc_cdet_%s.log" % c)
         if not os.path.exists(log):
-            continue
+            fail("no %s: run 'make curves' first" % log)
         pts = []
         for line in open(log):
             m = re.match(r"noise %s cdet=([0-9.]+)p: .*\benc_e=([0-9.eE+-]+)" % c, line)
@@ -164,11 +157,12 @@ def enc_cdet():
                 pts.append((float(m.group(1)), float(m.group(2))))
         if not pts:
             fail("no enc_e in %s" % log)
+        if len(pts) != 5:
+            fail("%s has %d of the five capacitances" % (log, len(pts)))
         pts.sort()
-        ax.plot([p[0] for p in pts], [p[1] for p in pts], "o-", ms=3, label=c)
-        found = True
-    if not found:
-        fail("no build/curves/enc_cdet_*.log: run 'make curves' first")
+        style = "o--" if c.startswith("x_") else "o-"
+        ax.plot([p[0] for p in pts], [p[1] for p in pts], style, ms=3, label=c)
+        progress("read %s: %.1f e- at 1 pF to %.1f e- at 5 pF" % (c, pts[0][1], pts[-1][1]))
     ax.axhline(300, color="r", lw=0.8, label="limit at 2 pF")
     ax.axvline(2, color="k", lw=0.5, ls=":")
     ax.set_xlabel("detector capacitance (pF), 1 nA leakage")

@@ -19,6 +19,7 @@ QE_FC = 1.602176634e-4
 
 
 def main(src, dst):
+    print("scan_plot: reading " + src, flush=True)
     curves = defaultdict(list)
     info = {}
     with open(src) as f:
@@ -56,6 +57,7 @@ def main(src, dst):
     bx.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(dst)
+    print("scan_plot: wrote %s (%d charges, slope %.3f mV/fC)" % (dst, n, slope), flush=True)
 
 
 if __name__ == "__main__":
