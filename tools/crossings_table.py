@@ -109,9 +109,9 @@ def main():
 
     out = [BEGIN, "",
            "From `make crossings` of %s (`signoff sim benches/crossings.toml`, every bench, "
-           "once at each crossing, nominal seeds); %s. A value is the row's worst "
-           "figure at that crossing over its loads or ramps, and the verdict signoff's status "
-           "there; rows of the typical corner alone are shown for reference and not judged "
+           "once at each crossing, nominal seeds), %s. A value is the row's worst "
+           "figure at that crossing over its loads or ramps, and the verdict is signoff's status "
+           "there. Rows of the typical corner alone are shown for reference and not judged "
            "there." % (when, netlists(cfg)), "",
            "| Crossing | process | V | C | res, cap |", "|---|---|---|---|---|"]
     for c in crossings:

@@ -58,6 +58,7 @@ DATASHEET = [
     ("Injector level step for 20 fC (vinj_hi - vinj_lo)", "V", "log:injector.inj_step_v_q20", "one"),
     ("Injector against detector, worst of 1 and 20 fC", "%", "row:injector_agreement", "one"),
     ("Injector against detector at 1 fC", "%", "row:injector_low_charge", "one"),
+    ("Injector against detector at 20 fC", "%", "log:injector.inj_error_20fc_pct", "one"),
     ("Idle shout (the baseline), 1 nA leakage", "V", "log:function.idle_baseline_v", "one"),
     ("Idle shout - vbl", "mV", "log:function.vbl_offset_mv", "one"),
     ("vref - in", "mV", "log:pulse.vref_in_mv", "one"),
@@ -174,11 +175,11 @@ def netlist_words(vals):
     """What the run simulated: the configuration's drawn cells from their extraction."""
     drawn = drawn_cells()
     if not drawn:
-        return ("schematic: every figure is from the leaf cells' hand-written SPICE with "
-                "estimated wire and bottom-plate loads; none is from extraction")
-    return ("%s simulated from its extraction (the drawn layout), the other leaf cells from "
-            "their hand-written schematics with estimated wire loads; signoff calls such a "
-            "row's status \"on the schematic\" while any cell is still a schematic"
+        return ("Every figure is from the leaf cells' hand-written SPICE with "
+                "estimated wire and bottom-plate loads, and none is from extraction")
+    return ("%s is simulated from its extraction (the drawn layout), the other leaf cells from "
+            "their hand-written schematics with estimated wire loads. While any cell is still a "
+            "schematic, signoff calls a row's status \"on the schematic\""
             % ", ".join(drawn))
 
 
@@ -192,12 +193,12 @@ def span(by_corner):
 
 def datasheet(vals, when, verdict, row_bench):
     out = [CBEGIN, "",
-           "From the sign-off run of %s (verdict SIGNOFF %s); %s. Source: signoff's values "
+           "From the sign-off run of %s (verdict SIGNOFF %s). %s. Source: signoff's values "
            "for rows, and the benches' printed figures for the rest." % (
                when, verdict, netlist_words(vals)), "",
            "*min* and *max* span all eight corners of the run (the five below and the three "
-           "crossings kept as corners) and are given only for quantities run at all eight; "
-           "*typ* is tt. A dash: not run at that corner (rows of the typical corner alone).", "",
+           "crossings kept as corners) and are given only for quantities run at all eight. "
+           "*typ* is tt. A dash means not run at that corner (rows of the typical corner alone).", "",
            "| Quantity | Unit | min | typ | max | " + " | ".join(CORNERS) + " | Run | Netlist |",
            "|---|---|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for q, unit, src, how in DATASHEET:
@@ -258,8 +259,8 @@ def main():
 
     out = [BEGIN, "",
            "From `signoff run signoff/modchargeamp.toml` of %s, verdict **SIGNOFF %s** "
-           "(its last line; only SIGNOFF PASS is signed off); %s. *Typical* is the tt value "
-           "(a range where tt has several: loads, ramps or seeds); *worst* is signoff's, with "
+           "(its last line, and only SIGNOFF PASS is signed off). %s. *Typical* is the tt value "
+           "(a range where tt has several loads, ramps or seeds). *Worst* is signoff's, with "
            "the corner it fell at (corners named x_ are crossings of the specification's "
            "ranges). *Netlist* is what the row's runs simulated. *Run* is the bench of that "
            "sign-off run and the number of values it judged." % (
