@@ -167,7 +167,7 @@ def enc_cdet():
     ax.axvline(2, color="k", lw=0.5, ls=":")
     ax.set_xlabel("detector capacitance (pF), 1 nA leakage")
     ax.set_ylabel("ENC (e- rms, from .noise: an estimate)")
-    finish(fig, ax, "ENC against detector capacitance, whole channel (extracted core)", "enc_cdet.png")
+    finish(fig, ax, "ENC against detector capacitance, whole channel (make curves)", "enc_cdet.png")
 
 
 if __name__ == "__main__":
