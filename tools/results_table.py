@@ -40,7 +40,7 @@ BENCH_NETLIST = {
     "model": "model, its parameters from transistor runs ({net})",
     "seq_bench": "sequencer RTL and the model (Icarus)",
     "seq_flow": "sequencer's routed layout (sky130_fd_sc_hd)",
-    "function_seq": "{net}; sequencer RTL in Icarus (d_cosim)",
+    "function_seq": "{net}, sequencer RTL in Icarus (d_cosim)",
 }
 
 # The datasheet's table: (quantity, unit, source, how). source "row:NAME" takes the row's

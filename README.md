@@ -9,15 +9,15 @@ injector holds at every MIM density and edge term.
 
 Every block is a hand-written SPICE subcircuit of sky130_fd_pr devices (`spice/`, one block a
 file). The CSA's core (M1, its cascodes, Mf and the 5 x 5 MIM array) is drawn in Magic from
-the kit's device generators (`layout/mca_csa_core.tcl`), passes DRC in KLayout and Magic and
-LVS with netgen, and every row of the channel simulates its extraction; the other blocks are
+the kit's device generators (`layout/mca_csa_core.tcl`). It passes DRC in KLayout and Magic and
+LVS with netgen, and every row of the channel simulates its extraction. The other blocks are
 simulated from their schematics with estimated wire loads. A real-number SystemVerilog model
 of the channel (`rtl/mca_model.sv`), its parameters from transistor runs at the same corner,
-serves threshold scans of hundreds of pulses; a test-mode sequencer (`rtl/mca_seq.sv`, on
+serves threshold scans of hundreds of pulses. A test-mode sequencer (`rtl/mca_seq.sv`, on
 sky130_fd_sc_hd through the kit's stock OpenROAD flow) fires a programmed number of
 injections and counts the hits, and drives the transistor channel through ngspice's d_cosim.
-The datasheet (`doc/datasheet.md`) is the user guide: pins, operating conditions, figures by
-corner, curves and application notes.
+The datasheet (`doc/datasheet.md`) is your user guide, with the pins, operating conditions,
+figures by corner, curves and application notes.
 
 ## Block diagram
 
@@ -46,9 +46,11 @@ corner, curves and application notes.
 
 Channel pins (`mca_channel`): `in vinj_lo vinj_hi strobe vth vbl hit shout vdd vss`.
 Positive charge into `in` moves the CSA output down, the shaper's first stage up and `shout`
-down; `hit` is high while the shaper output is below `vth`. Set `vth` from the idle `shout`,
-read at the pin with the detector's leakage flowing: `vbl` is the baseline reference, not
-the baseline (the datasheet, Setting the threshold).
+down. `hit` is high while the shaper output is below `vth`. Set `vth` from the idle `shout`,
+read at the pin with the detector's leakage flowing, because `vbl` is the baseline reference
+and not the baseline (the datasheet, Setting the threshold). Drive the injector's levels with
+`vinj_lo` from 0 to 0.1 V and `vinj_hi` up to 1.1 V (the datasheet, Test charge through the
+injector).
 
 ## Results
 
@@ -95,9 +97,9 @@ From `signoff run signoff/modchargeamp.toml` of 2026-12-25, verdict **SIGNOFF PA
 
 ![Shaper output for 1 fC at the five corners](doc/img/pulse_corners.png)
 
-*Shaper output for 1 fC from the detector model at the five corners: the CSA core from its
-extraction, the other cells from their schematics; the `pulse` decks of the sign-off run
-above, re-run by `tools/plots.py` to write the waveforms.*
+*Shaper output for 1 fC from the detector model at the five corners, with the CSA core from
+its extraction and the other cells from their schematics. The `pulse` decks of the sign-off
+run above were re-run by `tools/plots.py` to write the waveforms.*
 
 ![CSA and shaper outputs at ss_cold, two 20 fC charges then four strobe periods](doc/img/recovery_ss_cold.png)
 
@@ -122,7 +124,7 @@ corner's own operating point (`benches/wi_shot.ngs`, checked on a known answer b
 gives 192.6 e-. The bench's post step ranks every device and resistor
 (`noise_rank.txt` beside each run).
 
-The rows that stand open are in `signoff/pending`, with their reasons; CI prints that list.
+The rows that stand open are in `signoff/pending`, with their reasons, and CI prints that list.
 The drawn core has its own configuration, `signoff/mca_csa_core.toml`: DRC in KLayout and Magic,
 LVS, extraction, and two rows at tt, ss_cold and ff_hot. The row `cinj_cf_ratio` holds Cinj/Cf
 seen from `in` within 1 % of 1/4 (-0.05 to 0.24 % in its last sign-off), and `cinj_unit` holds
@@ -133,20 +135,20 @@ The core's extraction is the project's (`tools/extract_core.sh`, signoff's `extr
 Magic's, with one change to a run-time copy of the kit's tech. The kit's tech lists the MIM
 plate layers last in the extraction's plane order, so metal 4 over a MIM's top plate is
 extracted as coupling to the bottom plate, though the top plate lies between them (0.49 fF a
-unit: 2 % of the injector's charge); the copy puts those layers in their place. signoff checks
+unit, 2 % of the injector's charge). The copy puts those layers in their place. signoff checks
 that this netlist matches the schematic and holds at least half of Magic's capacitance. The
 design notes (Layout) give the figures with the kit's tech.
 
 ## Set-up and use
 
-On a fresh machine of this kind (ngspice 45 with d_cosim's Icarus shim, Icarus Verilog 13,
-Magic, netgen, KLayout, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, the sky130A
-kit under `$PDK_ROOT`, and the `signoff` command):
+You need ngspice 45 with d_cosim's Icarus shim, Icarus Verilog 13, Magic, netgen, KLayout,
+Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`
+and the `signoff` command. On a fresh machine of this kind, run:
 
     make sim     # the whole channel at typical: pulse, noise, injector, power, function
     make test    # the tests: tool tests, block benches, the core's layout, then signoff run, whole
 
-`.ci/run` is the CI: it installs the Debian packages the project uses, prints
+`.ci/run` is the CI. It installs the Debian packages the project uses, prints
 `signoff/pending` and runs `make test`. Its last whole run was on a clean clone of commit
 35cb189 with an empty HOME and a copy of the shared folder beside it. It took 303 s on this
 machine's 8 cores (the `ci: wall time` line it prints) and ended in SIGNOFF PASS for both
@@ -157,25 +159,27 @@ which move by about 1 us between runs of the same design (channel start-up at mo
 the CI run, 181.7 us above). In a clone with no ../shared/lock beside it, signoff prints the
 lock check as not applicable.
 
-`signoff` is the project's sign-off and a tool this project needs: `make test` ends with
-`signoff run` on each configuration in `signoff/` (the channel is `signoff/modchargeamp.toml`,
-on the locked limits `signoff/modchargeamp.limits.toml`; the drawn core is
-`signoff/mca_csa_core.toml`). Its last line is the verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means every row that failed stands on the pending list; it is not a
+`signoff` is the project's sign-off and a tool this project needs. `make test` ends with
+`signoff run` on each configuration in `signoff/`. The channel is `signoff/modchargeamp.toml`,
+on the locked limits `signoff/modchargeamp.limits.toml`, and the drawn core is
+`signoff/mca_csa_core.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means every row that failed stands on the pending list, and it is not a
 sign-off.
 
-Other targets: `make layout` builds the core's GDS and its extraction; `make blocks` runs the
-block design benches (`benches/blocks/`) at the five corners through `tools/run_block.sh`;
-`make crossings` runs every bench once at each crossing of the specification's ranges and
-writes the datasheet's table of them (outside CI); `make results` rewrites the table above and
-the datasheet's table by corner from the last `make signoff` run (`tools/results_table.py`);
-`make plots` redraws the plots from the same run's decks and from `make curves` (`tools/plots.py`,
-which needs matplotlib: `PLOT_PYTHON=/path/to/python make plots`); `make curves` runs the noise
-bench at 1 to 5 pF at the five corners; `make scan` runs the model's long threshold scan over
-0.5 to 20 fC and puts its table in the datasheet; `make seq` runs the sequencer's bench and
-flow alone; `make function-seq-ss-cold` runs the d_cosim bench at ss_cold (the sequencer's
-wait against the slowest start-up); `make layout-png` redraws the core's picture (a Python
-with the klayout module, `$PYTHON_EXE` here). These targets run outside CI.
+These targets run outside CI:
+
+| target | what it does |
+|---|---|
+| `make layout` | builds the core's GDS and its extraction |
+| `make blocks` | runs the block design benches (`benches/blocks/`) at the five corners through `tools/run_block.sh` |
+| `make crossings` | runs every bench once at each crossing of the specification's ranges and writes the datasheet's table of them (`tools/crossings_table.py`) |
+| `make results` | rewrites the table above and the datasheet's table by corner from the last `make signoff` run (`tools/results_table.py`) |
+| `make curves` | runs the noise bench at 1 to 5 pF at the five corners and the three crossings kept as corners (`CURVES_DIR` for the folder, `CURVES_FLAGS=--schematic` for the schematics) |
+| `make plots` | redraws the plots from the sign-off run's decks and from `make curves` (`tools/plots.py`, which needs matplotlib: `PLOT_PYTHON=/path/to/python make plots`) |
+| `make scan` | runs the model's long threshold scan over 0.5 to 20 fC and puts its table in the datasheet |
+| `make seq` | runs the sequencer's bench and flow alone |
+| `make function-seq-ss-cold` | runs the d_cosim bench at ss_cold, the sequencer's wait against the slowest start-up |
+| `make layout-png` | redraws the core's picture (a Python with the klayout module, `$PYTHON_EXE` here) |
 
 ## Layout of the repository
 

@@ -5,30 +5,32 @@ with an on-chip test-charge injector. sky130A, 1.8 V (1.7 to 1.9 V), 0 to 70 °C
 
 The channel takes the charge of one X-ray photon from a 2 pF silicon diode, integrates it on
 a 100 fF feedback capacitor, shapes it to a pulse that peaks about 1 µs later with 20 mV per
-fC, and compares it with a threshold (`hit`). A test charge through the on-chip injector
-(Cinj, one MIM unit plate; Cf is four of the same plate) reproduces the detector's gain within
-3 % at every MIM density and edge term: a production test without a source. A test-mode
-sequencer (sky130_fd_sc_hd logic) fires a programmed number of injections and counts the
-hits; a real-number SystemVerilog model of the channel, its parameters taken from transistor
-runs at the same corner, serves threshold scans of hundreds of pulses.
+fC, and compares it with your threshold (`hit`). A test charge through the on-chip injector
+reproduces the detector's gain within 3 % at every MIM density and edge term, which lets you
+test each part without a source. Cinj is one MIM unit plate and Cf is four of the same plate.
+A test-mode sequencer (sky130_fd_sc_hd logic) fires a programmed number of injections and
+counts the hits. A real-number SystemVerilog model of the channel, its parameters taken from
+transistor runs at the same corner, serves threshold scans of hundreds of pulses.
 
-**Status.** The CSA's core (M1, its cascodes, Mf and the MIM array) is drawn and every figure
-of the channel below simulates its extraction (the project's: Magic's, with the MIM plate
-layers in their place in the plane order; see the README); the other blocks are simulated
-from their schematics with estimated wire loads, since the channel outside the core is not
-drawn. Each table names the run that made it. The sign-off run of the channel
-(`signoff run signoff/modchargeamp.toml`, 2026-12-25) ended in SIGNOFF PASS, every row met
-and the five planted faults caught. The stretch row of 200 e- at tt is missed (215.7 e-) and
-gates nothing. The drawn core's own sign-off (DRC, LVS, extraction, Cinj/Cf within 1 % of 1/4,
-and Cinj as drawn within 1 % of the kit's unit) ended in SIGNOFF PASS.
+**Status.** The CSA's core (M1, its cascodes, Mf and the MIM array) is drawn, and every figure
+of the channel below simulates its extraction. That extraction is the project's own, Magic's
+with the MIM plate layers in their place in the plane order (the README describes it). The
+other blocks are simulated from their schematics with estimated wire loads, since the channel
+outside the core is not drawn. Each table names the run that made it. The sign-off run of the
+channel (`signoff run signoff/modchargeamp.toml`, 2026-12-25) ended in SIGNOFF PASS, with every
+row met and the five planted faults caught. Stretch rows are printed and gate nothing. ENC at
+tt misses its 200 e- stretch (215.7 e-), and `power_corners` prints the supply power at every
+corner against the 270 µW that the specification states at typical. The drawn core's own sign-off (DRC, LVS, extraction, Cinj/Cf within 1 %
+of 1/4, and Cinj as drawn within 1 % of the kit's unit) ended in SIGNOFF PASS.
 
 **Noise.** Every ENC figure is an estimate from .noise. The kit's pfet model gives a channel in
 weak inversion only 52 to 66 % of its shot noise 2q(I_f + I_r), so the noise bench adds the
 rest for Mf and Mpz at each corner's own operating point. The figures count that noise in full
 and are 23 e- above the kit's own count at tt (table below). The shaper's OTA input pairs sit
 in moderate inversion (gm/Id about 17 at tt), where the kit gives 0.62 of 2qI in a
-single-device run, as channel-noise theory expects there, so they keep the kit's figure. Open items of the design, outside the locked rows (the CSA's rise
-against the architecture's 80 ns budget, the stretch), stand in `signoff/pending`.
+single-device run, as channel-noise theory expects there. Their noise is the kit's figure.
+Open items of the design outside the locked rows (the CSA's rise against the architecture's
+80 ns budget, the stretch) stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -54,29 +56,29 @@ against the architecture's 80 ns budget, the stretch), stand in `signoff/pending
 
 | pin | direction | function |
 |---|---|---|
-| `in` | input | detector anode; positive charge and the leakage flow into `in`. DC level ~0.85 V at tt |
-| `vinj_lo`, `vinj_hi` | analog inputs | injector levels from the tester: `vinj_lo` 0 to 0.1 V, `vinj_hi` up to 1.0 V |
+| `in` | input | detector anode. Positive charge and the leakage flow into `in`. DC level ~0.85 V at tt |
+| `vinj_lo`, `vinj_hi` | analog inputs | injector levels from the tester: `vinj_lo` 0 to 0.1 V, `vinj_hi` up to 1.1 V |
 | `strobe` | logic input | injector strobe: rising edge injects +Cinj x (vinj_hi - vinj_lo) into `in`, falling edge the opposite charge |
 | `vth` | analog input | discriminator threshold, set from the idle `shout` (below) |
 | `vbl` | analog output | the shaper's baseline reference (the bias's `vref`): **not the baseline** |
-| `shout` | analog output | shaper output (after its 20 ns output filter) through 20 kOhm, for the tester to read the idle baseline; the figures take a pad of ~1 pF (the application) and, where the tester reads the pin, its 5 pF probe; the noise bench runs both and keeps the worse (the pad) |
+| `shout` | analog output | shaper output (after its 20 ns output filter) through 20 kOhm, where your tester reads the idle baseline. The figures take a pad of ~1 pF (the application) and, where the tester reads the pin, its 5 pF probe. The noise bench runs both and keeps the worse (the pad) |
 | `hit` | logic output | high while the shaper output is below `vth` (positive charge moves `shout` down) |
 | `vdd`, `vss` | supply | 1.7 to 1.9 V |
 
-Sequencer pins (logic, sky130_fd_sc_hd, 1.8 V): see "The test-mode sequencer" below.
+The sequencer's pins (logic, sky130_fd_sc_hd, 1.8 V) are listed under The test-mode sequencer.
 
 ## Blocks and ports
 
-Each block is one hand-written subcircuit under `spice/`; the channel wires them.
+Each block is one hand-written subcircuit under `spice/`, and the channel wires them together.
 
 | cell | ports | what it holds |
 |---|---|---|
 | `mca_channel` | in vinj_lo vinj_hi strobe vth vbl hit shout vdd vss | the blocks, the 20 kOhm `shout` pin resistor, estimated wire loads |
-| `mca_bias` | vdd vss vbn vbp vcn vcp vgf vref | beta multiplier (5 µA), start-up and power-on pulse on `vgf`; `vbn`, `vbp`: nfet 4/2 and pfet 8/2 diodes at 5 µA; `vcn`, `vcp`: cascode gates (fold node and p-load ~0.3 V from the rails); `vgf`: gate of Mf and Mpz (weak-inversion replica); `vref`: replica of the CSA input's DC level, n-well of Mf and Mpz, the shaper's baseline reference |
+| `mca_bias` | vdd vss vbn vbp vcn vcp vgf vref | beta multiplier (5 µA), start-up and power-on pulse on `vgf`. `vbn`, `vbp`: nfet 4/2 and pfet 8/2 diodes at 5 µA. `vcn`, `vcp`: cascode gates (fold node and p-load ~0.3 V from the rails). `vgf`: gate of Mf and Mpz (weak-inversion replica). `vref`: replica of the CSA input's DC level, n-well of Mf and Mpz, the shaper's baseline reference |
 | `mca_csa` | in out inj vdd vss vbn vbp vcn vcp vgf vref | the drawn core and the folded cascode's current sources (fold sink 75 µA, p source 15 µA) |
-| `mca_csa_core` (drawn) | in out inj fold pld vdd vss vcn vcp vgf vref | M1 (pfet 400/0.5, 60 µA), n- and p-cascodes, Mf (lvt 1/8), Cf = 4 units (`in` to `out`), Cinj = 1 unit (`in` to `inj`), 20 dummy units; `fold`: M1's drain; `pld`: the p-cascode's source |
+| `mca_csa_core` (drawn) | in out inj fold pld vdd vss vcn vcp vgf vref | M1 (pfet 400/0.5, 60 µA), n- and p-cascodes, Mf (lvt 1/8), Cf = 4 units (`in` to `out`), Cinj = 1 unit (`in` to `inj`), 20 dummy units. `fold` is M1's drain and `pld` the p-cascode's source |
 | `mca_shaper` | csa vref vgf vbn vbp shout vdd vss | Cpz (80 units) with Mpz (20 x Mf), stage 1 CR, stage 2 RC², 20 ns output filter |
-| `mca_disc` | inp inn vbn hit vdd vss | two-stage comparator with hysteresis; `hit` high when `inp` > `inn` (the channel wires `vth` to `inp`, the shaper to `inn`) |
+| `mca_disc` | inp inn vbn hit vdd vss | two-stage comparator with hysteresis, `hit` high when `inp` > `inn` (the channel wires `vth` to `inp`, the shaper to `inn`) |
 | `mca_injector` | strobe vlo vhi inj vdd vss | strobe buffer, break-before-make controls, two lvt transmission gates |
 | `mca_seq` (logic) | clk rst_n en n_inj[7:0] hit strobe hits[7:0] done | `rtl/mca_seq.sv` |
 | `mca_model` (model) | in vinj_lo vinj_hi strobe vth vbl hit shout vdd vss | `rtl/mca_model.sv`: `in` is the charge that has flowed into `in`, in fC |
@@ -87,12 +89,12 @@ Each block is one hand-written subcircuit under `spice/`; the channel wires them
 |---|---|---|---|---|---|
 | supply `vdd` | 1.7 | 1.8 | 1.9 | V | |
 | temperature | 0 | 27 | 70 | °C | |
-| detector capacitance | 1 | 2 | 5 | pF | ENC is specified at 2 pF; stability holds 1 to 5 pF (`csa_loop`); ENC against capacitance in the curves below |
-| detector leakage | | 1 | | nA | Mf carries it; Mf's saturation current is 1.36 nA at least over seeds (`mf_isat_margin_mismatch`) |
+| detector capacitance | 1 | 2 | 5 | pF | ENC is specified at 2 pF. Stability holds 1 to 5 pF (`csa_loop`). ENC against capacitance is in the curves below |
+| detector leakage | | 1 | | nA | Mf carries it. Mf's saturation current is 1.36 nA at least over seeds (`mf_isat_margin_mismatch`) |
 | input charge | 0.5 | | 20 | fC | linearity within 1 % of full scale |
 | charge rate, 20 fC | | | 10 | kHz | pulses 100 µs apart at least (Rate and recovery) |
 | `vinj_lo` | 0 | 0.05 | 0.1 | V | |
-| `vinj_hi` | `vinj_lo` | | 1.0 | V | 20 fC is 0.79 V above `vinj_lo` at tt, 0.94 V at the lowest MIM density |
+| `vinj_hi` | `vinj_lo` | | 1.1 | V | 20 fC is 0.79 V above `vinj_lo` at tt and 0.94 V at the lowest MIM density |
 | `vth` | | idle `shout` - Q_th x G | | V | set from the idle `shout` (Setting the threshold) |
 | load on `shout` | | 1 | 5 | pF | the pad (1 pF) in use, a tester's probe (5 pF) in production test |
 | load on `hit` | | 20 | | fF | one logic input |
@@ -100,9 +102,11 @@ Each block is one hand-written subcircuit under `spice/`; the channel wires them
 
 ## Figures by corner
 
-Corners: tt (1.8 V, 27 °C, typical MIM 2.00 fF/µm²); ss_cold and ss_hot (slow devices,
-1.7 V, 0 and 70 °C, high resistors and MIM density 2.23 fF/µm²); ff_cold and ff_hot (fast,
-1.9 V, low resistors and 1.78 fF/µm²).
+| corner | devices | `vdd` (V) | temperature (°C) | resistors | MIM density (fF/µm²) |
+|---|---|---|---|---|---|
+| tt | typical | 1.8 | 27 | typical | 2.00 |
+| ss_cold, ss_hot | slow | 1.7 | 0, 70 | high | 2.23 |
+| ff_cold, ff_hot | fast | 1.9 | 0, 70 | low | 1.78 |
 
 <!-- corners:begin (generated by tools/results_table.py; do not edit by hand) -->
 
@@ -147,7 +151,12 @@ From the sign-off run of 2026-12-25 (verdict SIGNOFF PASS); mca_csa_core simulat
 
 <!-- corners:end -->
 
-The limits each figure is judged against are in the README's table of results.
+The limits each figure is judged against are in the README's table of results. The
+specification limits supply power at typical only (270 µW, row `power`). The row
+`power_corners` prints it at every corner for your supply budget and gates nothing. Power
+rises with the supply and the bias current, from 197.6 µW at ss_cold to 349.3 µW at ff_hot
+(the `power` bench of `signoff sim signoff/modchargeamp.toml power --schematic`, every cell
+from its schematic).
 
 ### Crossings
 
@@ -196,40 +205,40 @@ From `make crossings` of 2026-12-25 (`signoff sim benches/crossings.toml`, every
 
 ## Curves
 
-Each picture names the run that made it and what it simulated; `make plots` draws them
+Each picture names the run that made it and what it simulated. `make plots` draws them
 (`tools/plots.py`).
 
 ![Shaper output for 1 fC at the five corners](img/pulse_corners.png)
 
-The shaper's pulse for 1 fC from the detector model at the five corners: decks of the
-sign-off run's `pulse` bench, run again to write the waveform; extracted core, the other
-blocks as schematics.
+The shaper's pulse for 1 fC from the detector model at the five corners. The decks of the
+sign-off run's `pulse` bench were run again to write the waveform (extracted core, the other
+blocks as schematics).
 
 ![ENC against detector capacitance](img/enc_cdet.png)
 
-ENC against detector capacitance, 1 to 5 pF with 1 nA, at the five corners: the `noise`
-bench through `make curves` (`signoff sim ... noise --at cdet=1p,...,5p`), from .noise (an
-estimate, Mf's and Mpz's shot noise in full); extracted core. From `make curves` of
-2026-12-25: 188.5-218.4 e- at 1 pF, 203.1-232.2 at 2 pF (the specification's point) and
-265.7-292.6 at 5 pF over the five corners. At tt ENC grows by 14 e- per pF from 1 to 2 pF and by
-22 from 4 to 5, since the series noise grows with the capacitance while Mf's parallel noise
-stays. The worst corner of the sign-off run, x_ff_highrc_hot, was run the same way once
-(`signoff sim ... noise --corner x_ff_highrc_hot --at cdet=1p,...,5p`): 219.5 e- at 1 pF, 234.3
-at 2 pF and 298.2 at 5 pF. The specification's 300 e- therefore holds for detectors up to 5 pF
-at these six corners, with under 1 % to spare at 5 pF.
+ENC against detector capacitance, 1 to 5 pF with 1 nA, at the five corners and the three
+crossings kept as corners of the sign-off (dashed). The `noise` bench ran through `make curves`
+(`signoff sim ... noise --corner C --at cdet=1p,2p,3p,4p,5p`), from .noise (an estimate) with
+Mf's and Mpz's shot noise in full. From `make curves CURVES_FLAGS=--schematic` of 2026-12-25,
+every cell from its schematic: 182.6 to 215.5 e- at 1 pF, 196.5 to 230.5 e- at 2 pF (the
+specification's point) and 257.3 to 295.8 e- at 5 pF over the eight corners. At tt ENC grows
+by 14.3 e- from 1 to 2 pF and by 23.1 e- from 4 to 5 pF, because the series noise grows with
+the capacitance while Mf's parallel noise stays. The worst corner is x_ff_highrc_hot at every
+capacitance (249.6 e- at 3 pF, 271.7 e- at 4 pF, 295.8 e- at 5 pF). The specification's 300 e-
+holds at every corner for detectors up to 5 pF in this run, with 4.2 e- to spare at 5 pF.
 
 ![Linearity over 0.5 to 20 fC](img/linearity.png)
 
 Shaper peak against charge and its deviation from the least-squares line, at the five
-corners; the red lines are the specification's 1 % of full scale: the peaks the sign-off
-run's `linearity` bench printed; extracted core.
+corners, from the peaks that the sign-off run's `linearity` bench printed (extracted core).
+The red lines are the specification's 1 % of full scale.
 
 ![The model's S-curves](img/model_scurve.png)
 
 The model's threshold scans at tt (`make scan`): for each charge from 0.5 to 20 fC through
 the injector pins, 200 pulses at each of 17 thresholds, the fraction with a hit against the
 threshold's distance from the 50 % point in electrons (left), and the 50 % points against
-charge (right). From the model; its parameters from the transistor runs of that scan's model
+charge (right). From the model, its parameters from the transistor runs of that scan's model
 bench (extracted core).
 
 ![The drawn CSA core](img/mca_csa_core_layout.png)
@@ -240,21 +249,22 @@ centre and Cf's four units beside it.
 
 ## Setting the threshold
 
-The shaper's idle output sits below `vbl`: the detector's leakage flows through Mf and the
-pole-zero network, and `vref - in` adds about 2.8 mV at `shout` per mV (design review,
-DR6). The table gives idle `shout - vbl` at 1 nA: -20 to -33 mV over the corners, about
-1 to 1.8 fC, and it spreads over mismatch. A threshold set from `vbl` would sit at or inside
-the baseline for small charges: with `vth` = `vbl` - 20 mV (1 fC) and no charge, `hit` stays
-high at tt, ss_cold, ss_hot and the two crossings of ff devices with high resistors, and at
-ff_cold, ff_hot and ss devices with low resistors, cold, the baseline sits only 0.5 to 1.8 mV
-beyond that threshold, inside the comparator's hysteresis (the function bench's
-`hit_idle_vbl_vth_v` and `vbl_offset_mv`, sign-off run).
+The shaper's idle output sits below `vbl`, because the detector's leakage flows through Mf
+and the pole-zero network, and `vref - in` adds about 2.8 mV at `shout` per mV (design review,
+DR6). The table gives idle `shout - vbl` at 1 nA, -20 to -33 mV over the corners or about 1 to
+1.8 fC, and it spreads over mismatch. A threshold set from `vbl` would sit at or inside the
+baseline for small charges. With `vth` = `vbl` - 20 mV (1 fC) and no charge, `hit` stays high
+at tt, ss_cold, ss_hot and the two crossings of ff devices with high resistors. At ff_cold,
+ff_hot and ss devices with low resistors, cold, the baseline sits only 0.5 to 1.8 mV beyond
+that threshold, inside the comparator's hysteresis (the function bench's `hit_idle_vbl_vth_v`
+and `vbl_offset_mv`, sign-off run).
 
 Set the threshold this way, at the working leakage:
 
 1. With the detector biased and no charge arriving, read idle `shout` at the pin.
-2. Set `vth` = idle `shout` - Q_th x G, with G the channel's gain (about 20 mV/fC at tt,
-   17.7 to 22.4 mV/fC over corners, or measured through the injector as below).
+2. Set `vth` = idle `shout` - Q_th x G, with G the channel's gain (about 20 mV/fC at tt and
+   17.9 to 22.8 mV/fC over the corners in the table above), or the gain you measured through
+   the injector as below.
 
 The function bench does exactly this at every corner with thresholds of 1 fC (0.5 fC gives
 no hit, 2 fC one) and 16 fC (12 fC none, 20 fC one), through the injector and the detector.
@@ -263,11 +273,11 @@ no hit, 2 fC one) and 16 fC (12 fC none, 20 fC one), through the injector and th
 
 The charge is Q = Cinj x (vinj_hi - vinj_lo). Cinj is one MIM unit of 3.40 x 3.40 µm, from
 the same plate as each of Cf's four units, so the gain through the injector (Q/Cf) holds
-whatever the density and edge term. To state Q in fC, the tester needs Cinj, and it knows
-one figure: the MIM density `ca` of the wafer's process-control capacitor. The unit's edge
-term `dw` changes with the process too (0.055 to 0.245 µm over the kit's corners), so Cinj
-is computed from `ca` with `dw` taken from `ca`, piecewise linear between the kit's three
-corners, as the capacitor helper does:
+whatever the density and edge term. To state Q in fC, you need Cinj, and the one figure your
+tester knows is the MIM density `ca` of the wafer's process-control capacitor. The unit's edge
+term `dw` changes with the process too (0.055 to 0.245 µm over the kit's corners). Compute Cinj
+from `ca` with `dw` taken from `ca`, piecewise linear between the kit's three corners, as the
+capacitor helper does:
 
     tclsh tools/capcalc.tcl -w 3.4 -l 3.4 -density CA      # Cinj in fF
 
@@ -276,75 +286,110 @@ corners, as the capacitor helper does:
 | Cinj (fF), the helper's `-density` | 21.25 | 23.37 | 25.21 | 27.08 | 29.63 |
 
 Taking the typical `dw` instead would be +5.6 % off at 1.78 fF/µm² and -5.1 % at 2.23. The
-injector bench takes each corner's Cinj from the kit's model and its post step checks that
+injector bench takes each corner's Cinj from the kit's model, and its post step checks that
 the helper agrees within 0.1 %.
 
-Levels: `vinj_lo` 0 to 0.1 V, `vinj_hi` up to 1.0 V (the transmission gates' on-resistance
-is highest near 0.95 V at ss_cold, ~16 kOhm; there `inj` settles to 0.1 % within 5.4 ns of the
-strobe's edge, block bench mca_injector_tb at ss_cold). 1 fC is a 39.7 mV step at tt; 20 fC is 0.79 V at tt and 0.94 V at the low
-density. The strobe and the injector's controls couple into `in` through at most 5 aF in the
-channel's estimate (0.009 fC a 1.8 V edge, 0.9 % of 1 fC): they lie outside the drawn core,
-and the channel's wiring is not drawn yet. Inside the core, `inj` couples into `in` through
-0.064 fF of wiring (extraction), 0.25 % of a unit. The injector's agreement with the detector
-is 1.07 to 1.25 % over the corners with it (the table above), most of it the strobe's
-estimate.
+### Levels
 
-Production test, with the sequencer below:
+Keep `vinj_lo` within 0 to 0.1 V and `vinj_hi` at or below 1.1 V. 1 fC is a 39.7 mV step at
+tt. 20 fC is a 0.79 V step at tt and 0.94 V at the lowest MIM density, which puts `vinj_hi` at
+1.04 V when `vinj_lo` is 0.1 V. The full window gives up to 29.6 fC at the highest density,
+so choose the step for a charge inside the channel's 0.5 to 20 fC.
+
+The transmission gates are lvt pairs and conduct over the whole window at every corner. Their
+on-resistance is highest near 0.95 V at ss_cold (about 16 kOhm). The block bench
+mca_injector_tb runs five level pairs: the widest step (0 to 1.1 V), the window's top corner
+(0.1 to 1.1 V), 1 fC at 0.05 V and two pairs near the highest on-resistance. In its runs at
+the five corners (`make blocks`, every cell from its schematic), `inj` settled to 0.1 % of the
+step within 5.34 ns of the strobe's edge at ss_cold and 1.49 ns at ff_hot. At the top corner it
+took 4.99 ns (rising) and 2.43 ns (falling) at ss_cold, and 1.49 ns and 1.40 ns at ff_hot. The
+charge delivered into the CSA's virtual ground matched Cinj (vinj_hi - vinj_lo) within
+0.0009 % at ss_cold and 0.00004 % at ff_hot over every pair, and the two gates never conducted
+together (a gap of 0.50 ns at ss_cold and 0.23 ns at ff_hot).
+
+### Systematic error
+
+The strobe and the injector's controls couple into `in` through at most 5 aF in the channel's
+estimate (0.009 fC for a 1.8 V edge, 0.9 % of 1 fC). They lie outside the drawn core, and the
+channel's wiring is not drawn yet. Inside the core, `inj` couples into `in` through 0.064 fF of
+wiring (extraction), 0.25 % of a unit. A charge through the injector therefore reads high
+against the same charge from the detector. The table by corner gives this error at each
+corner for 1 fC and 20 fC (rows Injector against detector). In the injector bench's run at
+the eight corners (`signoff sim signoff/modchargeamp.toml injector --schematic`, every cell
+from its schematic) it was +0.85 to +0.95 % at 1 fC and +0.02 to +0.07 % at 20 fC. Most of the
+1 fC figure is the strobe's coupling estimate.
+
+The detector's charge and the injector's see the same feedback, so Mf's own charge does not
+enter the error. In weak inversion the kit's model gives Mf an intrinsic charge between `in`
+and `out`, which a step on `out` puts into `in` against Cf's. That is 0.5 to 1.1 fF less
+feedback at the shaper's frequency (330 kHz), and the gain through the injector,
+C(in,inj)/C(in,out), sits 0.31 to 1.07 % above 1/4, the most at ff_hot (core_ratio bench,
+`ratio_mf_on_error_pct`). With Mf held off, the drawn core's ratio is within 0.24 % of 1/4 at
+tt, ss_cold and ff_hot, and Cinj as drawn is within 0.31 % of the kit's unit (the core's
+sign-off).
+
+### Production test
+
+Run the test with the sequencer (The test-mode sequencer, below):
 
 1. Power up and let the sequencer's 4096-clock wait run out (or wait 410 µs).
-2. Read the idle `shout` with the probe: the baseline.
+2. Read the idle `shout` with the probe. This is the baseline.
 3. Read the wafer's MIM density `ca` from its process-control capacitor and take Cinj from the
    capacitor helper (`-density`), as in the table above.
-4. For a test charge Q, set `vinj_hi` = `vinj_lo` + Q/Cinj.
-5. Scan the threshold: at each `vth` step, run the sequencer with `n_inj` strobes (100 or
-   more) and read `hits` after `en` falls. The fraction of hits against `vth` is an S-curve:
-   its 50 % point lies at baseline - Q x G, which gives the gain G, and its width (the `vth`
-   step from 16 % to 84 % is twice the noise at the comparator) over G gives the noise in
-   electrons. The model runs the same scan (The model and threshold scans, below).
-6. Compare G with the charge gain band of the table above and the noise with the 300 e- of the
-   specification.
+4. For each test charge Q, set `vinj_hi` = `vinj_lo` + Q/Cinj.
+5. Scan the threshold at two or more charges, for example 2 fC and 10 fC. At each `vth` step,
+   run the sequencer with `n_inj` strobes (100 or more) and read `hits` after `en` falls. The
+   fraction of hits against `vth` is an S-curve for each charge.
+6. Take the gain G from the slope of the 50 % points against the charge. With V50(Q) the 50 %
+   point's distance below the baseline, G = (V50(Q2) - V50(Q1)) / (Q2 - Q1).
+7. Take the noise from the width of an S-curve. The `vth` step from 16 % to 84 % is twice the
+   noise at the comparator, and that over G is the noise in electrons.
+8. Check G against the gain band, 19.6 to 20.4 mV/fC at tt (row `charge_gain_typ`) and 16.32
+   to 23.52 mV/fC at every corner (row `charge_gain`). Check the noise against the
+   specification's 300 e- rms. The gain through the injector agrees with the detector's within
+   ±3 % at every corner (row `injector_agreement`), and the error above tells you how much
+   of that your corner uses.
 
-Mf's own charge. In weak inversion the kit's model gives Mf an intrinsic charge between `in`
-and `out` that a step on `out` puts into `in` against Cf's: 0.5 to 1.1 fF less feedback at
-the shaper's frequency (330 kHz), so the gain through the injector, C(in,inj)/C(in,out), sits
-0.31 to 1.07 % above 1/4 (the most at ff_hot; core_ratio bench, `ratio_mf_on_error_pct`). It is
-common to the injector's and the detector's charge, so the agreement above does not see it.
-With Mf held off, the drawn core's ratio is within 0.24 % of 1/4 at tt, ss_cold and ff_hot, and
-Cinj as drawn is within 0.31 % of the kit's unit (the core's sign-off).
+Do not read the gain from one 50 % point. V50(Q) holds the discriminator's rising trip point
+and the injector's coupling besides Q x G, and both weigh most at small charges. In the
+model's long scan at tt (The model and threshold scans), the 50 % point of 1 fC lies 17.31 mV
+below the baseline, which would give 17.31 mV/fC and fail the typical band. The slope of the
+50 % points over 0.5 to 20 fC gives 20.140 mV/fC in the same scan, against 20.14 mV/fC from the
+transistor pulse at tt.
 
 ## Rate and recovery
 
 After a charge, Mf drains Cf at its saturation current less the leakage, so the CSA output
-comes back slowly after a large charge: 20 fC takes the recovery time in the table (longest at
-the slow corners) to come back within 5 mV. Space charges of up to 20 fC by at least 100 µs
-(at most 10 kHz); at that spacing the second peak is the first's within the table's figure.
-The injector's rising and falling edges 16 µs apart (the sequencer's strobe) give opposite
-charges, and the shaper peaks of four such periods at about 20 fC agree within the table's
-figure.
+comes back slowly after a large charge. After 20 fC it takes the recovery time in the table
+(longest at the slow corners) to come back within 5 mV. Space charges of up to 20 fC by at
+least 100 µs (at most 10 kHz). At that spacing the second peak matches the first within the
+table's figure. The injector's rising and falling edges 16 µs apart (the sequencer's strobe)
+give opposite charges, and the shaper peaks of four such periods at about 20 fC agree within
+the table's figure.
 
 ## Power-up
 
-The bias starts within the bias start-up figure of the supply ramp's end; the CSA's operating
+The bias starts within the bias start-up figure of the supply ramp's end. The CSA's operating
 point, set through Mf's nA, takes up to the channel start-up figure (worst at the slow corners
-with a 1 µs ramp). Both figures are counted from the end of the supply's ramp: a figure of 0
+with a 1 µs ramp). Both figures are counted from the end of the supply's ramp. A figure of 0
 (the bias with the 1 ms ramp) means the reference had settled within 5 % before the ramp
-ended. Wait 410 µs after power-up before the first measurement (the sequencer's 4096 clocks at
-10 MHz).
+ended. Wait 410 µs after power-up before your first measurement (the sequencer's 4096 clocks
+at 10 MHz).
 
 ## The test-mode sequencer
 
 `rtl/mca_seq.sv`, synthesisable SystemVerilog on sky130_fd_sc_hd, runs the production test on
-the chip: it fires a programmed number of injections and counts the discriminator's hits.
+the chip. It fires a programmed number of injections and counts the discriminator's hits.
 
 | pin | direction | function |
 |---|---|---|
-| `clk` | input | 10 MHz; every time below is in its periods |
-| `rst_n` | input | low resets (asynchronously); released through two flip-flops |
-| `en` | input | a rising edge starts a run; low aborts one (synchronised, two flip-flops) |
-| `n_inj[7:0]` | input | strobe periods in a run, 0 to 255; read when the run starts |
+| `clk` | input | 10 MHz. Every time below scales with its period |
+| `rst_n` | input | low resets (asynchronously), released through two flip-flops |
+| `en` | input | a rising edge starts a run, low aborts one (synchronised, two flip-flops) |
+| `n_inj[7:0]` | input | strobe periods in a run, 0 to 255, read when the run starts |
 | `hit` | input | the channel's `hit`, asynchronous: two flip-flops, then its rising edges count |
 | `strobe` | output | to the channel's `strobe` (the injector) |
-| `hits[7:0]` | output | rising edges of `hit` counted inside the strobe-high windows of the run; holds at 255 |
+| `hits[7:0]` | output | rising edges of `hit` counted inside the strobe-high windows of the run, holding at 255 |
 | `done` | output | high once a run has fired all its strobe periods |
 
 Timing:
@@ -370,18 +415,18 @@ Timing:
 - A run's first strobe comes at least 16 µs after the strobe's last fall, so the opposite
   charge of an aborted strobe has passed before the next run fires. A run started soon after
   an abort can therefore begin up to 16 µs late.
-- A hit is counted when its synchronised rising edge falls inside a strobe-high window; the
+- A hit is counted when its synchronised rising edge falls inside a strobe-high window. The
   shaper peaks about 1 µs after the strobe's rising edge, and the falling edge's opposite
-  charge moves the shaper the other way, so it gives no hit.
-- After the last period `done` rises; `hits` and `done` hold until the next rising `en` or
+  charge moves the shaper the other way and gives no hit.
+- After the last period `done` rises. `hits` and `done` hold until the next rising `en` or
   reset. Read them after `en` has fallen.
 - `en` falling mid-run aborts it: no further strobe (a strobe that is high falls 2 to 3
   clocks after `en` falls, once `en` has passed its two flip-flops), `hits` keeps its count
   so far, `done` stays low.
-- The injection level is set by the analog pins `vinj_lo` and `vinj_hi`, not by the
-  sequencer; the threshold by `vth`.
+- You set the injection level on the analog pins `vinj_lo` and `vinj_hi` and the threshold on
+  `vth`. The sequencer sets neither.
 
-Figures (the sign-off run; the table of figures above):
+Figures from the sign-off run (the table of figures above):
 
 - The first strobe comes 4098 clocks after `rst_n` is released (two clocks of the reset's
   synchroniser, then the 4096-clock wait): 409.8 µs at 10 MHz (`seq_bench`). With the supply
@@ -390,31 +435,31 @@ Figures (the sign-off run; the table of figures above):
   final value since 173.2 µs (`function_seq` at tt). The same bench at ss_cold
   (`make function-seq-ss-cold`, 2026-12-25, outside CI): baseline within 1 mV at 184.3 µs,
   0.023 mV from its final value at the first strobe, 0 hit errors.
-- `hit` passes two flip-flops: a hit is counted 2 to 3 clocks (200 to 300 ns) after it
-  rises, as `rtl/mca_seq.sv` is written; a hit shorter than a clock period may be missed.
+- `hit` passes two flip-flops, so a hit is counted 2 to 3 clocks (200 to 300 ns) after it
+  rises. A hit shorter than a clock period may be missed.
 - Routed on sky130_fd_sc_hd by the kit's stock OpenROAD flow (`seq_flow`): 266 cells after
   synthesis, setup slack 74.40 ns and hold slack 0.197 ns, the worst of the slow (1.60 V, 100 °C) and fast
   (1.95 V, -40 °C) Liberty corners with a 5 % derate, clock 100 ns, inputs and outputs 0 to
-  20 ns from the clock; no routing or antenna violation.
+  20 ns from the clock. No routing or antenna violation was reported.
 - The self-checking bench (`seq_bench`: reset with every output known, the wait, two
   consecutive runs at two thresholds read after `en` falls, an abort, `n_inj` = 0, a reset
   mid-run, a reset with `en` held high, a re-enable 150 ns after an abort, every strobe's 16 µs
-  and 32 µs and at least 16 µs of strobe-low before every rise) found no failure; with the
+  and 32 µs and at least 16 µs of strobe-low before every rise) found no failure. With the
   deliberate extra strobe of planted fault 4 it fails.
 
 ## Discriminator
 
 `hit` rises when the shaper output falls below `vth` by the rising trip point, and falls when
-it comes back above `vth` less the falling trip point; the two lie H/2 either side of the
+it comes back above `vth` less the falling trip point. The two lie H/2 either side of the
 comparator's offset. The hysteresis H is a current that `hit` steers into the first stage's
 load, H = 2 I_h/gm of the input pair: 5.6 to 7.7 mV over the five corners, 5.35 to 7.05 mV
 over 30 seeds at tt and ss_cold (block bench mca_disc_tb, three common modes each). The
-window the function needs is 4.5 to 8.85 mV: at least six sigma of the noise at the
+window the function needs is 4.5 to 8.85 mV. Its floor is six sigma of the noise at the
 comparator's input (0.63 to 0.70 mV rms, from the noise bench at tt, ss_cold and ss_hot), and
-at most a quarter of a femtocoulomb of threshold shift (H/2) at the lowest gain (17.7 mV/fC).
-The offset is 2.7 mV sigma (0.15 fC at 17.7 mV/fC); it moves both trip points alike and is
-part of the threshold's error, which setting `vth` from the idle `shout` does not remove. The
-decision takes at most 128 ns after a 2 mV overdrive (30 seeds at tt and ss_cold).
+its ceiling a quarter of a femtocoulomb of threshold shift (H/2) at the lowest gain
+(17.7 mV/fC). The offset is 2.7 mV sigma (0.15 fC at 17.7 mV/fC). It moves both trip points
+alike and is part of the threshold's error, which setting `vth` from the idle `shout` does not
+remove. The decision takes at most 128 ns after a 2 mV overdrive (30 seeds at tt and ss_cold).
 
 ## The CSA's settling
 
@@ -423,12 +468,12 @@ amplifier holds only up to its loop's crossover (about 3 MHz at tt). Above it th
 CSA output falls, which makes a pole-zero doublet in the CSA's response: a complex zero pair
 near 3.0 MHz and a real pole near 1.4 MHz with the 2 pF detector at tt. A 1 fC step reaches
 62 % of its final value in 50 ns and settles the rest with about 110 ns (10-90 % rise 242 ns
-at tt, 2 pF; design bench csa_step_tb, which adds Mf's drained charge back). Its effect on the
+at tt with 2 pF, from design bench csa_step_tb, which adds Mf's drained charge back). Its effect on the
 channel, from a scratch run with Cpz's far end held by an ideal buffer: the gain is 0.6 to
 0.7 % lower and the peak 7 to 13 ns later than without the doublet at tt, ff_hot and ss_cold.
 Every gain and peaking figure here includes it. The same zero lifts the CSA loop's phase
-margin above 90 degrees (the `csa_loop` figure; Tian's double injection at M1's gate agrees
-within 2.5 degrees at the five corners, design bench csa_tian_tb).
+margin above 90 degrees (the `csa_loop` figure). Tian's double injection at M1's gate agrees
+within 2.5 degrees at the five corners (design bench csa_tian_tb).
 
 ## The model and threshold scans
 
