@@ -84,7 +84,7 @@ would not see a fault; *low*, a figure or a statement.
        baseline within 1 mV at 184.3 us, 0.023 mV off at the first strobe, 0 hit errors.
    * - DR10 transmission-gate dead band
      - high
-     - lvt transmission gates; level window 0-0.1 V / up to 1.0 V.
+     - lvt transmission gates; level window 0-0.1 V / up to 1.1 V.
      - Sign-off run, ``injector`` at ss_cold (rows ``injector_agreement``,
        ``injector_low_charge``): 1.07 %; block bench ``mca_injector_tb`` at the five corners
        (``make blocks``).
