@@ -77,9 +77,9 @@ the MOhm range. Fix: lvt gates; the highest on-resistance left is ~16 kOhm near 
 bench's fourth level pair (0.1 / 0.95 V) keeps that point under test.
 
 **The injector's level window could not give 20 fC at the lowest MIM density (datasheet, Test
-charge through the injector).** With `vinj_lo` up to 0.1 V and `vinj_hi` at most 1.0 V, the
-widest step was 0.9 V, while 20 fC needs 0.941 V on the 21.25 fF unit at the low density
-(injector bench, ff corners). Fix: `vinj_hi` up to 1.1 V. The block bench mca_injector_tb now
+charge through the injector).** With `vinj_lo` at the top of its 0 to 0.1 V and `vinj_hi` at
+most 1.0 V, the step was at most 0.9 V, while 20 fC needs 0.941 V on the 21.25 fF unit at the
+low density (injector bench, ff corners). Fix: `vinj_hi` up to 1.1 V. The block bench mca_injector_tb now
 runs the widest step (0 / 1.1 V) and the window's top corner (0.1 / 1.1 V). At ss_cold the top
 corner settles to 0.1 % in 4.99 ns and delivers its charge within 0.0009 %, and at ff_hot in
 1.49 ns within 0.00004 % (`make blocks`, schematic).
