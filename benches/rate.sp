@@ -35,13 +35,13 @@ xch in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd 0 mca_channel
 save v(xch.out)
 
 * sweep the normal range, then the high range
-dc irate 0 4n 0.01n
+dc irate 0 20n 0.02n
 let drop = v(xch.out)[0] - v(xch.out)
 meas dc inorm when drop=0.2 cross=1
 let rn = inorm*1e9
 set rate_n = "$&rn"
 alter vrng dc = $&vsup
-dc irate 0 16n 0.02n
+dc irate 0 20n 0.02n
 let drop = v(xch.out)[0] - v(xch.out)
 meas dc ihigh when drop=0.2 cross=1
 let rate_current_high_na = ihigh*1e9
