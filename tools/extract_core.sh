@@ -7,7 +7,8 @@
 # plate is extracted as coupling to the bottom plate (84 aF/um2 and its fringe), although the
 # top plate lies between the two and the kit's MIM model already holds the plate's area and
 # edge: 0.49 fF on each unit (0.425 fF of in-to-inj where 0.064 fF is wiring).
-# Writes build/pex/mca_csa_core.spice, the flat netlist with the schematic's port order.
+# Writes build/pex/mca_csa_core.spice, the flat netlist with the schematic's port order; a
+# labelled net that is no port of the schematic (cfx) stays an inner net of that name.
 # Usage: tools/extract_core.sh   (from the project's root, after make layout)
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -84,7 +85,9 @@ head = [i for i, l in enumerate(joined) if l.lower().startswith(".subckt mca_csa
 if len(head) != 1:
     sys.exit("extract_core: no single .subckt mca_csa_core_flat in flat.spice")
 got = joined[head[0]].split()[2:]
-if sorted(got) != sorted(ports):
+# a labelled inner net (cfx) becomes a port under port makeall: keep it inner, by its name
+inner = [p for p in got if p not in ports]
+if sorted(p for p in got if p in ports) != sorted(ports):
     sys.exit("extract_core: extracted ports %s, schematic's %s" % (got, ports))
 joined[head[0]] = ".subckt mca_csa_core " + " ".join(ports)
 body = []
