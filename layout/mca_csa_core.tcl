@@ -192,36 +192,61 @@ proc bdown {c r} { R m3 [ux $c 1.7] [ym [expr {$r - 1}] -0.2] [ux $c 2.1] [uy $r
 proc vcg {c y0 y1} { R m3 [cg $c -0.2] $y0 [cg $c 0.2] $y1 }
 proc hrg {r x0 x1} { R m3 $x0 [ym $r -0.2] $x1 [ym $r 0.2] }
 
-# out: the W unit into column gap 2, the other three into column gap 3, both joined in the
-# row gap under Cinj; column gap 3 goes on down to the bus
+# out: W and E into the column gaps beside Cinj, S and N by stubs into the row gaps beside it,
+# joined in the row gap under Cinj; S leads on down through row gap 1 and column gap 3 to
+# the bus. Every wire of out faces Cinj, another Cf unit or a dummy, save column gap 3 at
+# row 1, and a vss wire stands in every other gap between a Cf and a Cfx plate.
 set XTR [expr {$XG + 3.0}]   ;# out's trunk (m3)
 set YBUS -5.5                ;# out's bus under the array's bottom (m2)
 right 2 3
-right 3 2
-right 3 4
 left 4 3
+bup 3 2
+bdown 3 2
+bdown 3 4
 vcg 2 [ym 2 -0.2] [uy 3 0.2]
 hrg 2 [cg 2 -0.2] [cg 3 0.2]
-vcg 3 [expr {$YBUS - 0.2}] [uy 4 0.2]
+vcg 3 [ym 2 -0.2] [ym 3 0.2]
+hrg 3 [ux 3 1.7] [cg 3 0.2]
+hrg 1 [ux 3 1.7] [cg 3 0.2]
+vcg 3 [expr {$YBUS - 0.2}] [ym 1 0.2]
 V via2 [cg 3] $YBUS 0.4 0.4
-R m2 [expr {$XMF - 0.2}] [expr {$YBUS - 0.2}] [expr {$XTR + 0.2}] [expr {$YBUS + 0.2}]
+R m2 [expr {$XMF - 3.2}] [expr {$YBUS - 0.2}] [expr {$XTR + 0.2}] [expr {$YBUS + 0.2}]
 V via2 $XTR $YBUS 0.4 0.4
 
-# cfx: the left Cfx units into column gap 1, the right ones into column gap 5, the two
+# cfx: the left Cfx units into column gap 0, the right ones into column gap 5, the two
 # joined along the top row gap; the lower right row gap leads on to the range gates
-right 1 2
-right 1 4
+left 1 2
+left 1 4
 right 5 2
 right 5 4
 foreach {c r} {2 1 4 1 2 4 4 4} { bup $c $r }
 foreach {c r} {2 2 4 2 2 5 4 5} { bdown $c $r }
-hrg 1 [cg 1 -0.2] [ux 2 2.1]
-hrg 4 [cg 1 -0.2] [ux 2 2.1]
+hrg 1 [cg 0 -0.2] [ux 2 2.1]
+hrg 4 [cg 0 -0.2] [ux 2 2.1]
 hrg 4 [ux 4 1.7] [cg 5 0.2]
 hrg 1 [ux 4 1.7] [expr {$XG - 1.2}]
-vcg 1 [ym 1 -0.2] [ym 5 0.2]
+vcg 0 [ym 1 -0.2] [ym 5 0.2]
 vcg 5 [ym 1 -0.2] [ym 5 0.2]
-hrg 5 [cg 1 -0.2] [cg 5 0.2]
+hrg 5 [cg 0 -0.2] [cg 5 0.2]
+
+# vss wires on m3 between the Cf and Cfx plates, each joined to the m4 shields by via3:
+# plate to plate across a gap the two took 0.12 fF each
+proc via3 {x y} { V via3 $x $y 0.2 0.2 }
+vcg 1 [ym 1 0.5] [ym 4 -0.5]
+hrg 2 [cg 1 -0.2] [ux 2 2.73]
+hrg 3 [cg 1 -0.2] [cg 2 0.2]
+vcg 2 [ym 3 -0.2] [ym 4 -0.5]
+vcg 2 [ym 1 -0.2] [ym 2 -0.5]
+vcg 3 [ym 1 0.5] [ym 2 -0.5]
+vcg 3 [ym 3 0.5] [ym 4 -0.5]
+hrg 2 [cg 3 0.5] [cg 4 0.2]
+hrg 3 [cg 3 0.5] [cg 4 0.2]
+vcg 4 [ym 2 -0.2] [ym 3 0.2]
+foreach {c r} {1 2 1 3 1 4 2 2 2 4 3 2 3 4 4 3} { via3 [cg $c] [uy $r] }
+R m4 [ux 1 4.0] [ym 2 -0.6] [ux 2 3.03] [ym 2 0.6]
+R m4 [ux 3 4.0] [ym 2 -0.6] [ux 4 3.03] [ym 2 0.6]
+via3 [ux 2] [ym 2]
+via3 [ux 4] [ym 2]
 
 # ---- M1: 30 fingers of 13.333/0.5 and a dummy at each end (nf 32), n-well on vdd
 set XM1 [ux 3]          ;# above the array, centred on it
@@ -310,10 +335,15 @@ for {set k 0} {$k < 4} {incr k} {
     if {$k > 0} { V via1 [expr {$XMF - 0.82}] $y 0.26 0.26 }
 }
 R nwell [expr {$XMF - 1.6}] $YMF [expr {$XMF + 1.6}] [expr {$YMF + 33.6}]
-R m2 [expr {$XMF - 0.2}] [expr {$YBUS - 0.2}] [expr {$XMF + 0.2}] [expr {$YMF - 4.145}]
-# the high-range units' drains reach Mf's on m3, their gates (vgfx) are joined on m2
-foreach k {0 1 2 3} { V via2 $XMF [expr {$YMF + 11.2 * $k - 4.145}] 0.4 0.4 }
-R m3 [expr {$XMF - 0.2}] [expr {$YMF - 4.145}] [expr {$XMF + 0.2}] [expr {$YMF + 33.6 - 4.145}]
+# the drains reach out's bus on m3 left of the ring, away from the sources (in); the
+# high-range units' gates (vgfx) are joined on m2
+foreach k {0 1 2 3} {
+    set y [expr {$YMF + 11.2 * $k - 4.145}]
+    V via2 $XMF $y 0.4 0.4
+    R m3 [expr {$XMF - 3.2}] [expr {$y - 0.2}] $XMF [expr {$y + 0.2}]
+}
+R m3 [expr {$XMF - 3.2}] [expr {$YBUS - 0.2}] [expr {$XMF - 2.8}] [expr {$YMF + 33.6 - 3.945}]
+V via2 [expr {$XMF - 3.0}] $YBUS 0.4 0.4
 R m2 [expr {$XMF - 0.95}] [expr {$YMF + 11.2}] [expr {$XMF - 0.69}] [expr {$YMF + 33.6}]
 
 # ---- range gates, one column: XMRL1 (n), XMRH2 (p), XMRL2 (p), XMRH1 (n) from the top, so
