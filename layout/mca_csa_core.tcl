@@ -231,7 +231,7 @@ hrg 5 [cg 0 -0.2] [cg 5 0.2]
 
 # vss wires on m3 between the Cf and Cfx plates, each joined to the m4 shields by via3:
 # plate to plate across a gap the two took 0.12 fF each
-proc via3 {x y} { V via3 $x $y 0.2 0.2 }
+proc via3 {x y} { V via3 $x $y 0.32 0.32 }
 vcg 1 [ym 1 0.5] [ym 4 -0.5]
 hrg 2 [cg 1 -0.2] [ux 2 2.73]
 hrg 3 [cg 1 -0.2] [cg 2 0.2]
@@ -242,7 +242,7 @@ vcg 3 [ym 3 0.5] [ym 4 -0.5]
 hrg 2 [cg 3 0.5] [cg 4 0.2]
 hrg 3 [cg 3 0.5] [cg 4 0.2]
 vcg 4 [ym 2 -0.2] [ym 3 0.2]
-foreach {c r} {1 2 1 3 1 4 2 2 2 4 3 2 3 4 4 3} { via3 [cg $c] [uy $r] }
+foreach {c r} {1 2 1 3 1 4 2 2 2 4 3 2 3 4 4 3} { via3 [cg $c 0.02] [uy $r] }
 R m4 [ux 1 4.0] [ym 2 -0.6] [ux 2 3.03] [ym 2 0.6]
 R m4 [ux 3 4.0] [ym 2 -0.6] [ux 4 3.03] [ym 2 0.6]
 via3 [ux 2] [ym 2]
@@ -357,7 +357,9 @@ set gates {
     XMRH1 sky130_fd_pr__nfet_01v8_lvt 2 0.15 0.26 0.22 1.275 out
 }
 foreach {name dev w l y s g net} $gates {
-    gen $dev $name $XG $y w $w l $l guard 1 viagl 100 viagr 100
+    # the cfx-out pair: each strip's m1 only on its own half, so the two do not face
+    set cover [expr {$net eq "out" ? {viasrc -45 viadrn +45} : {}}]
+    gen $dev $name $XG $y w $w l $l guard 1 viagl 100 viagr 100 {*}$cover
     set dy [expr {$w / 4.0}]
     set yl [expr {$y - $dy}]
     set yr [expr {$y + $dy}]
