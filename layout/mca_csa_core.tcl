@@ -358,7 +358,7 @@ set gates {
 }
 foreach {name dev w l y s g net} $gates {
     # the cfx-out pair: each strip's m1 only on its own half, so the two do not face
-    set cover [expr {$net eq "out" ? {viasrc -45 viadrn +45} : {}}]
+    set cover [expr {$net eq "out" ? {viasrc -45 viadrn +45 diffcov 40} : {}}]
     gen $dev $name $XG $y w $w l $l guard 1 viagl 100 viagr 100 {*}$cover
     set dy [expr {$w / 4.0}]
     set yl [expr {$y - $dy}]
