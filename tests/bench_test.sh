@@ -88,13 +88,20 @@ ratio_deck() { { echo "core_ratio on a stand-in core"; echo ".param vdd=1.8"; ca
 near() { awk -v a="$1" -v b="$2" -v t="$3" 'BEGIN { exit !(a != "" && (a - b)^2 < t^2) }'; }
 ratio_deck tests/cases/core_stub.spice "$work/core.sp"
 deck core "$root" "$work/core.sp"; rc=$?
-echo "cinj_error_pct $(figure core cinj_error_pct), ratio_error_pct $(figure core ratio_error_pct)"
-check core_cinj_known_coupling '[ $rc -eq 0 ] && near "$(figure core cinj_error_pct)" 0.992 0.01 && near "$(figure core ratio_error_pct)" 0.992 0.05'
+echo "cinj_error_pct $(figure core cinj_error_pct), ratio_error_pct $(figure core ratio_error_pct), ratio_high_error_pct $(figure core ratio_high_error_pct), inj_coupling_ff $(figure core inj_coupling_ff)"
+check core_cinj_known_coupling '[ $rc -eq 0 ] && near "$(figure core cinj_error_pct)" 0.992 0.01 && near "$(figure core ratio_error_pct)" 0.992 0.05 && near "$(figure core ratio_high_error_pct)" 0.992 0.05'
+check core_inj_coupling_known '[ $rc -eq 0 ] && near "$(figure core inj_coupling_ff)" 0.25 0.003 && near "$(figure core inj_coupling_high_ff)" 0.25 0.003'
+# the same coupling onto cfx: joined to in in the normal range, to out in the high range
+sed 's/^CCPL in inj 0.25f$/CCPL inj cfx 0.25f/' tests/cases/core_stub.spice > "$work/stub_cfx.spice"
+ratio_deck "$work/stub_cfx.spice" "$work/core_cfx.sp"
+deck core_cfx "$root" "$work/core_cfx.sp"; rc=$?
+echo "coupling on cfx instead: inj_coupling_ff $(figure core_cfx inj_coupling_ff), inj_coupling_high_ff $(figure core_cfx inj_coupling_high_ff), ratio_high_error_pct $(figure core_cfx ratio_high_error_pct)"
+check core_inj_coupling_through_cfx '[ $rc -eq 0 ] && near "$(figure core_cfx inj_coupling_ff)" 0.25 0.003 && near "$(figure core_cfx cinj_error_pct)" 0.992 0.01 && near "$(figure core_cfx inj_coupling_high_ff)" 0 0.003 && near "$(figure core_cfx ratio_high_error_pct)" 0 0.05'
 sed 's/^CCPL in inj 0.25f$/CCPL in out 0.25f/' tests/cases/core_stub.spice > "$work/stub_out.spice"
 ratio_deck "$work/stub_out.spice" "$work/core_out.sp"
 deck core_out "$root" "$work/core_out.sp"; rc=$?
 echo "coupling on out instead: cinj_error_pct $(figure core_out cinj_error_pct), ratio_error_pct $(figure core_out ratio_error_pct)"
-check core_cinj_other_plate '[ $rc -eq 0 ] && near "$(figure core_out cinj_error_pct)" 0 0.01 && near "$(figure core_out ratio_error_pct)" -0.247 0.05'
+check core_cinj_other_plate '[ $rc -eq 0 ] && near "$(figure core_out cinj_error_pct)" 0 0.01 && near "$(figure core_out ratio_error_pct)" -0.247 0.05 && near "$(figure core_out inj_coupling_ff)" 0 0.003'
 grep -v '^XCI1 ' tests/cases/core_stub.spice | sed 's/^\.subckt mca_csa_core /.subckt mca_csa_cor /' > "$work/stub_none.spice"
 ratio_deck "$work/stub_none.spice" "$work/core_none.sp"
 deck core_none "$root" "$work/core_none.sp"; rc=$?
