@@ -278,6 +278,47 @@ middle of every active unit, the S unit is fed from its own strap below the arra
 unit's `in` stub crosses its margin once. C(in, inj) is now 0.064 fF, and the core's
 configuration holds Cinj as drawn to the kit's unit within 1 % (row `cinj_unit`).
 
+**The 7 x 7 array took Cinj/Cf to -2.68 % (core_ratio, normal range, extracted).** On the first
+draw of the high-range core the normal-range ratio was -2.68, -2.31 and -2.91 % at tt, ss_cold
+and ff_hot, because cfx, which the normal range joins to in, coupled 2.35 fF to out and in
+coupled 0.85 fF to out. Extractions with parts removed (scratch copies) split it up. The four
+Cf plates took 1.13 fF from the Cfx plates beside them, about 0.12 fF for each pair across an
+open gap, and 0.19 fF more on the W unit from cfx's wire in the column gap beside it. The
+cfx-out gate's own source and drain strips, which face each other across the gate over its
+whole width, took 0.84 fF (0.48 fF XMRH2, 0.36 fF XMRH1). The Mf units' out wire on m3 over
+their sources took 0.38 fF of in to out. Fix: a vss wire on m3 stands in every gap between a
+Cf and a Cfx plate, joined to the m4 shields by via3; cfx runs in column gap 0, beside
+dummies; out runs only beside Cinj, the Cf units and dummies, save column gap 3 at row 1; the
+gate's strips carry m1 on opposite halves (viasrc/viadrn) and contacts on 40 % of the width;
+the Mf drains reach out's bus on m3 left of the ring. The ratio is now -0.63, -0.56 and
+-0.48 % (high range -0.59, -0.52 and -0.43 %), with cfx to out at 0.49 fF and in to out at
+0.56 fF. The extraction holds capacitance only, so the gate's somewhat higher diffusion
+resistance is not simulated. The kit's via3 helper draws nothing in a box under 0.32 um: the
+first shields floated and coupled cfx to out through themselves (-1.52 % at tt).
+
+**`inj` could leave the 7 x 7 array beside Cfx plates (design review, HR2).** The plan's first
+route put about 8 um of metal 3 at 1 um from Cfx bottom plates, which sit on in in the normal
+range: about 0.4 fF of inj to in. Fix: inj leaves Cinj's plate by a via2 beside its capm and
+runs on m2 straight down under the S Cf unit and the two dummies below it, 3.93 um from the
+nearest Cfx plate, with out's plate or vss above it everywhere and a vss fill on m4 over it
+in the row gaps. No in strap enters the centre column below Cinj, so the lower right units
+take in from a second trunk right of the array. Extracted, inj couples 0.069 fF to in and
+0.026 fF to cfx; the core's inj_coupling row reads 0.095 fF at all three corners (the 5 x 5
+core had 0.064 fF to in), and the channel's injector agreement is 1.28 % at tt and 1.40 % at
+ff_hot (`signoff sim ... injector`, extracted core).
+
+**Drawing the 7 x 7 core (signoff run signoff/mca_csa_core.toml).** The four Mf units stand in
+one n-well on vref, and their generated wells left notches under 1.27 um (nwell.2a): one
+n-well is painted over the column. The generator's gate pads alone are under m1's least area
+(m1.6): each is widened to 0.6 um. via4 on the gates' vss stacks reached past the m5 plate
+(m5.1): the plate covers them. A via2 drawn in a 0.2 um box has no cut, which left Cinj's
+plate off inj in LVS: the helpers' vias take 0.4 um boxes. Under `port makeall` the label on
+cfx makes it a port of the extraction: the project's extraction keeps a labelled net that is
+no port of the schematic as an inner net of that name. The core is 4,526 um2 (66.5 x 68.1
+um), against 2,599 um2 for the 5 x 5 core and the plan's estimate of about 3,400 um2: the
+array alone grows by two columns and two rows of 7.26 x 6.6 um pitch, and the gates, the
+second in trunk and out's trunk add a column at the right.
+
 ## Benches
 
 **`.noise` printed nothing to integrate.** The noise spectra are only kept when saved
