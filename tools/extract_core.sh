@@ -75,7 +75,9 @@ head = [i for i, l in enumerate(joined) if l.lower().startswith(".subckt mca_csa
 if len(head) != 1:
     sys.exit("extract_core: no single .subckt mca_csa_core_flat in flat.spice")
 got = joined[head[0]].split()[2:]
-if sorted(got) != sorted(ports):
+# a labelled inner net (cfx) becomes a port under port makeall: keep it inner, by its name
+inner = [p for p in got if p not in ports]
+if sorted(p for p in got if p in ports) != sorted(ports):
     sys.exit("extract_core: extracted ports %s, schematic's %s" % (got, ports))
 joined[head[0]] = ".subckt mca_csa_core " + " ".join(ports)
 body = []
