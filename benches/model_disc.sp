@@ -1,6 +1,6 @@
-modchargeamp model bench, discriminator: trip points at the channel's idle baseline
-* Run by benches/model.py (@...@ lines as in model_channel.sp; @CM@ is the idle shi of the
-* channel run). mca_disc on its own mca_bias; inn at the baseline through 10 kOhm (the shaper's
+modchargeamp model bench, discriminator: trip points at the shaper's idle baseline
+* Run by benches/model.py, as model_csa.sp is, once in each range at the idle shi of that
+* range's shaper run. mca_disc on its own mca_bias; inn at the baseline through 10 kOhm (the shaper's
 * output filter), inp (vth) through 10 kOhm from a triangle of +-25 mV at 1 mV/us after
 * 30 us of start-up with hit low; hit loaded by 20 fF.
 .include @HEADER@

@@ -13,7 +13,6 @@ module seq_bench;
   localparam real TCLK    = 100.0;     // 10 MHz
   localparam real THALF   = 16000.0;   // strobe high and low, 16 us
   localparam int  WAIT    = 4096;      // power-up wait, clocks
-  localparam real CINJ_FF = 25.2;      // one MIM unit at tt (the architecture, The ratioed injection)
   localparam real Q_FC    = 5.0;       // test charge, mid-range
   localparam real VLO     = 0.05;      // inside the vinj_lo window 0-0.1 V
 
@@ -28,7 +27,7 @@ module seq_bench;
   mca_seq dut (.clk(clk), .rst_n(rst_n), .en(en), .n_inj(n_inj), .hit(hit),
                .strobe(strobe), .hits(hits), .done(done));
   mca_model chan (.in(in_fc), .vinj_lo(vinj_lo), .vinj_hi(vinj_hi), .strobe(strobe),
-                  .vth(vth), .vbl(vbl), .hit(hit), .shout(shout), .vdd(vdd), .vss(vss));
+                  .vth(vth), .vbl(vbl), .hit(hit), .shout(shout), .rng(1'b0), .vdd(vdd), .vss(vss));
 
   always #(TCLK / 2) clk = ~clk;
 
@@ -160,7 +159,7 @@ module seq_bench;
     gain_mv_fc = (base_v - vmin) * 1000.0 / Q_FC;
     vth_all  = base_v - 0.5 * Q_FC * gain_mv_fc / 1000.0;   // half the pulse: every injection hits
     vth_none = base_v - 3.0 * Q_FC * gain_mv_fc / 1000.0;   // three pulses deep: none does
-    vinj_hi  = VLO + Q_FC / CINJ_FF;
+    vinj_hi  = VLO + Q_FC / chan.CINJ_FF;
     check(gain_mv_fc > 10.0 && gain_mv_fc < 40.0,
           $sformatf("model gain %0.2f mV/fC, outside 10-40", gain_mv_fc));
 
