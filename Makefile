@@ -19,12 +19,14 @@
 #   make scan     the model's threshold scans over 0.5-20 fC at tt: build/scan/scan_table.md, put
 #                 in the datasheet (tools/scan_table.py), and doc/img/model_scurve.png
 #                 (tools/scan_plot.py, matplotlib: PLOT_PYTHON)
+#   make rate     the model's hit counts of Poisson pulses against rate, each range, at tt (datasheet)
+#   make agreement the model's peaks and peaking times against the channel's at tt, ss_cold, ff_hot (datasheet)
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: curves sim test test-tools blocks layout layout-png signoff pending results plots crossings scan seq clean function-seq-ss-cold
+.PHONY: curves sim test test-tools blocks layout layout-png signoff pending results plots crossings scan seq clean function-seq-ss-cold rate agreement
 
 sim: layout
 	@set -e; for b in pulse noise injector power function; do \
@@ -113,6 +115,29 @@ scan: layout
 	  test -s build/scan/scan.csv && $(PLOT_PYTHON) tools/scan_plot.py build/scan/scan.csv doc/img/model_scurve.png; \
 	  test -s build/scan/scan_table.md && python3 tools/scan_table.py build/scan/scan_table.md doc/datasheet.md; \
 	  exit $$rc
+
+# the model bench at tt for the model's parameters, then Poisson pulses at each rate in each range
+# (benches/model.py --rate); the table goes into the datasheet (tools/model_table.py)
+rate: layout
+	@rm -rf build/rate && mkdir -p build/rate
+	signoff sim signoff/modchargeamp.toml model --corner tt --samples 0 --out build/rate/sim > build/rate/sim.log 2>&1 \
+	  || { tail -5 build/rate/sim.log; exit 1; }
+	python3 benches/model.py --rate build/rate/sim/spec/model/tt build/rate
+	python3 tools/model_table.py rate build/rate/rate_table.md doc/datasheet.md
+
+# the model bench at each corner of the table, then its peaks against the channel's
+# (benches/model.py --agreement); signoff sim exits non-zero on the typical-corner rows elsewhere,
+# so a corner counts as failed only when a row was not measured
+agreement: layout
+	@rm -rf build/agreement && mkdir -p build/agreement
+	@set -e; for c in tt ss_cold ff_hot; do echo "== model bench at $$c"; \
+	  signoff sim signoff/modchargeamp.toml model --corner $$c --samples 0 \
+	    --out build/agreement/$$c > build/agreement/$$c.log 2>&1 || true; \
+	  if grep -qE '^row .*not measured' build/agreement/$$c.log || ! grep -q '^Not a sign-off' build/agreement/$$c.log; then \
+	    tail -5 build/agreement/$$c.log; exit 1; fi; done
+	python3 benches/model.py --agreement build/agreement \
+	  build/agreement/tt/spec/model/tt build/agreement/ss_cold/spec/model/ss_cold build/agreement/ff_hot/spec/model/ff_hot
+	python3 tools/model_table.py agreement build/agreement/agreement_table.md doc/datasheet.md
 
 # the datasheet's picture of the drawn core (a Python with the klayout module)
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
