@@ -212,6 +212,9 @@ def model_pulses(d, p, r):
     for q, log in zip(qs, logs):
         m = figures(log, ["model_peak_mv", "model_peaking_us"], f"pulse {q} fC, {r} range")
         n = label(q)
+        for k in (f"{r}_ch_peak_mv_q{n}", f"{r}_ch_peaking_us_q{n}"):
+            if k not in p:
+                fail(f"pulse {q} fC, {r} range: no channel figure {k}")
         ch_pk, ch_t = p[f"{r}_ch_peak_mv_q{n}"], p[f"{r}_ch_peaking_us_q{n}"]
         res[q] = dict(ch_peak_mv=ch_pk, model_peak_mv=m["model_peak_mv"], ch_peaking_us=ch_t,
                       model_peaking_us=m["model_peaking_us"],

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Tests of the benches' own measurements: shot noise, ranking, cascode replicas, Cinj as drawn
+# Tests of the benches' own measurements: shot noise, ranking, cascode replicas, Cinj as drawn, the model bench
 set -u
 cd "$(dirname "$0")/.."
 root=$PWD
@@ -99,6 +99,10 @@ grep -v '^XCI1 ' tests/cases/core_stub.spice | sed 's/^\.subckt mca_csa_core /.s
 ratio_deck "$work/stub_none.spice" "$work/core_none.sp"
 deck core_none "$root" "$work/core_none.sp"; rc=$?
 check core_cinj_refuses_missing_core '[ $rc -ne 0 ] || [ -z "$(figure core_none cinj_error_pct)" ]'
+
+echo "== the model bench's measurements (tests/model_test.py, Icarus)"
+python3 tests/model_test.py "$work/model"; rc=$?
+check model_measurements '[ $rc -eq 0 ]'
 
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]
