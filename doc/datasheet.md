@@ -433,17 +433,23 @@ within 2.5 degrees at the five corners, design bench csa_tian_tb).
 ## The model and threshold scans
 
 `rtl/mca_model.sv` is the channel in real-number SystemVerilog, written as its equations, for
-records too long for transistors: threshold scans of hundreds of pulses, and the sequencer's
-own bench. Its ports are the channel's, with `in` as a charge: the charge in fC that has
-flowed into `in` since time 0, so each step of `in` is one charge event.
+records too long for transistors: threshold scans of hundreds of pulses, pulse trains at high
+rates, and the sequencer's own bench. Its ports are the channel's, `rng` included, with `in` as
+a charge: the charge in fC that has flowed into `in` since time 0, so each step of `in` is one
+charge event. Each range has its own parameters, and a change of `rng` restarts the CSA at that
+range's rest.
 
-- CSA: a charge Q steps Mf's source-drain voltage by Q/Cf; Mf then carries
-  I_sat (1 - exp(-V_SD/U_T)) against the leakage, Cf dV/dt = I_leak - I_sat (1 - exp(-V/U_T)),
-  solved exactly over each step.
-- Pole-zero: Cpz = 20 Cf on the CSA output and Mpz = 20 Mf into stage 1: the CSA's decay cancels
-  exactly when the two ratios agree.
-- Shaper: CR then RC² with one time constant (the measured peaking time over 2), as the exact
-  exponentials of three equal poles at a fixed 25 ns step; scaled to the measured gain.
+- CSA: a charge Q steps Mf's source-drain voltage by Q/Cf. Mf's units then carry
+  n I_sat (1 - exp(-V_SD/U_T)) against the leakage, Cf dV/dt = I_leak - n I_sat (1 - exp(-V/U_T)),
+  solved exactly over each step. V_SD stops at the end of out's swing, and the part of a charge
+  beyond it is lost.
+- Pole-zero: Cpz = 20 Cf on the CSA output and Mpz = 20 Mf into stage 1 (5 and 5 in the high
+  range, where Cf and Mf are four times): the CSA's decay cancels exactly when the two ratios
+  agree.
+- Shaper: CR then RC² as three equal poles at τ, half the measured peaking time, solved
+  exactly over a fixed 25 ns step. A charge enters the poles exactly from its own time within
+  the step, so the step sets no delay. The output is the baseline less the shaper's gain times
+  the CSA's step, at the peak.
 - Noise: seeded white charge into the same three poles, scaled so the output's rms is the
   measured ENC x q x gain.
 - Discriminator: `hit` rises when `vth` - `shout` passes the measured rising trip point and
@@ -451,24 +457,157 @@ flowed into `in` since time 0, so each step of `in` is one charge event.
 - Injector: each strobe edge puts ±Cinj (`vinj_hi` - `vinj_lo`) into `in`, Cinj from the kit's
   MIM model at the corner.
 
-Its parameters come from transistor runs at the same corner, made by the `model` bench itself
-(`benches/model.py`): the whole channel (extracted core) for Mf's I_sat, the idle baseline,
-`vbl`, gain and peaking at 1 fC and ENC from .noise; the discriminator on its own bias for the
-trip points. The model's defaults are the figures of the tt run. It leaves out the
-discriminator's delay and the CSA's own rise (folded into the time constant), takes a charge at
-the next step (up to 25 ns late), and uses the kit's Cinj, where the transistor injector
-gives 1.2 % more at tt (the injector's agreement above).
+### Where the parameters come from
+
+The `model` bench (`benches/model.py`) runs each block on its own at the corner, in both
+ranges, and takes the model's parameters from those runs only.
+
+- The CSA (`benches/model_csa.sp`): `mca_csa` with its own `mca_bias`, `mca_range` and
+  `mca_injector`, loaded by `mca_shaper`, fed by the 2 pF, 1 nA detector model. Its operating
+  point gives n I_sat = I_leak / (1 - exp(-V_SD/U_T)). A test charge of 1 fC (normal) or 4 fC
+  (high), a 10 mV step in both, gives the charge gain: V_SD at 0.3 and 0.8 us after the charge,
+  taken back to the charge's time along Mf's law. An overload of 30 nA for each unit of Mf then
+  drives out down at about 0.3 V/us, and the swing is out's fall where `in` has left its level
+  by 5 mV.
+- The shaper (`benches/model_shaper.sp`): `mca_shaper` on its own `mca_bias`, loaded by
+  `mca_disc` and the `shout` pin, driven by a voltage source that replays the CSA run's `out`.
+  That run loaded `out` with the shaper itself, so the recording holds the CSA's output
+  impedance, its rise, its slow settling (in the normal range out reaches 6.5 mV 50 ns after
+  1 fC and 8.6 mV after 300 ns) and Mf's decay, and a series resistance would count the
+  impedance twice. The gain is the shaper's peak over the CSA's step, and the peaking time is
+  counted from the charge's time.
+- The discriminator (`benches/model_disc.sp`): `mca_disc` on its own `mca_bias` at each range's
+  idle baseline, `vth` swept as a triangle of ±25 mV: the trip points.
+- ENC comes from the channel (`benches/model_channel.sp`) in each range, computed as the noise
+  bench computes it (the pad and the probe on `shout`, the worse of the two, the shot noise of
+  the detector, Mf and Mpz in full). The same deck gives the transistor peaks that the model is
+  tested against.
+
+At tt (`signoff sim signoff/modchargeamp.toml model --corner tt --schematic --samples 0`,
+2026-12-25, the CSA core from its schematic):
+
+| Parameter | Block run | Normal range | High range |
+|---|---|---|---|
+| Cf, as the charge gain shows it | CSA | 108.3 fF (9.232 mV/fC) | 392.1 fF (2.550 mV/fC) |
+| n I_sat | CSA, operating point | 2.000 nA | 7.386 nA |
+| Mf's limit n I_sat - I_leak | CSA, operating point | 1.000 nA | 6.386 nA |
+| The same from out's decay after the test charge | CSA | 0.814 nA | 6.906 nA |
+| Swing of `out` | CSA | 629.9 mV | 638.3 mV |
+| Shaper gain, peak over the CSA's step | shaper | 2.189 | 2.019 |
+| Peaking time from the charge (2τ) | shaper | 0.9620 µs | 0.8967 µs |
+| Idle baseline (`shi`) | shaper | 0.8256 V | 0.8465 V |
+| Trip points, rising / falling | discriminator | 2.88 / -3.77 mV | 2.91 / -3.79 mV |
+| ENC | channel, as the noise bench | 212.1 e- | 476.8 e- |
+| Model gain, shaper gain over Cf | | 20.21 mV/fC | 5.149 mV/fC |
+
+Cinj is 25.205 fF, U_T 25.86 mV and `vbl` 0.8565 V in both ranges. The model's defaults are
+these figures, and the sequencer's bench runs on them. The model uses the operating point's
+n I_sat. Out's decay after the test charge shows a smaller limit in the normal range, because
+Mf is not exactly the weak-inversion law near its operating point. This limit sets only the
+model's saturation at high rates, since the pole-zero cancels the decay.
+In the high range Cf reads 392.1 fF against the kit's 403 fF for 16 units: there `out` does not
+follow Mf's law during the first 0.3 µs, so the step taken back along it reads about 3 % large.
+The shaper's gain is referred to the same step, so the model's gain is unaffected, and only its
+saturation moves.
+
+The model leaves out the discriminator's delay and the CSA's own rise and settling, which are
+folded into the shaper's time constant. Its pulse has the channel's peak and peaking time, not
+exactly its width. A charge cut at the end of out's swing is lost, where the channel holds it
+on `in` and passes it on once Mf has caught up. It uses the kit's Cinj, where the transistor
+injector gives 1.2 % more at tt (the injector's agreement above).
+
+### Agreement with the transistors
 
 The `model` bench compares the model's peak for 5 fC with the transistor channel's (row
-`model_agreement`) and runs a threshold scan of 2 fC (200 pulses at each of 17 thresholds,
-noise seed 1), whose S-curve, fitted by probit maximum likelihood, gives the gain from its 50 %
-point and a noise figure from its width (row `scan_enc`). In the sign-off run at tt: the model's
-5 fC peak within -0.158 % of the transistors', the scan's gain 20.12 mV/fC against 20.14 from
-the transistor pulse, and its noise 214.0 e- against 215.7 e- from .noise (the scan's own
-statistical error is about 7.2 e-). Under planted fault 2 (Mf's gate replica sized for ten times
-its current) the ENC from .noise became 577.7 e- and the scan's noise 568.1 e- (the `noise` and
-`model` benches of the sign-off run's planted faults, at tt): the model carries the circuit's
-fault into its scans.
+`model_agreement`, in the range that `--at rng=` sets, normal by default) and runs a threshold
+scan of 2 fC in the normal range or 8 fC in the high range (200 pulses at each of 17
+thresholds, noise seed 1). Its S-curve, fitted by probit maximum likelihood, gives the gain from
+its 50 % point and a noise figure from its width (row `scan_enc`). At tt, with the CSA core from
+its schematic:
+
+| Range | Model's 5 fC peak against the channel's | Scan gain | Scan width | ENC from .noise |
+|---|---|---|---|---|
+| normal | -0.176 % (101.04 against 101.21 mV) | 20.19 mV/fC | 210.6 ± 7.1 e- | 212.1 e- |
+| high (`--at rng=1`) | -0.013 % (25.746 against 25.750 mV) | 5.146 mV/fC | 476.3 ± 16.1 e- | 476.8 e- |
+
+The high range's scan width is above the row's 300 e-, as its ENC is. Sign-off runs the normal
+range. Under planted fault 2 (Mf's gate replica sized for ten times its current, applied to a
+copy, the `model` bench at tt with the CSA core from its schematic), ENC from .noise became
+569.5 e- and the scan's width 566.7 e-, so `scan_enc` fails through the model's noise, while the
+model still agreed with the transistors (+0.22 %).
+
+The model's peaks and peaking times away from the judged point (`make agreement`):
+
+<!-- agreement:begin (generated by make agreement, tools/model_table.py; do not edit by hand) -->
+
+From `make agreement` of 2026-12-25 (the model's parameters from that run's block benches, the CSA core from its schematic: the target's steps, each signoff sim with --schematic).
+
+| Corner | Range | Charge (fC) | Channel peak (mV) | Model peak (mV) | Error (%) | Channel peaking (us) | Model peaking (us) | Error (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | normal | 0.5 | 10.10 | 10.10 | +0.02 | 0.963 | 0.962 | -0.06 |
+| tt | normal | 1 | 20.21 | 20.21 | -0.01 | 0.962 | 0.962 | -0.01 |
+| tt | normal | 2 | 40.44 | 40.41 | -0.06 | 0.961 | 0.962 | +0.06 |
+| tt | normal | 5 | 101.21 | 101.03 | -0.18 | 0.960 | 0.962 | +0.17 |
+| tt | normal | 10 | 202.68 | 202.07 | -0.30 | 0.961 | 0.962 | +0.14 |
+| tt | normal | 20 | 405.88 | 404.14 | -0.43 | 0.964 | 0.962 | -0.20 |
+| tt | high | 2 | 10.29 | 10.30 | +0.12 | 0.898 | 0.897 | -0.12 |
+| tt | high | 5 | 25.75 | 25.75 | -0.01 | 0.897 | 0.897 | -0.03 |
+| tt | high | 8 | 41.24 | 41.19 | -0.10 | 0.897 | 0.897 | +0.04 |
+| tt | high | 20 | 103.36 | 102.99 | -0.36 | 0.895 | 0.897 | +0.21 |
+| tt | high | 40 | 207.33 | 205.97 | -0.65 | 0.896 | 0.897 | +0.11 |
+| tt | high | 80 | 416.00 | 411.94 | -0.97 | 0.903 | 0.897 | -0.69 |
+| ss_cold | normal | 5 | 90.16 | 90.03 | -0.15 | 1.189 | 1.191 | +0.12 |
+| ss_cold | high | 5 | 22.86 | 22.85 | -0.02 | 1.120 | 1.120 | -0.02 |
+| ff_hot | normal | 5 | 114.67 | 114.46 | -0.19 | 0.755 | 0.758 | +0.34 |
+| ff_hot | high | 5 | 29.33 | 29.32 | -0.02 | 0.699 | 0.699 | -0.01 |
+
+Model parameters from the block runs of each corner's model bench: build/agreement/tt/spec/model/tt, build/agreement/ss_cold/spec/model/ss_cold, build/agreement/ff_hot/spec/model/ff_hot.
+
+<!-- agreement:end -->
+
+The model is linear from the CSA's step on, and the channel's gain rises slightly with charge,
+so the model's peak falls behind by up to 0.43 % at 20 fC (normal) and 0.97 % at 80 fC (high).
+The peaking times agree within 0.7 % at the fixed 25 ns step, because a charge enters the
+model at its own time and the peak is read at the vertex of a parabola through the samples.
+
+### Rate
+
+At high rates two things cut the count of hits: pulses that pile up in the shaper, so `hit`
+does not fall between them, and the CSA, whose Mf can discharge Cf only at its limit
+n I_sat - I_leak before `out` reaches the end of its swing. `make rate` counts the model's hits
+for Poisson trains of 2 fC (normal range) and 8 fC (high range), a 40 mV pulse in both, with the
+threshold at half the pulse. Each rate is judged by its count of hits against the pulses sent,
+not by a time.
+
+<!-- rate:begin (generated by make rate, tools/model_table.py; do not edit by hand) -->
+
+From `make rate` of 2026-12-25 (the model's parameters from that run's block benches, the CSA core from its schematic: the target's steps, its signoff sim with --schematic).
+
+| Rate (kHz) | Normal range, 2 fC: hits | Cut at the swing | High range, 8 fC: hits | Cut at the swing |
+|---|---|---|---|---|
+| 5 | 989 | 0 | 989 | 0 |
+| 10 | 978 | 0 | 982 | 0 |
+| 20 | 946 | 0 | 950 | 0 |
+| 50 | 901 | 0 | 905 | 0 |
+| 100 | 806 | 0 | 813 | 0 |
+| 200 | 609 | 0 | 649 | 0 |
+| 500 | 304 | 7 | 328 | 0 |
+| 1000 | 141 | 720 | 97 | 363 |
+| 2000 | 28 | 927 | 26 | 823 |
+
+Normal range: the count falls 10 % short at 50 kHz; Mf's limit n I_sat - I_leak = 1 nA carries 2 fC pulses up to 500 kHz.
+High range: the count falls 10 % short at 52 kHz; Mf's limit n I_sat - I_leak = 6.39 nA carries 8 fC pulses up to 798 kHz.
+1000 pulses at each rate, Poisson arrival seeds 1-9 (normal) and 101-109 (high), noise seed 1; threshold at half the pulse. Model parameters from build/rate/sim/spec/model/tt.
+
+<!-- rate:end -->
+
+In both ranges the count falls 10 % short near 50 kHz, where pulses pile up in the shaper. The
+CSA saturates only far above that: charges are first cut at the end of `out`'s swing at
+500 kHz in the normal range and 1 MHz in the high range, where the average current reaches
+Mf's limit. The high range therefore takes four times the charge and six times the current
+before the CSA saturates, and its counting rate is set by the shaper as in the normal range.
+
+### Threshold scans
 
 The long scan over 0.5 to 20 fC (`make scan`, outside CI; failures are kept in the table):
 

@@ -391,6 +391,40 @@ the path is resolved first.
 **With one noise seed for every charge, the long scan's widths came out correlated.** Fix: each
 charge has its own seed (1 to 6 in the order of the charges).
 
+**The model's agreement with the transistors tested nothing but their linearity.** The model's
+gain was the channel's own 1 fC peak from the same deck as the 5 fC reference, so changing
+I_sat, Cf and U_T in the model moved neither peak in any digit. Fix: every parameter comes from
+a run of its block on its own at the corner (the CSA through `mca_csa` with `mca_bias`,
+`mca_range` and `mca_injector`, the shaper as `mca_shaper`, the discriminator as `mca_disc`),
+and the channel deck gives only the peaks the model is tested against and ENC.
+
+**A step with the CSA's rise would have been the wrong drive for the shaper's run.** The CSA's
+out in the normal range reaches 6.5 mV 50 ns after 1 fC and 8.6 mV only after 300 ns (the
+CSA's slow settling), while Mf has already begun to discharge Cf. Fix: the shaper's source
+replays out as the CSA run recorded it with the shaper as its load, and the gain is referred to
+the CSA's step taken back along Mf's law from 0.3 and 0.8 us.
+
+**The model's peaking times were 2 to 4 % long.** A charge entered at the next 25 ns step, up
+to 25 ns late, and the peak was read at a step. Fix: a charge enters the three poles exactly
+from its own time (its share of each pole at the step's end), and the bench reads the peak at
+the vertex of a parabola through the lowest sample and its neighbours. The step stays 25 ns.
+
+**The channel deck failed with "bad syntax of line".** The deck's header comment named the
+placeholder of the charges' control lines, so the bench put those lines into the comment too,
+and all but the first became netlist lines. Fix: comments no longer name placeholders, and the
+bench stops on a placeholder left in a deck.
+
+**Under planted fault 2 the CSA run stopped with "vfloor out of interval".** Mf's units at ten
+times their current carry 40.9 nA in the high range, so the 60 nA overload moved out at only
+0.05 V/us, out did not reach the end of its swing within the run, and the bench gave no figure
+instead of failing the scan row. Fix: the overload is 30 nA for each unit of Mf in use, so out
+falls at about 0.3 V/us in either range. A 200 nA overload was tried first, and in the normal
+range in left its level while out was still falling at 1.8 V/us: the swing read 562 mV against
+630 mV.
+
+**`--at rng=1` stopped the bench: signoff sets SIGNOFF_RNG to "1.0".** Fix: the range is
+read as a number.
+
 ### The sequencer's bench and flow
 
 **The flow could not read the slow Liberty file: the platform's `lib/` folder holds only tt.**
