@@ -51,7 +51,7 @@ results:
 # exits non-zero on a missed row (the typical-corner rows miss at any other corner), so a run
 # counts as failed only when a bench gave no value or ngspice failed
 CROSSINGS := $(shell sed -n 's/^name = "\(x_[a-z0-9_]*\)"/\1/p' signoff/modchargeamp.toml benches/crossings.toml)
-SIGNOFF_BENCHES := pulse noise linearity injector csa_loop shaper_loop startup power function recovery
+SIGNOFF_BENCHES := pulse noise linearity injector csa_loop shaper_loop startup power function recovery range_gain rate range_settle range_function
 crossings:
 	@set -e; mkdir -p build; for x in $(CROSSINGS); do echo "== crossing $$x"; \
 	  signoff sim benches/crossings.toml $(SIGNOFF_BENCHES) --corner $$x --samples 0 \

@@ -34,18 +34,34 @@ xch in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd 0 mca_channel
 .control
 save v(xch.out)
 
-* sweep the normal range, then the high range
-dc irate 0 20n 0.02n
-let drop = v(xch.out)[0] - v(xch.out)
-meas dc inorm when drop=0.2 cross=1
-let rn = inorm*1e9
-set rate_n = "$&rn"
-alter vrng dc = $&vsup
-dc irate 0 20n 0.02n
-let drop = v(xch.out)[0] - v(xch.out)
-meas dc ihigh when drop=0.2 cross=1
-let rate_current_high_na = ihigh*1e9
+* each range: a coarse sweep brackets the 200 mV fall, a fine one across the bracket finds it
+foreach range 0 1
+  if $range = 1
+    alter vrng dc = $&vsup
+  end
+  op
+  let out0 = v(xch.out)
+  set out_idle = "$&out0"
+  dc irate 0 20n 0.5n
+  let drop = $out_idle - v(xch.out)
+  meas dc icoarse when drop=0.2 cross=1
+  let lo = icoarse - 0.5n
+  if lo < 0
+    let lo = 0
+  end
+  let hi = icoarse + 0.5n
+  dc irate $&lo $&hi 0.025n
+  let drop = $out_idle - v(xch.out)
+  meas dc ifine when drop=0.2 cross=1
+  let ina = ifine*1e9
+  if $range = 0
+    set rate_n = "$&ina"
+  else
+    set rate_h = "$&ina"
+  end
+end
 let rate_current_normal_na = $rate_n
+let rate_current_high_na = $rate_h
 echo "rate_current_normal_na = $&rate_current_normal_na"
 echo "rate_current_high_na = $&rate_current_high_na"
 .endc

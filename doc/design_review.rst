@@ -298,3 +298,48 @@ would not see a fault; *low*, a figure or a statement.
        with por still high (vgf 0.015 V, I_sat negative).
      - Sign-off run, ``pulse`` at ss_hot: vgf 0.47 V, I_sat 2.00 nA; no operating point of the
        run fell back to a transient one (the run logs).
+   * - HR1 the high range's noise budget counted only Mf's growth
+     - medium
+     - Budget rewritten: noise made after the CSA counts four times in electrons. Row
+       ``enc_high`` (at most 850 e-, 0.17 % of 80 fC) on the noise bench at ``rng = 1``, whose
+       generator counts the four Mf units' shot noise in full.
+     - Sign-off run, ``noise`` at ``rng = 1`` (row ``enc_high``): 466.1 (x_ss_lowrc_cold) to
+       574.1 e- (x_ff_highrc_hot), 515.2 at tt.
+   * - HR2 ``inj`` beside Cfx plates in the 7 x 7 array
+     - high
+     - Cfx at the diagonals and at (+-1, +-2), (+-2, +-1); ``inj`` leaves Cinj on metal 2 under
+       the S Cf unit and two dummies, 3.93 um from the nearest Cfx plate, with only ``out`` and
+       vss above it. Core row ``inj_coupling`` (C(inj, in + cfx) at most 0.25 fF).
+     - Core sign-off (row ``inj_coupling``): 0.095 fF at tt, ss_cold and ff_hot (0.069 fF to
+       in, 0.026 fF to cfx); sign-off run, ``injector`` (row ``injector_agreement``): +1.17 to
+       +1.40 %, and at ``rng = 1`` (row ``injector_agreement_high``) +0.45 to +0.55 %.
+   * - HR3 the high range peaks earlier than the normal range
+     - medium
+     - None yet. The high range's CSA rises about four times faster than the normal range's
+       245 ns, around which the shaper is centred; together the ranges span more than the
+       0.7-1.3 us window allows, so no centring fixes it. Stands in ``signoff/pending``
+       (``range_peaking``); the same cause puts ``range_gain_ratio`` at 3.89-3.94.
+     - Sign-off run, ``range_gain``: high-range peaking 0.661 (x_ss_lowrc_cold) to 1.192 us
+       (x_ff_highrc_hot), 0.681 at ff_cold; row ``range_gain_ratio`` 3.894 (ff_cold) to 3.940
+       against 3.88-4.12.
+   * - HR the range's own rows
+     - high
+     - Cfx of twelve units on ``cfx``, range gates cfx-out and cfx-in, three more Mf units on
+       ``vgfx``, the ``mca_range`` leaf; rows ``charge_gain_high``, ``linearity_high``,
+       ``csa_phase_margin_high``, ``rate_current_high``, ``range_settle``,
+       ``function_high_range``.
+     - Sign-off run: high-range gain 4.537-5.784 mV/fC (5.102 at tt); INL 0.036-0.179 % FS
+       over 2-80 fC; phase margin at least 77.2 deg (ss_cold, 1 pF); range settling 4.8-10.9
+       us; 0 missed or false hits at every corner; core sign-off ``cinj_cf_ratio_high``
+       -0.43 to -0.59 %.
+   * - HR the CSA loop's phase read past a whole turn
+     - high
+     - ``csa_loop`` printed 437 deg in the high range at 1 pF, which a lower limit passes: the
+       crossover's phase is now wrapped into (-180, 180] before the margin is taken.
+     - Sign-off run, ``csa_loop`` at ``rng = 1``: 77.2-95.7 deg; at ``rng = 0`` unchanged
+       (99.6-122.8 deg).
+   * - HR planted fault 5: the extra Mf units' gate on vdd in the high range
+     - medium
+     - ``tests/faults/range_mf_gate_off.patch``: both ``vgfx`` switches on ``rngn``. The rate
+       bench sweeps both ranges to 20 nA, so the fault fails the row instead of voiding the run.
+     - Sign-off run, the [[fault]] entry against ``spec:rate_current_high``.

@@ -107,6 +107,55 @@ ratio_deck "$work/stub_none.spice" "$work/core_none.sp"
 deck core_none "$root" "$work/core_none.sp"; rc=$?
 check core_cinj_refuses_missing_core '[ $rc -ne 0 ] || [ -z "$(figure core_none cinj_error_pct)" ]'
 
+echo "== the CSA loop's phase margin on a stand-in channel (tests/cases/csa_loop_stub.spice at tt)"
+# the csa_loop deck with the stand-in channel in place of the parents
+loop_deck() { { echo "csa_loop on a stand-in channel"; echo ".param vdd=1.8"
+    sed "s/^\.param fp2=.*/.param fp2=$2/" "$1"
+    tail -n +2 benches/csa_loop.sp | grep -v '^\.include spice/'; } > "$3"; }
+# the margin of A(s) Cf/(Cf + Cdet) from the stand-in's poles: 4 x 25.205 fF, 2 pF
+expected_pm() { python3 -c "
+import cmath, math
+cf, cin, fp2 = 4*25.205e-15, 2e-12, $1
+def t(f):
+    w = 2*math.pi*f
+    return 1e-3*1e7/(1 + 1j*w*1e7*1e-12)/(1 + 1j*f/fp2)*cf/(cf + cin)
+lo, hi = 1e3, 1e10
+for _ in range(200):
+    mid = math.sqrt(lo*hi)
+    lo, hi = (mid, hi) if abs(t(mid)) > 1 else (lo, mid)
+print(180 + math.degrees(cmath.phase(t(lo))))
+"; }
+for fp2 in 8meg 40meg; do
+  loop_deck tests/cases/csa_loop_stub.spice "$fp2" "$work/loop_$fp2.sp"
+  deck "loop_$fp2" "$root" "$work/loop_$fp2.sp"; rc=$?
+  want=$(expected_pm "$(echo $fp2 | sed 's/meg/e6/')")
+  echo "second pole at $fp2: pm_deg $(figure loop_$fp2 pm_deg), expected $want"
+  check "csa_loop_known_margin_$fp2" '[ $rc -eq 0 ] && near "$(figure loop_$fp2 pm_deg)" "$want" 1'
+done
+# a loop whose phase passes -180 degrees below 1 kHz: a continuous phase carries a whole turn
+{ echo "csa_loop on a stand-in channel"; echo ".param vdd=1.8"; cat tests/cases/csa_loop_wrap_stub.spice
+  tail -n +2 benches/csa_loop.sp | grep -v '^\.include spice/'; } > "$work/loop_wrap.sp"
+deck loop_wrap "$root" "$work/loop_wrap.sp"; rc=$?
+want=$(python3 -c "
+import cmath, math
+cf, cin, g = 4*25.205e-15, 2e-12, 1/75e6
+def t(f):
+    s = 2j*math.pi*f
+    a = 1e9/(1 + s/(2*math.pi*10))/(1 + s/(2*math.pi*100))*(1 + s/(2*math.pi*1e5))/(1 + s/(2*math.pi*1e8))/(1 + s/(2*math.pi*2e8))
+    return a*(g + s*cf)/(g + s*(cf + cin))
+lo, hi = 1e4, 1e9
+for _ in range(200):
+    mid = math.sqrt(lo*hi)
+    lo, hi = (mid, hi) if abs(t(mid)) > 1 else (lo, mid)
+print(180 + math.degrees(cmath.phase(t(lo))))
+")
+echo "phase past -180 below 1 kHz: pm_deg $(figure loop_wrap pm_deg), expected $want"
+check csa_loop_wraps_a_whole_turn '[ $rc -eq 0 ] && near "$(figure loop_wrap pm_deg)" "$want" 1'
+sed 's/^e3 out vss/e3 outx vss/; s/ in out / in outx /' tests/cases/csa_loop_stub.spice > "$work/loop_noout.spice"
+loop_deck "$work/loop_noout.spice" 40meg "$work/loop_noout.sp"
+deck loop_noout "$root" "$work/loop_noout.sp"; rc=$?
+check csa_loop_refuses_missing_output '[ $rc -ne 0 ] || [ -z "$(figure loop_noout pm_deg)" ]'
+
 echo "== the model bench's measurements (tests/model_test.py, Icarus)"
 python3 tests/model_test.py "$work/model"; rc=$?
 check model_measurements '[ $rc -eq 0 ]'

@@ -38,6 +38,10 @@ BLOCKS = [
     ("channel", "linearity"),
     ("channel", "recovery"),
     ("channel", "power"),
+    ("mca_range", "range_gain"),
+    ("mca_range", "range_settle"),
+    ("channel", "rate"),
+    ("channel", "range_function"),
 ]
 # Rows of the typical corner alone: at a crossing they are printed, not judged.
 TYPICAL_ONLY = {"charge_gain_typ", "power", "enc_typ_stretch"}

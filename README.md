@@ -5,10 +5,14 @@ discriminator: hard IP for a wearable X-ray dosimeter on SKY130 (sky130A, 1.8 V)
 2 pF, 1 nA silicon diode at under 300 e- rms equivalent noise charge, and it carries an
 on-chip test-charge injector for production test: Cinj and the feedback capacitor Cf are
 built from one 3.40 µm MIM unit plate, each unit its own instance, so the gain through the
-injector holds at every MIM density and edge term.
+injector holds at every MIM density and edge term. A static pin, `rng`, selects a second gain
+range for high dose rates: Cf and Mf grow four times together, so the full scale goes from
+20 to 80 fC and the mean current the CSA holds grows with it, while the shaper and the
+pole-zero stay as they are.
 
 Every block is a hand-written SPICE subcircuit of sky130_fd_pr devices (`spice/`, one block a
-file). The CSA's core (M1, its cascodes, Mf and the 5 x 5 MIM array) is drawn in Magic from
+file). The CSA's core (M1, its cascodes, Mf's four units, the range gates and the 7 x 7 MIM
+array) is drawn in Magic from
 the kit's device generators (`layout/mca_csa_core.tcl`). It passes DRC in KLayout and Magic and
 LVS with netgen, and every row of the channel simulates its extraction. The other blocks are
 simulated from their schematics with estimated wire loads. A real-number SystemVerilog model
@@ -30,11 +34,16 @@ figures by corner, curves and application notes.
                        +-------v-----------------------+  out  +------------------+  shi  +------------+
  detector ---- in ---->| mca_csa                       |------>| mca_shaper       |---+-->| mca_disc   |--> hit
  2 pF, 1 nA            |  mca_csa_core (drawn): M1,    |       | Cpz || Mpz (PZ), |   |   | vs vth,    |
-                       |  cascodes, Mf (lvt), Cf 4 u,  |       | CR, then RC^2,   |   |   | hysteresis |
-                       |  Cinj 1 u, 20 dummies         |       | 20 ns out filter |   |   | steered by |
-                       |  + fold sink, p source        |       +------------------+   |   | hit        |
-                       +-------------------------------+                              |   +------------+
-                                                                          20 kOhm ----+--> shout (tester pin)
+                       |  cascodes, Mf (lvt) + 3 on    |       | CR, then RC^2,   |   |   | hysteresis |
+                       |  vgfx, Cf 4 u, Cfx 12 u on    |       | 20 ns out filter |   |   | steered by |
+                       |  cfx, Cinj 1 u, 32 dummies,   |       +------------------+   |   | hit        |
+                       |  range gates cfx-out, cfx-in  |                              |   +------------+
+                       |  + fold sink, p source        |                              |
+                       +-------------------------------+                  20 kOhm ----+--> shout (tester pin)
+                          ^ rngp rngn vgfx
+  rng ---> +--------------+-------------------------------------------+
+           | mca_range: rng buffered to rngp/rngn, vgfx on vgf or vdd |
+           +----------------------------------------------------------+
          vbn vbp vcn vcp vgf vref  ^                              ^ vref vgf vbn vbp        ^ vbn
   +--------------------------------+------------------------------+-------------------------+---+
   | mca_bias: beta multiplier (res_high_po) with start-up, mirrors, cascode biases, filters     |
@@ -44,13 +53,15 @@ figures by corner, curves and application notes.
   mca_seq (logic, sky130_fd_sc_hd, 10 MHz): clk rst_n en n_inj[7:0] hit -> strobe, hits[7:0], done
 ```
 
-Channel pins (`mca_channel`): `in vinj_lo vinj_hi strobe vth vbl hit shout vdd vss`.
+Channel pins (`mca_channel`): `in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd vss`.
 Positive charge into `in` moves the CSA output down, the shaper's first stage up and `shout`
 down. `hit` is high while the shaper output is below `vth`. Set `vth` from the idle `shout`,
 read at the pin with the detector's leakage flowing, because `vbl` is the baseline reference
 and not the baseline (the datasheet, Setting the threshold). Drive the injector's levels with
 `vinj_lo` from 0 to 0.1 V and `vinj_hi` up to 1.1 V (the datasheet, Test charge through the
-injector).
+injector). Hold `rng` low for the normal range (20 fC full scale, about 20 mV/fC) and high
+for the high range (80 fC, about 5 mV/fC). Change it only between runs (the datasheet, Gain
+ranges).
 
 ## Results
 

@@ -63,6 +63,7 @@ Open items of the design outside the locked rows (the CSA's rise against the arc
 | `vbl` | analog output | the shaper's baseline reference (the bias's `vref`): **not the baseline** |
 | `shout` | analog output | shaper output (after its 20 ns output filter) through 20 kOhm, where your tester reads the idle baseline. The figures take a pad of ~1 pF (the application) and, where the tester reads the pin, its 5 pF probe. The noise bench runs both and keeps the worse (the pad) |
 | `hit` | logic output | high while the shaper output is below `vth` (positive charge moves `shout` down) |
+| `rng` | logic input | gain range: low for the normal range (20 fC full scale), high for the high range (80 fC). Static: change it between runs (Gain ranges) |
 | `vdd`, `vss` | supply | 1.7 to 1.9 V |
 
 The sequencer's pins (logic, sky130_fd_sc_hd, 1.8 V) are listed under The test-mode sequencer.
@@ -73,15 +74,16 @@ Each block is one hand-written subcircuit under `spice/`, and the channel wires 
 
 | cell | ports | what it holds |
 |---|---|---|
-| `mca_channel` | in vinj_lo vinj_hi strobe vth vbl hit shout vdd vss | the blocks, the 20 kOhm `shout` pin resistor, estimated wire loads |
+| `mca_channel` | in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd vss | the blocks, the 20 kOhm `shout` pin resistor, estimated wire loads |
 | `mca_bias` | vdd vss vbn vbp vcn vcp vgf vref | beta multiplier (5 µA), start-up and power-on pulse on `vgf`. `vbn`, `vbp`: nfet 4/2 and pfet 8/2 diodes at 5 µA. `vcn`, `vcp`: cascode gates (fold node and p-load ~0.3 V from the rails). `vgf`: gate of Mf and Mpz (weak-inversion replica). `vref`: replica of the CSA input's DC level, n-well of Mf and Mpz, the shaper's baseline reference |
-| `mca_csa` | in out inj vdd vss vbn vbp vcn vcp vgf vref | the drawn core and the folded cascode's current sources (fold sink 75 µA, p source 15 µA) |
-| `mca_csa_core` (drawn) | in out inj fold pld vdd vss vcn vcp vgf vref | M1 (pfet 400/0.5, 60 µA), n- and p-cascodes, Mf (lvt 1/8), Cf = 4 units (`in` to `out`), Cinj = 1 unit (`in` to `inj`), 20 dummy units. `fold` is M1's drain and `pld` the p-cascode's source |
+| `mca_csa` | in out inj vdd vss vbn vbp vcn vcp vgf vref vgfx rngp rngn | the drawn core and the folded cascode's current sources (fold sink 75 µA, p source 15 µA) |
+| `mca_csa_core` (drawn) | in out inj fold pld vdd vss vcn vcp vgf vref vgfx rngp rngn | M1 (pfet 400/0.5, 60 µA), n- and p-cascodes, Mf (lvt 1/8) and three more units on `vgfx`, Cf = 4 units (`in` to `out`), Cfx = 12 units (`in` to `cfx`), Cinj = 1 unit (`in` to `inj`), 32 dummy units, and the range gates (`cfx` to `out` in the high range, to `in` in the normal range). `fold` is M1's drain and `pld` the p-cascode's source |
 | `mca_shaper` | csa vref vgf vbn vbp shout vdd vss | Cpz (80 units) with Mpz (20 x Mf), stage 1 CR, stage 2 RC², 20 ns output filter |
 | `mca_disc` | inp inn vbn hit vdd vss | two-stage comparator with hysteresis, `hit` high when `inp` > `inn` (the channel wires `vth` to `inp`, the shaper to `inn`) |
 | `mca_injector` | strobe vlo vhi inj vdd vss | strobe buffer, break-before-make controls, two lvt transmission gates |
+| `mca_range` | rng vgf rngp rngn vgfx vdd vss | `rng` buffered to `rngp` and `rngn`, and `vgfx` switched to `vgf` (high range) or `vdd` (normal range) by long plain-Vt switches |
 | `mca_seq` (logic) | clk rst_n en n_inj[7:0] hit strobe hits[7:0] done | `rtl/mca_seq.sv` |
-| `mca_model` (model) | in vinj_lo vinj_hi strobe vth vbl hit shout vdd vss | `rtl/mca_model.sv`: `in` is the charge that has flowed into `in`, in fC |
+| `mca_model` (model) | in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd vss | `rtl/mca_model.sv`: `in` is the charge that has flowed into `in`, in fC |
 
 ## Operating conditions
 
@@ -366,6 +368,70 @@ least 100 µs (at most 10 kHz). At that spacing the second peak matches the firs
 table's figure. The injector's rising and falling edges 16 µs apart (the sequencer's strobe)
 give opposite charges, and the shaper peaks of four such periods at about 20 fC agree within
 the table's figure.
+
+## Gain ranges
+
+The `rng` pin selects the gain range. It is a static CMOS input, and you set it between runs,
+never during one. In the high range twelve more MIM units (Cfx, the same 3.40 µm plate as Cf
+and Cinj) join Cf, and three more Mf units join Mf. Cf and Mf grow four times together, so the
+CSA's decay, the pole-zero and the shaper stay as they are, while the charge range and the
+mean current the CSA can carry grow four times.
+
+| | normal range (`rng` low) | high range (`rng` high) |
+|---|---|---|
+| Cf | 4 units, 100.8 fF at tt | 16 units, 403 fF at tt |
+| Mf | 1 unit | 4 units |
+| gain at the shaper peak (tt) | 19.99 mV/fC (1 fC) | 5.102 mV/fC (4 fC) |
+| gain over the corners | 17.81 to 22.57 mV/fC | 4.537 to 5.784 mV/fC |
+| full scale | 20 fC | 80 fC |
+| ENC, 2 pF detector, from .noise (an estimate) | 202.2 to 236.7 e- rms | 466.1 to 574.1 e- rms |
+| integral non-linearity | 0.0066 to 0.187 % FS (0.5-20 fC) | 0.036 to 0.179 % FS (2-80 fC) |
+| injector against detector | +1.17 to +1.40 % (1 and 20 fC) | +0.45 to +0.55 % (4 and 20 fC) |
+| peaking time | 0.715 to 1.276 µs (1 fC) | 0.661 to 1.192 µs (4 fC) |
+| CSA phase margin, 1 to 5 pF | 99.6 deg at least | 77.2 deg at least |
+| mean current held above the leakage (tt) | 1.23 nA | 7.92 nA |
+
+The figures span the eight corners of the sign-off run (`signoff run
+signoff/modchargeamp.toml`, 2026-12-25) with the CSA core from its extraction and the other
+cells from their schematics. The table by corner gives each corner's value. The gain ratio
+between the ranges, normal (1 fC) over high (4 fC), is 3.894 to 3.940 (row
+`range_gain_ratio`, 4 within 3 %). It sits below 4 because the normal range's CSA rises in
+about 245 ns and the high range's about four times faster, which costs the normal range about
+2 % of its peak. The same difference makes the high range peak earlier, below the
+specification's 0.7 µs at ff_cold (0.681 µs) and x_ss_lowrc_cold (0.661 µs). That figure is
+not met and stands in `signoff/pending`.
+
+Noise made after the CSA is fixed in volts at `shout`, so in electrons it grows four times in
+the high range, and the four Mf units carry four times Mf's current. ENC at the worst corner
+is 574.1 e-, 0.11 % of the 80 fC full scale, and a threshold five times that above the
+baseline is 0.46 fC.
+
+### Changing the range
+
+A change joins Cfx to `out` or to `in` and dumps the three Mf units' gate charge onto `vgf`,
+which cuts Mf and Mpz until the `vgf` replica's sink restores it. `vgf` jumps about 134 mV at
+tt. The range settling figure in the table by corner is the time from the change to `shout`
+staying within 1 mV of its idle level in the new range, the longer of the two directions:
+4.8 to 10.9 µs over the corners (row `range_settle`). Wait at least 20 µs after a change
+before you read the baseline. The idle `shout` differs between the ranges (0.8256 V normal
+and 0.8465 V high at tt in the `range_settle` bench), because the leakage's share through Mpz
+falls four times in the high range. Read the baseline and set `vth` again after every change.
+
+### Threshold and test charge in the high range
+
+Set `vth` = idle `shout` - Q_th x G with the high range's G, about 5.1 mV/fC at tt. The
+`range_function` bench does this at every corner with a 20 fC threshold: 8 fC gives no hit
+through the injector or the detector, and 40 fC one hit from the detector. The injector's
+level window reaches about 20 fC at the lowest MIM density and 29.6 fC at the highest, so it
+tests the high range's gain at 4 to 20 fC (Cinj/Cf = 1/16), not at its full scale.
+
+### Rate
+
+The mean current held is the current above the 1 nA leakage that moves `out` by one full-scale
+swing (200 mV in either range) at DC, from the `rate` bench. It follows the Mf units'
+saturation current less the leakage, so the high range holds about six times the normal
+range's. The model's rate curve (The model and threshold scans) shows where each range's
+hit count falls short with Poisson pulses.
 
 ## Power-up
 

@@ -232,6 +232,21 @@ sign-off run falls back to a transient one.
 x_ss_lowrc_cold).** The fold's and the bias's changes moved the CSA's rise. Fix: every
 time-constant resistor of the shaper scaled by 1.011, 0.712 to 1.271 us over the eight corners.
 
+**The high range peaks earlier than the normal range, below 0.7 us at two corners (range_gain
+bench, sign-off run of 2026-12-25, extracted core).** The plan kept the shaper and Cf R_f as
+they are, so the peaking was expected to hold. The high range's peaking time for 4 fC printed
+0.661 us at x_ss_lowrc_cold and 0.681 us at ff_cold, against the normal range's 0.715 and
+0.741 us there, and 0.901 against 0.970 us at tt. Cause: the CSA's closed loop is set by
+Cf/(Cf + C_in), four times larger in the high range, so its rise is about four times faster
+than the normal range's 245 ns (the open `csa_rise` item). The shaper's time constants were
+centred with the slow rise included, which the high range does not have. Across both ranges
+the peaking spans 0.661-1.276 us, a ratio of 1.93 against the window's 1.857, so no centring
+of the shaper puts both inside 0.7-1.3 us. The same difference costs the normal range about
+2 % of ballistic deficit that the high range does not pay, which is why `range_gain_ratio`
+reads 3.894-3.940 rather than 4 (limit 3.88). Not fixed: the high range would need about four
+times the CSA's output load to rise as slowly, or a shaper switched with the range. The
+figure is printed by the `range_gain` bench and stands in `signoff/pending`.
+
 ## Layout (the CSA core)
 
 **Magic's kit tech extracts metal4 over a MIM top plate as coupling to the bottom plate.** The
@@ -399,6 +414,20 @@ sourced `/tmp/tmp.aidw...`). Fix: the project's path is set with `setcs`.
 
 **The noise plots were renamed once the replicas' analyses ran** (`no such plot named noise4`).
 Fix: the deck keeps each integrated plot's name from `$curplot`.
+
+**The CSA loop's phase margin printed 437 degrees in the high range at 1 pF (csa_loop bench,
+tt, schematic).** The bench takes the phase of T at its crossover from `cph`, which keeps the
+phase continuous from 1 kHz up. Fix: the crossover's phase is wrapped into (-180, 180] before
+the margin is taken. It then read 77.0 degrees; the normal range's figures did not move.
+
+**The rate bench held all eight cores for over 8 minutes (sign-off run, rate bench).** It swept
+the mean input current over 0-20 nA in 0.02 nA steps, 1000 operating points of the whole
+channel in each range. Fix: a 0.5 nA sweep brackets the 200 mV fall and a 0.025 nA sweep
+across the bracket finds it (78 s at tt with the machine loaded). The coarse sweep alone read
+1.13 nA where the fine one reads 1.23 nA in the normal range, because out falls steeply near
+Mf's limit. Before that, the normal range's sweep stopped at 4 nA, so under planted fault 5
+(four Mf units in the normal range) its measure found no crossing and voided the run instead
+of failing the row. Both ranges now sweep to 20 nA.
 
 ### The sequencer through d_cosim (function_seq)
 
