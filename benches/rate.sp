@@ -28,13 +28,16 @@ vrng prng 0 0
 rrng prng rng 1k
 cpad shout 0 1p
 chit hit 0 20f
+* the corner's temperature as a voltage, for the thermal voltage of Mf's law
+btemp ntemp 0 v=temper
 
 xch in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd 0 mca_channel
 
 .control
-save v(xch.out)
+save v(xch.out) v(in) v(ntemp)
 
-* each range: a coarse sweep brackets the 200 mV fall, a fine one across the bracket finds it
+* each range: Mf's law at the operating point predicts the current, n I_sat - I_leak; a fine
+* sweep from 0.7 to 1.3 times that finds where out has fallen by 200 mV
 foreach range 0 1
   if $range = 1
     alter vrng dc = $&vsup
@@ -42,15 +45,12 @@ foreach range 0 1
   op
   let out0 = v(xch.out)
   set out_idle = "$&out0"
-  dc irate 0 20n 0.5n
-  let drop = $out_idle - v(xch.out)
-  meas dc icoarse when drop=0.2 cross=1
-  let lo = icoarse - 0.5n
-  if lo < 0
-    let lo = 0
-  end
-  let hi = icoarse + 0.5n
-  dc irate $&lo $&hi 0.025n
+  let ut = 8.617333e-5*(v(ntemp) + 273.15)
+  let pred = 1n/(1 - exp(-(v(in) - v(xch.out))/ut)) - 1n
+  let lo = 0.7*pred
+  let hi = 1.3*pred + 0.2n
+  let st = (hi - lo)/40
+  dc irate $&lo $&hi $&st
   let drop = $out_idle - v(xch.out)
   meas dc ifine when drop=0.2 cross=1
   let ina = ifine*1e9
