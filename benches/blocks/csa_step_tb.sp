@@ -17,6 +17,7 @@ mca_csa design bench: the CSA output's step for 1 fC, its 10-90% rise and its se
 .include kit.spice
 .include spice/mca_bias.spice
 .include spice/mca_injector.spice
+.include spice/mca_range.spice
 .include spice/mca_shaper.spice
 .include spice/mca_disc.spice
 .include spice/mca_csa_core.spice

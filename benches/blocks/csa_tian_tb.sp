@@ -21,6 +21,7 @@ circbyline mca_csa loop broken at M1's gate
 circbyline .include kit.spice
 circbyline .include spice/mca_bias.spice
 circbyline .include spice/mca_injector.spice
+circbyline .include spice/mca_range.spice
 circbyline .include spice/mca_shaper.spice
 circbyline .include spice/mca_disc.spice
 circbyline .include cells_g.spice

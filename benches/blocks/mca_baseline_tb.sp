@@ -22,6 +22,7 @@ mca_baseline design bench: the idle shaper output split into its DC terms, one s
 .include spice/mca_shaper.spice
 .include spice/mca_disc.spice
 .include spice/mca_injector.spice
+.include spice/mca_range.spice
 .include spice/mca_csa.spice
 .include spice/mca_channel.spice
 

@@ -188,6 +188,8 @@ These targets run outside CI:
 | `make curves` | runs the noise bench at 1 to 5 pF at the five corners and the three crossings kept as corners (`CURVES_DIR` for the folder, `CURVES_FLAGS=--schematic` for the schematics) |
 | `make plots` | redraws the plots from the sign-off run's decks and from `make curves` (`tools/plots.py`, which needs matplotlib: `PLOT_PYTHON=/path/to/python make plots`) |
 | `make scan` | runs the model's long threshold scan over 0.5 to 20 fC and puts its table in the datasheet |
+| `make rate` | runs the model's hit counts of Poisson pulses against rate in each range at tt and puts the rate table in the datasheet |
+| `make agreement` | runs the model against the transistor channel's peaks and peaking times away from the judged point (tt, ss_cold, ff_hot) and puts the table in the datasheet |
 | `make seq` | runs the sequencer's bench and flow alone |
 | `make function-seq-ss-cold` | runs the d_cosim bench at ss_cold, the sequencer's wait against the slowest start-up |
 | `make layout-png` | redraws the core's picture (a Python with the klayout module, `$PYTHON_EXE` here) |
@@ -196,13 +198,13 @@ These targets run outside CI:
 
 | path | what |
 |---|---|
-| `spice/` | the blocks: `mca_bias`, `mca_csa_core`, `mca_shaper`, `mca_disc`, `mca_injector` (leaf cells) and the parents `mca_csa`, `mca_channel` |
+| `spice/` | the blocks: `mca_bias`, `mca_csa_core`, `mca_shaper`, `mca_disc`, `mca_injector`, `mca_range` (leaf cells) and the parents `mca_csa`, `mca_channel` |
 | `layout/` | `mca_csa_core.tcl`, the drawn core: one Magic script from the kit's generators |
 | `rtl/` | `mca_model.sv` (the channel's real-number model) and `mca_seq.sv` (the test-mode sequencer) |
 | `flow/` | `mca_seq/`: the sequencer's configuration, constraints and timing report for the stock OpenROAD flow |
-| `benches/` | the sign-off benches, one plain ngspice deck each (`pulse`, `noise`, `linearity`, `injector`, `csa_loop`, `shaper_loop`, `startup`, `power`, `function`, `recovery`, `function_seq` with its Icarus wrapper, and the core's `core_ratio`), their post steps, the noise bench's shot-noise scripts (`channel_shot`, `wi_shot`, `noise_gen`), the command benches `model` (`model.py` with its decks and Icarus bench), `seq_bench` and `seq_flow`, and `crossings.toml` |
+| `benches/` | the sign-off benches, one plain ngspice deck each (`pulse`, `noise`, `linearity`, `injector`, `csa_loop`, `shaper_loop`, `startup`, `power`, `function`, `recovery`, `function_seq` with its Icarus wrapper, the range's `range_gain`, `rate`, `range_settle` and `range_function`, and the core's `core_ratio`), their post steps, the noise bench's shot-noise scripts (`channel_shot`, `wi_shot`, `noise_gen`), the command benches `model` (`model.py` with its block decks `model_csa`, `model_shaper`, `model_disc`, the channel deck and the Icarus bench), `seq_bench` and `seq_flow`, and `crossings.toml` |
 | `benches/blocks/` | block design benches: discriminator, injector, the CSA's step and its loop by Tian's method, the baseline's terms |
 | `signoff/` | the two configurations, the locked limits, the core's own limits and `pending` |
 | `tools/` | the capacitor helper `capcalc.tcl`, the kit header and block-bench runner, the core's extraction, the generators of the results tables, the crossings table, the scan table, the plots, the S-curve plot and the layout picture, the tabulators of seed runs |
-| `tests/` | the capacitor helper's test, the tools' test, the benches' own measurements (`bench_test.sh`: full shot noise, the noise ranking, the cascode replicas, Cinj as drawn) with their cases (`tests/cases/`), planted faults (`tests/faults/`) |
+| `tests/` | the capacitor helper's test, the tools' test, the benches' own measurements (`bench_test.sh`: full shot noise, the noise ranking, the cascode replicas, Cinj as drawn, the CSA loop's phase margin, the model's measurements) with their cases (`tests/cases/`), planted faults (`tests/faults/`) |
 | `doc/` | `datasheet.md`, `design-notes.md` (each design failure, cause and fix), `design_review.rst` (the one review table: each case, its severity, its fix and the run that covers it), `img/` |
