@@ -243,9 +243,12 @@ centred with the slow rise included, which the high range does not have. Across 
 the peaking spans 0.661-1.276 us, a ratio of 1.93 against the window's 1.857, so no centring
 of the shaper puts both inside 0.7-1.3 us. The same difference costs the normal range about
 2 % of ballistic deficit that the high range does not pay, which is why `range_gain_ratio`
-reads 3.894-3.940 rather than 4 (limit 3.88). Not fixed: the high range would need about four
-times the CSA's output load to rise as slowly, or a shaper switched with the range. The
-figure is printed by the `range_gain` bench and stands in `signoff/pending`.
+reads 3.894-3.940 rather than 4 (limit 3.88). Not fixed. A capacitor on `out` switched in
+with the high range slows its rise only weakly for its size, and it raises the high range's
+gain, so it moves the ratio further from 4 while it mends the peaking (a scratch run of the
+range_gain bench with a load on `out`, not kept). The high range needs a CSA that rises like
+the normal range's, or shaper time constants switched with the range. The figure is printed by
+the `range_gain` bench and stands in `signoff/pending`.
 
 ## Layout (the CSA core)
 
