@@ -8,9 +8,10 @@ layout, logic and documents (D). For each: its severity, the fix or the reason f
 the run that covers it with what that run printed.
 
 "Sign-off run" is ``signoff run signoff/modchargeamp.toml`` of 2026-12-25 (verdict SIGNOFF
-PASS, 31 rows and five planted faults), with the CSA core simulated from its extraction and the
-other cells from their schematics, ENC counting Mf's and Mpz's shot noise in full; "core sign-off" is ``signoff run
-signoff/mca_csa_core.toml`` of the same day (SIGNOFF PASS). Block benches run through
+PASS, 41 rows, and six ``[[fault]]`` entries for the five planted faults, every one caught),
+with the CSA core, a 7 x 7 MIM array, simulated from its extraction and the other cells from
+their schematics, ENC counting Mf's and Mpz's shot noise in full; "core sign-off" is
+``signoff run signoff/mca_csa_core.toml`` of the same day (SIGNOFF PASS). Block benches run through
 ``tools/run_block.sh BENCH CORNER [SEED]``. Corners named ``x_`` are crossings of the
 specification's ranges (the datasheet, Crossings).
 
@@ -28,26 +29,26 @@ would not see a fault; *low*, a figure or a statement.
    * - DR1 gain spread at ff
      - high
      - C1 one large plate: the gain follows C1 alone.
-     - Sign-off run, ``pulse`` at every corner (row ``charge_gain``): 17.93 (x_ff_highrc_cold)
-       to 22.76 mV/fC (ff_hot) against 16.32-23.52.
+     - Sign-off run, ``pulse`` at every corner (row ``charge_gain``): 17.81 (x_ff_highrc_cold)
+       to 22.56 mV/fC (ff_hot) against 16.32-23.52.
    * - DR2 peaking-time spread
      - high
      - C1 and stage 2's capacitors large plates; the shaper's time-constant resistors 1.41 um
        wide (A1), the peaking centred between the crossings' ends.
-     - Sign-off run, ``pulse`` (row ``peaking_time``): 0.712 (x_ss_lowrc_cold) to 1.271 us
+     - Sign-off run, ``pulse`` (row ``peaking_time``): 0.715 (x_ss_lowrc_cold) to 1.276 us
        (x_ff_highrc_hot) against 0.7-1.3.
    * - DR3 noise budget, R1 and Mpz
      - medium
      - Cpz = 80 units, R1 as in the review. The stretch (200 e- at tt) is not met and stands
        pending (D-B below).
-     - Sign-off run, ``noise`` (row ``enc``): 200.1 (x_ss_lowrc_cold) to 234.3 e-
-       (x_ff_highrc_hot), 215.7 at tt; at tt R1 makes 44.1 and Mpz 32.6 e- of the full
+     - Sign-off run, ``noise`` (row ``enc``): 202.2 (x_ss_lowrc_cold) to 236.7 e-
+       (x_ff_highrc_hot), 218.0 at tt; at tt R1 makes 43.8 and Mpz 32.3 e- of the full
        ranking (D-A2).
    * - DR4 Mf's gate bias
      - high
      - Mf, Mpz and the vgf replica pfet_01v8_lvt, n-wells on vref.
-     - Sign-off run, ``pulse`` at ss_cold: vgf 0.197 V, I_sat 1.823 nA (rows
-       ``mf_isat_margin``, ``mf_isat_margin_mismatch``: at least 1.477 nA over 30 seeds at
+     - Sign-off run, ``pulse`` at ss_cold: vgf 0.197 V, I_sat 1.822 nA (rows
+       ``mf_isat_margin``, ``mf_isat_margin_mismatch``: at least 1.598 nA over 30 seeds at
        ss_cold and ss_hot).
    * - DR5 threshold against a moving baseline
      - high
@@ -57,28 +58,28 @@ would not see a fault; *low*, a figure or a statement.
    * - DR6 pole-zero accuracy against vref - in
      - medium
      - Mf and Mpz share gate and n-well; the vref replica copies M1's V_SD.
-     - Sign-off run, ``linearity`` (row ``linearity``): 0.007-0.190 % FS; ``pulse`` prints
+     - Sign-off run, ``linearity`` (row ``linearity``): 0.007-0.187 % FS; ``pulse`` prints
        vref - in: 1.51 mV at tt, 1.36 mV at ss_cold.
    * - DR7 swing window
      - high
      - in at 0.85 V at tt (M1 400/0.5).
-     - Sign-off run, ``linearity`` at ss_cold 0.007 % FS and ff_hot 0.038 % FS; over 30 seeds
-       at ss_cold 0.002-0.119 % FS (row ``linearity_mismatch``).
+     - Sign-off run, ``linearity`` at ss_cold 0.007 % FS and ff_hot 0.031 % FS; over 30 seeds
+       at ss_cold 0.006-0.133 % FS (row ``linearity_mismatch``).
    * - DR8 planted fault 1 catchable
      - medium
      - One Cf unit's bottom plate on inj, in the netlist and the drawn core alike
        (``tests/faults/cf_unit_on_inj.patch``, rebuilt by ``make layout``).
-     - Sign-off run, ``[[fault]]`` against ``spec:injector_agreement``: caught, 102.3-102.9 %
+     - Sign-off run, ``[[fault]]`` against ``spec:injector_agreement``: caught, 102.3-103.0 %
        at all eight corners.
    * - DR9 recovery and start-up through Mf
      - medium
      - Start-up pulls vgf low; pulses spaced by 100 us; the datasheet gives the rate limit;
        the sequencer waits 4096 clocks after reset's release.
-     - Sign-off run, ``startup`` (row ``channel_startup``): at most 181.7 us
+     - Sign-off run, ``startup`` (row ``channel_startup``): at most 176.2 us
        (x_ff_highrc_cold, 1 us ramp) against 400; ``recovery`` (row ``recovery_20fc``):
        14.5-27.7 us against 100.
        Sign-off run, ``function_seq`` at tt (the sequencer in Icarus through d_cosim, from a
-       supply ramp): first strobe 409.9 us after the ramp, baseline within 1 mV from 173.2 us,
+       supply ramp): first strobe 409.9 us after the ramp, baseline within 1 mV from 158.0 us,
        0 hit errors; ``seq_bench``: 4098 clocks from reset's release to the first strobe.
        Recorded once at ss_cold, ``make function-seq-ss-cold`` (2026-12-25, this design):
        baseline within 1 mV at 184.3 us, 0.023 mV off at the first strobe, 0 hit errors.
@@ -86,14 +87,15 @@ would not see a fault; *low*, a figure or a statement.
      - high
      - lvt transmission gates; level window 0-0.1 V / up to 1.1 V.
      - Sign-off run, ``injector`` at ss_cold (rows ``injector_agreement``,
-       ``injector_low_charge``): 1.07 %; block bench ``mca_injector_tb`` at the five corners
+       ``injector_low_charge``): 1.17 %; block bench ``mca_injector_tb`` at the five corners
        (``make blocks``).
    * - Second review 1: strobe and control coupling
      - high
      - 5 aF estimate from strobe into in in the channel; the injector bench runs 1 and 20 fC,
        the locked rows take the worse; row ``injector_low_charge``. Inside the drawn core inj
-       couples 0.064 fF into in (0.25 % of a unit, D-D).
-     - Sign-off run, ``injector``: 1.07-1.25 % at 1 fC over the eight corners; 0.82-1.48 % over
+       couples 0.095 fF into in and cfx, which the normal range joins to in (0.38 % of a unit,
+       D-D).
+     - Sign-off run, ``injector``: 1.17-1.40 % at 1 fC over the eight corners; 1.03-1.58 % over
        30 seeds at tt (row ``injector_mismatch``).
    * - Second review 2: threshold from vbl
      - high
@@ -118,7 +120,7 @@ would not see a fault; *low*, a figure or a statement.
      - The vgf replica's sink shortened; later made of 2 um wide units, so I_sat tracks over
        the corners, and set for the lowest seed seen (D-B).
      - Sign-off run, ``pulse`` over 30 seeds at ss_cold and ss_hot (row
-       ``mf_isat_margin_mismatch``): at least 1.477 nA (ss_cold sample 16) against 1.3.
+       ``mf_isat_margin_mismatch``): at least 1.598 nA (ss_cold sample 21) against 1.3.
    * - Second review 6: sequencer restart
      - medium
      - The run rule in ``rtl/mca_seq.sv``: a rising en clears hits and done and starts one run;
@@ -132,7 +134,7 @@ would not see a fault; *low*, a figure or a statement.
      - Cause: the kit narrows a poly resistor by the transistors' poly CD, 3.4 % of a 0.35 um
        resistor. The shaper's time-constant resistors 1.41 um wide, scaled to centre the
        peaking; the crossing is a corner of the sign-off run.
-     - Sign-off run at x_ff_highrc_hot and x_ss_lowrc_cold: 1.271 and 0.712 us;
+     - Sign-off run at x_ff_highrc_hot and x_ss_lowrc_cold: 1.276 and 0.715 us;
        ``make crossings``: every judged row met at all eight crossings (the datasheet's table).
    * - A1 crossings: bias start-up 21.7 us, ff devices, high resistors, 0 C
      - high
@@ -147,20 +149,23 @@ would not see a fault; *low*, a figure or a statement.
        offset reaches the baseline x5.6, OTA2's x4.8); the pairs made 80 um2.
      - Block bench ``mca_baseline_tb`` with ``tools/baseline_terms.py``, seeds 1-30, and
        ``pulse`` over 30 seeds: sigma 37.1 -> 14.5 mV at ss_cold (0.624-0.695 V). Sign-off
-       run: the two rows met (0.002-0.119 % FS; 0 errors).
+       run: the two rows met (0.006-0.133 % FS; 0 errors).
    * - A3 the shout pin's load
      - medium
      - A 10 kOhm, 2 pF filter outside stage 2's loop band-limits OTA2's wideband noise; the
        noise bench runs the 1 pF pad and the 5 pF probe and keeps the worse (the pad).
      - ``noise`` at tt (pad): 238.7 -> 222.9 e- on the schematic, on the kit's count; sign-off
-       run 215.7 e- at tt on the extracted core, on the full count.
+       run 218.0 e- at tt on the extracted core, on the full count.
    * - A4 CSA stability figure above 90 deg
      - medium
      - No change: Tian's double injection at M1's gate agrees with the csa_loop bench within
-       2.5 deg; the margin above 90 deg comes from Cpz's load through OTA1's summing node.
-     - Block bench ``csa_tian_tb`` at tt and ff_hot, 1, 2 and 5 pF (114.7/126.3/103.7 and
-       115.9/117.7/100.6 deg against 113.5/126.6/103.4 and 113.4/117.8/99.9); sign-off run
-       ``csa_loop``: at least 99.6 deg.
+       2.5 deg on the 5 x 5 core and within 3.6 deg on the 7 x 7 core; the margin above 90 deg
+       comes from Cpz's load through OTA1's summing node.
+     - Block bench ``csa_tian_tb`` at tt and ff_hot, 1, 2 and 5 pF on the 5 x 5 core
+       (114.7/126.3/103.7 and 115.9/117.7/100.6 deg against 113.5/126.6/103.4 and
+       113.4/117.8/99.9). On the 7 x 7 core at tt, ``csa_tian_tb`` (schematic) printed
+       100.8/113.1/103.9 deg and the sign-off run's ``csa_loop`` (extracted) 102.3/116.7/103.2;
+       sign-off run ``csa_loop``: at least 99.6 deg.
    * - A5 the CSA's slow tail
      - low
      - Not fixed: a doublet from Cpz's load through OTA1's summing node (zeros near 3 MHz,
@@ -182,33 +187,33 @@ would not see a fault; *low*, a figure or a statement.
        (0.49 fF a unit): the injector's agreement read 3.83 % at tt. The core's netlist is the
        project's extraction with the MIM layers in their place in the plane order (signoff's
        ``extracted`` key); the top plates take one contact column each.
-     - Core sign-off: LVS match, the extraction holds 224.6 fF of wiring; in to inj 0.064 fF.
-       Sign-off run ``injector``: 1.07-1.25 %.
+     - Core sign-off: LVS match, the extraction holds 384.0 fF of wiring; in to inj 0.069 fF.
+       Sign-off run ``injector``: 1.17-1.40 %.
    * - B Mf's own charge in the Cinj/Cf ratio
      - low
-     - The kit's model gives Mf an intrinsic charge between in and out (0.5-1.1 fF less
+     - The kit's model gives Mf an intrinsic charge between in and out (0.4-0.7 fF less
        feedback at 330 kHz): common to both injection paths, stated in the datasheet; the
        core's ratio row holds Mf off and prints Mf's share apart.
-     - Core sign-off, ``core_ratio`` (row ``cinj_cf_ratio``): -0.03, -0.05, 0.24 % at tt,
-       ss_cold, ff_hot; with Mf on 0.55, 0.31, 1.07 %.
+     - Core sign-off, ``core_ratio`` (row ``cinj_cf_ratio``): -0.63, -0.56, -0.48 % at tt,
+       ss_cold, ff_hot; with Mf on -0.08, -0.23, 0.31 %.
    * - B planted fault 3: inj beside in
      - medium
      - ``tests/faults/inj_beside_in.patch``: inj taken out 17 um along the in strap on metal3.
-     - Sign-off run, ``[[fault]]`` against ``spec:injector_agreement``: caught, 3.17-4.19 % at
-       all eight corners (in to inj 0.69 fF).
+     - Sign-off run, ``[[fault]]`` against ``spec:injector_agreement``: caught, 5.17-6.98 % at
+       all eight corners.
    * - C model agreement
      - medium
      - The model is written as the channel's equations and takes every parameter from
        transistor runs at the same corner in its own run folder (``benches/model.py``).
-     - Sign-off run, ``model`` at tt (row ``model_agreement``): 5 fC peak -0.158 % against the
-       transistors; scan gain 20.12 mV/fC, scan noise 214.0 e- (row ``scan_enc``) against
-       215.7 e- from .noise.
+     - Sign-off run, ``model`` at tt (row ``model_agreement``): 5 fC peak -0.105 % against the
+       transistors; scan gain 19.97 mV/fC, scan noise 216.3 e- (row ``scan_enc``) against
+       218.0 e- from .noise.
    * - C planted fault 2: Mf's gate replica for ten times its current
      - medium
      - ``tests/faults/mf_replica_10x.patch`` (the replica cut from ten units to one); two
        ``[[fault]]`` entries, so the fault must move a figure of the model too.
-     - Sign-off run: caught by ``spec:enc``, 425.0-627.2 e- at all eight corners; caught by
-       ``spec:scan_enc``, 568.1 e- at tt.
+     - Sign-off run: caught by ``spec:enc``, 426.5-628.4 e- at all eight corners; caught by
+       ``spec:scan_enc``, 576.0 e- at tt.
    * - C planted fault 4: n_inj + 1 strobes
      - medium
      - ``tests/faults/seq_extra_strobe.patch`` (a run ends when the periods left reach 0, not 1).
@@ -227,19 +232,19 @@ would not see a fault; *low*, a figure or a statement.
        5 strobes each, 0 hit errors.
    * - D-A1 Mf's and Mpz's shot noise under-stated by the kit's model
      - high
-     - The kit's pfet model gives a weak-inversion channel 52-66 % of its shot noise
+     - The kit's pfet model gives a weak-inversion channel 52-67 % of its shot noise
        2q(I_f + I_r) over the corners. The noise bench adds the rest for Mf and for Mpz from a
        replica set to each device's operating point at the corner (``benches/wi_shot.ngs``), a
        generator that carries no DC and loads no node; the model bench counts the same.
      - ``tests/bench_test.sh`` (``make test``): Mf alone at a set bias, the bench's total
        1.000 of 2q(I_f + I_r), a doubled generator 2.000 (fails the 2 % check), a missing
-       node fails. Sign-off run, ``noise``: 215.7 e- at tt (192.6 on the kit's count), 234.3
-       at x_ff_highrc_hot (214.0).
+       node fails. Sign-off run, ``noise``: 218.0 e- at tt (195.8 on the kit's count), 236.7
+       at x_ff_highrc_hot (216.5).
    * - D-A1 the detector's generator 9 % high in power
      - low
      - ngspice 45 takes a resistor's ``temp=27`` as 327 K in noise. Every generator's resistor
        is scaled from its own noise measured at 1 MOhm (``benches/noise_gen.ngs``).
-     - Sign-off run, ``noise`` at tt: detector 78.3 e- (80.8 with ``temp=27``); the known
+     - Sign-off run, ``noise`` at tt: detector 77.3 e-; the known
        answer of ``tests/bench_test.sh`` holds within 0.0001 %.
    * - D-A2 contributor ranking incomplete
      - medium
@@ -248,9 +253,9 @@ would not see a fault; *low*, a figure or a statement.
        schematic by their nets) and each added generator with its device; it fails unless the
        parts add up in quadrature to the total within 0.1 %.
      - ``tests/bench_test.sh``: two known cases in both orders, and a garbled line, a missing
-       device, a missing generator and a missing peak each fail. Sign-off run at tt: Mf 146.6,
-       detector 78.3, M1 69.1, RSS 44.4, R1 44.1, MSINK 37.1, Mpz 32.6, MPL 32.0, R3 31.2 e-
-       (``noise_rank.txt``), the sum within 3e-10 % of the total.
+       device, a missing generator and a missing peak each fail. Sign-off run at tt: Mf 144.8,
+       detector 77.3, M1 73.2, RSS 47.3, R1 43.8, MSINK 39.2, MPL 33.9, R3 32.6, Mpz 32.3 e-
+       (``noise_rank.txt``), the sum within 1e-10 % of the total.
    * - D-B ENC toward the 200 e- stretch
      - medium
      - Recorded attempts (design notes, Circuits): the fold sink widened and degenerated, the
@@ -258,8 +263,8 @@ would not see a fault; *low*, a figure or a statement.
        10 % of the gain in stage 1; the vref replica at 2:15 fed as the CSA's sink is, the vgf
        sink of 2 um units and I_sat set for the lowest seed. The stretch is not met and stands
        pending with its analysis.
-     - Sign-off run, ``noise`` on the full count: 215.7 e- at tt (247.6 before this work) and
-       at most 234.3 e- at x_ff_highrc_hot (281.3 before), 22 % under the 300 e- limit; power
+     - Sign-off run, ``noise`` on the full count: 218.0 e- at tt (247.6 before this work) and
+       at most 236.7 e- at x_ff_highrc_hot (281.3 before), 21 % under the 300 e- limit; power
        254.3 uW at tt.
    * - D-C the fold sink and the p source at the edge of saturation
      - high
@@ -267,7 +272,7 @@ would not see a fault; *low*, a figure or a statement.
        lower; row ``csa_headroom`` (at least 50 mV of V_DS - V_DSAT for MSINK, MPL, MNC and
        MPC over two 20 fC charges and four strobe periods, the cascodes through bench-side
        replicas of the extracted core's devices).
-     - Sign-off run, ``recovery`` (row ``csa_headroom``): 56.9 (x_ss_lowrc_cold) to 82.9 mV
+     - Sign-off run, ``recovery`` (row ``csa_headroom``): 59.0 (x_ss_lowrc_cold) to 83.2 mV
        over the eight corners (before: -0.6 mV at x_ff_1v7_hot); ``tests/bench_test.sh``: each
        replica's V_DSAT and current equal the device's own, and a replica with drain and source
        swapped fails. At the other five crossings
@@ -279,8 +284,8 @@ would not see a fault; *low*, a figure or a statement.
        ``cinj_unit`` in the core's configuration (Cinj seen from in, every extracted coupling,
        against ``ca (3.4 + dw)^2`` at the corner, within 1 %); in's metal4 taken off Cinj's
        bottom-plate margin and a vss line between each unit's contact and strap.
-     - Core sign-off (row ``cinj_unit``): 0.25, 0.22, 0.30 % at tt, ss_cold, ff_hot (+0.99 % at
-       tt before); in to inj 0.064 fF (0.25 before). ``tests/bench_test.sh``: on a stand-in core
+     - Core sign-off (row ``cinj_unit``): 0.38, 0.32, 0.45 % at tt, ss_cold, ff_hot (+0.99 % at
+       tt before); in to inj 0.069 fF (0.25 before). ``tests/bench_test.sh``: on a stand-in core
        with 0.25 fF from in to inj the bench prints +0.992 %, and 0.000 % with it on out.
    * - D-E1 a reset with en held high started a run
      - high
@@ -316,7 +321,7 @@ would not see a fault; *low*, a figure or a statement.
    * - HR3 the high range peaks earlier than the normal range
      - medium
      - None yet. The high range's CSA rises about four times faster than the normal range's
-       245 ns, around which the shaper is centred; together the ranges span more than the
+       246 ns, around which the shaper is centred; together the ranges span more than the
        0.7-1.3 us window allows, so no centring fixes it. Stands in ``signoff/pending``
        (``range_peaking``); the same cause puts ``range_gain_ratio`` at 3.89-3.94.
      - Sign-off run, ``range_gain``: high-range peaking 0.661 (x_ss_lowrc_cold) to 1.192 us
@@ -342,4 +347,5 @@ would not see a fault; *low*, a figure or a statement.
      - medium
      - ``tests/faults/range_mf_gate_off.patch``: both ``vgfx`` switches on ``rngn``. The rate
        bench sweeps both ranges to 20 nA, so the fault fails the row instead of voiding the run.
-     - Sign-off run, the [[fault]] entry against ``spec:rate_current_high``.
+     - Sign-off run, the ``[[fault]]`` entry against ``spec:rate_current_high``: caught,
+       0.89 (x_ff_highrc_cold) to 1.69 nA at all eight corners against at least 4.
