@@ -77,7 +77,8 @@ curves:
 	  signoff sim signoff/modchargeamp.toml noise --corner $$c --samples 0 -j $(JOBS) $(CURVES_FLAGS) \
 	    --at cdet=1p,2p,3p,4p,5p --out $(CURVES_DIR)/enc_cdet_$$c > $(CURVES_DIR)/enc_cdet_$$c.log 2>&1 || true; \
 	  grep -E '^noise ' $(CURVES_DIR)/enc_cdet_$$c.log | sed -E 's/: .*[ ,]enc_e=([-0-9.e+]+).*/: enc_e=\1/'; \
-	  if [ "$$(grep -cE '^noise .*enc_e=' $(CURVES_DIR)/enc_cdet_$$c.log)" != 5 ] || \
+	  if [ "$$(grep -cE '^noise [a-z0-9_]+ cdet=[0-9]p: .*enc_e=' $(CURVES_DIR)/enc_cdet_$$c.log)" != 5 ] || \
+	     [ "$$(grep -cE '^noise [a-z0-9_]+ cdet=[0-9]p rng=1: .*enc_e=' $(CURVES_DIR)/enc_cdet_$$c.log)" != 5 ] || \
 	     grep -qE 'not measured|ngspice: Error' $(CURVES_DIR)/enc_cdet_$$c.log; then \
 	    echo "curves: the noise bench did not run at $$c ($(CURVES_DIR)/enc_cdet_$$c.log)"; exit 1; fi; done
 

@@ -8,48 +8,64 @@ a 100 fF feedback capacitor, shapes it to a pulse that peaks about 1 µs later w
 fC, and compares it with your threshold (`hit`). A test charge through the on-chip injector
 reproduces the detector's gain within 3 % at every MIM density and edge term, which lets you
 test each part without a source. Cinj is one MIM unit plate and Cf is four of the same plate.
+A second gain range (pin `rng`) adds twelve more units (Cfx) to Cf for an 80 fC full scale.
 A test-mode sequencer (sky130_fd_sc_hd logic) fires a programmed number of injections and
 counts the hits. A real-number SystemVerilog model of the channel, its parameters taken from
 transistor runs at the same corner, serves threshold scans of hundreds of pulses.
 
-**Status.** The CSA's core (M1, its cascodes, Mf and the MIM array) is drawn, and every figure
-of the channel below simulates its extraction. That extraction is the project's own, Magic's
-with the MIM plate layers in their place in the plane order (the README describes it). The
-other blocks are simulated from their schematics with estimated wire loads, since the channel
-outside the core is not drawn. Each table names the run that made it. The sign-off run of the
-channel (`signoff run signoff/modchargeamp.toml`, 2026-12-25) ended in SIGNOFF PASS, with every
-row met and the five planted faults caught. Stretch rows are printed and gate nothing. ENC at
-tt misses its 200 e- stretch (215.7 e-), and `power_corners` prints the supply power at every
-corner against the 270 µW that the specification states at typical. The drawn core's own sign-off (DRC, LVS, extraction, Cinj/Cf within 1 %
-of 1/4, and Cinj as drawn within 1 % of the kit's unit) ended in SIGNOFF PASS.
+**Status.** The CSA's core (M1, its cascodes, the four Mf units, the range gates and the 7 x 7
+MIM array) is drawn, and every figure of the channel below simulates its extraction. That
+extraction is the project's own, Magic's with the MIM plate layers in their place in the plane
+order (the README describes it). The other blocks are simulated from their schematics with
+estimated wire loads, since the channel outside the core is not drawn. Each table names the run
+that made it. The sign-off run of the channel (`signoff run signoff/modchargeamp.toml`,
+2026-12-25) ended in SIGNOFF PASS. It met all 40 rows that gate, and every one of its six
+planted-fault entries passed. The two stretch rows are printed as missed and gate nothing. ENC
+at tt misses its 200 e- stretch (218.0 e-), and `power_corners` prints the supply power at every
+corner (197.6 to 349.3 µW) against the 270 µW that the specification states at typical. The
+drawn core's own sign-off (`signoff run signoff/mca_csa_core.toml`, 2026-12-25: DRC, LVS,
+extraction, Cinj/Cf within 1 % of 1/4 in the normal range and of 1/16 in the high range, Cinj as
+drawn within 1 % of the kit's unit, and the coupling from `inj` at most 0.25 fF) ended in
+SIGNOFF PASS.
 
 **Noise.** Every ENC figure is an estimate from .noise. The kit's pfet model gives a channel in
-weak inversion only 52 to 66 % of its shot noise 2q(I_f + I_r), so the noise bench adds the
-rest for Mf and Mpz at each corner's own operating point. The figures count that noise in full
-and are 23 e- above the kit's own count at tt (table below). The shaper's OTA input pairs sit
-in moderate inversion (gm/Id about 17 at tt), where the kit gives 0.62 of 2qI in a
-single-device run, as channel-noise theory expects there. Their noise is the kit's figure.
-Open items of the design outside the locked rows (the CSA's rise against the architecture's
-80 ns budget, the stretch) stand in `signoff/pending`.
+weak inversion only 52 to 67 % of its shot noise 2q(I_f + I_r), so the noise bench adds the rest
+for Mf and Mpz at each corner's own operating point. The figures count that noise in full and
+are 22 e- above the kit's own count at tt (218.0 against 195.8 e-, table below). The shaper's
+OTA input pairs sit in moderate inversion (gm/Id about 17 at tt), where the kit gives 0.62 of
+2qI in a single-device run, as channel-noise theory expects there. Their noise is the kit's
+figure. Open items of the design outside the locked rows (the CSA's rise against the
+architecture's 80 ns budget, the high range's peaking time, the stretch) stand in
+`signoff/pending`.
 
 ## Block diagram
 
 ```
- vinj_lo vinj_hi  strobe (from mca_seq or the tester)
-    |       |       |
- +--v-------v-------v--+ inj
- |     mca_injector    |----+ (Cinj's bottom plate)
- +---------------------+    |
-                      +-----v-------------------+ out +--------------+ shi +----------+
- detector --- in ---->| mca_csa (core drawn):   |---->| mca_shaper    |---->| mca_disc |--> hit
- 2 pF, 1 nA           | M1, cascodes, Mf,       |     | PZ, CR, RC^2  |  |  | vs vth   |
-                      | Cf 4 units, Cinj 1 unit |     +--------------+  |  +----------+
-                      +-------------------------+                       +-- 20 kOhm --> shout
- +-------------------------------------------------------------------------+
- | mca_bias: beta multiplier, start-up, cascode biases, vref (-> vbl), vgf |
- +-------------------------------------------------------------------------+
+  vinj_lo vinj_hi strobe
+     |       |      |
+  +--v-------v------v--+  inj (Cinj's bottom plate)
+  |    mca_injector    |-------+
+  +--------------------+       |
+                       +-------v-----------------------+  out  +------------------+  shi  +------------+
+ detector ---- in ---->| mca_csa                       |------>| mca_shaper       |---+-->| mca_disc   |--> hit
+ 2 pF, 1 nA            |  mca_csa_core (drawn): M1,    |       | Cpz || Mpz (PZ), |   |   | vs vth,    |
+                       |  cascodes, Mf (lvt) + 3 on    |       | CR, then RC^2,   |   |   | hysteresis |
+                       |  vgfx, Cf 4 u, Cfx 12 u on    |       | 20 ns out filter |   |   | steered by |
+                       |  cfx, Cinj 1 u, 32 dummies,   |       +------------------+   |   | hit        |
+                       |  range gates cfx-out, cfx-in  |                              |   +------------+
+                       |  + fold sink, p source        |                              |
+                       +-------------------------------+                  20 kOhm ----+--> shout (tester pin)
+                          ^ rngp rngn vgfx
+  rng ---> +--------------+-------------------------------------------+
+           | mca_range: rng buffered to rngp/rngn, vgfx on vgf or vdd |
+           +----------------------------------------------------------+
+         vbn vbp vcn vcp vgf vref  ^                              ^ vref vgf vbn vbp        ^ vbn
+  +--------------------------------+------------------------------+-------------------------+---+
+  | mca_bias: beta multiplier (res_high_po) with start-up, mirrors, cascode biases, filters     |
+  | bypassed at power-on, vref = replica of M1 (-> vbl pin), vgf = weak-inversion replica of Mf |
+  +---------------------------------------------------------------------------------------------+
 
- mca_seq (logic, 10 MHz): clk rst_n en n_inj[7:0] hit -> strobe, hits[7:0], done
+  mca_seq (logic, sky130_fd_sc_hd, 10 MHz): clk rst_n en n_inj[7:0] hit -> strobe, hits[7:0], done
 ```
 
 ## Pins
@@ -92,8 +108,9 @@ Each block is one hand-written subcircuit under `spice/`, and the channel wires 
 | supply `vdd` | 1.7 | 1.8 | 1.9 | V | |
 | temperature | 0 | 27 | 70 | °C | |
 | detector capacitance | 1 | 2 | 5 | pF | ENC is specified at 2 pF. Stability holds 1 to 5 pF (`csa_loop`). ENC against capacitance is in the curves below |
-| detector leakage | | 1 | | nA | Mf carries it. Mf's saturation current is 1.36 nA at least over seeds (`mf_isat_margin_mismatch`) |
-| input charge | 0.5 | | 20 | fC | linearity within 1 % of full scale |
+| detector leakage | | 1 | | nA | Mf carries it. Mf's saturation current is 1.60 nA at least over 30 seeds at ss_cold and ss_hot (`mf_isat_margin_mismatch`, sign-off run, extracted core) |
+| input charge, normal range (`rng` low) | 0.5 | | 20 | fC | linearity within 1 % of full scale |
+| input charge, high range (`rng` high) | 2 | | 80 | fC | linearity within 1 % of full scale |
 | charge rate, 20 fC | | | 10 | kHz | pulses 100 µs apart at least (Rate and recovery) |
 | `vinj_lo` | 0 | 0.05 | 0.1 | V | |
 | `vinj_hi` | `vinj_lo` | | 1.1 | V | 20 fC is 0.79 V above `vinj_lo` at tt and 0.94 V at the lowest MIM density |
@@ -112,44 +129,54 @@ Each block is one hand-written subcircuit under `spice/`, and the channel wires 
 
 <!-- corners:begin (generated by tools/results_table.py; do not edit by hand) -->
 
-From the sign-off run of 2026-12-25 (verdict SIGNOFF PASS); mca_csa_core simulated from its extraction (the drawn layout), the other leaf cells from their hand-written schematics with estimated wire loads; signoff calls such a row's status "on the schematic" while any cell is still a schematic. Source: signoff's values for rows, and the benches' printed figures for the rest.
+From the sign-off run of 2026-12-25 (verdict SIGNOFF PASS). mca_csa_core is simulated from its extraction (the drawn layout), the other leaf cells from their hand-written schematics with estimated wire loads. While any cell is still a schematic, signoff calls a row's status "on the schematic". Source: signoff's values for rows, and the benches' printed figures for the rest.
 
-*min* and *max* span all eight corners of the run (the five below and the three crossings kept as corners); *typ* is tt. A dash: not run at that corner (rows of the typical corner alone).
+*min* and *max* span all eight corners of the run (the five below and the three crossings kept as corners) and are given only for quantities run at all eight. *typ* is tt. A dash means not run at that corner (rows of the typical corner alone).
 
 | Quantity | Unit | min | typ | max | tt | ss_cold | ss_hot | ff_cold | ff_hot | Run | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Charge gain at the shaper peak, 1 fC | mV/fC | 17.93 | 20.14 | 22.76 | 20.14 | 17.96 | 17.99 | 22.72 | 22.76 | `pulse` | mca_csa_core extracted, rest schematic |
-| Peaking time, 1 fC | us | 0.7121 | 0.9662 | 1.271 | 0.9662 | 1.195 | 1.23 | 0.7377 | 0.7612 | `pulse` | mca_csa_core extracted, rest schematic |
-| ENC, 2 pF and 1 nA detector, from .noise (an estimate), Mf's and Mpz's shot noise in full | e- rms | 200.1 | 215.7 | 234.3 | 215.7 | 217.7 | 232.2 | 203.1 | 217.1 | `noise` | mca_csa_core extracted, rest schematic |
-| ENC as the kit's model alone counts it (Mf's and Mpz's shot noise under-stated) | e- rms | 176.2 | 192.6 | 214 | 192.6 | 192.1 | 213.3 | 177.9 | 197.4 | `noise` | mca_csa_core extracted, rest schematic |
-| Mf's shot noise in the kit's model, share of 2q(I_f + I_r) | ratio | 0.5175 | 0.5818 | 0.6624 | 0.5818 | 0.5473 | 0.6624 | 0.5267 | 0.6186 | `noise` | mca_csa_core extracted, rest schematic |
-| Shaper peak at 20 fC | mV | 359.8 | 404.1 | 457.7 | 404.1 | 359.8 | 360.8 | 456 | 457.7 | `linearity` | mca_csa_core extracted, rest schematic |
-| Integral non-linearity, 0.5-20 fC | % FS | 0.00744 | 0.02531 | 0.19 | 0.02531 | 0.00744 | 0.0129 | 0.04441 | 0.03776 | `linearity` | mca_csa_core extracted, rest schematic |
+| Charge gain at the shaper peak, 1 fC | mV/fC | 17.81 | 19.99 | 22.56 | 19.99 | 17.85 | 17.88 | 22.52 | 22.56 | `pulse` | mca_csa_core extracted, rest schematic |
+| Peaking time, 1 fC | us | 0.7153 | 0.9703 | 1.276 | 0.9703 | 1.2 | 1.235 | 0.7412 | 0.7649 | `pulse` | mca_csa_core extracted, rest schematic |
+| ENC, 2 pF and 1 nA detector, from .noise (an estimate), Mf's and Mpz's shot noise in full | e- rms | 202.2 | 218 | 236.7 | 218 | 219.6 | 234.4 | 205.4 | 219.8 | `noise` | mca_csa_core extracted, rest schematic |
+| ENC as the kit's model alone counts it (Mf's and Mpz's shot noise under-stated) | e- rms | 178.5 | 195.8 | 216.5 | 195.8 | 194.7 | 215.6 | 180.3 | 200.2 | `noise` | mca_csa_core extracted, rest schematic |
+| Mf's shot noise in the kit's model, share of 2q(I_f + I_r) | ratio | 0.5175 | 0.5818 | 0.6624 | 0.5818 | 0.5472 | 0.6624 | 0.5267 | 0.6186 | `noise` | mca_csa_core extracted, rest schematic |
+| Shaper peak at 20 fC | mV | 357.2 | 400.8 | 453.2 | 400.8 | 357.2 | 358.3 | 451.5 | 453.2 | `linearity` | mca_csa_core extracted, rest schematic |
+| Integral non-linearity, 0.5-20 fC | % FS | 0.006554 | 0.01989 | 0.1873 | 0.01989 | 0.006554 | 0.009048 | 0.02496 | 0.03068 | `linearity` | mca_csa_core extracted, rest schematic |
 | Cinj, one 3.40 um unit, the corner's density and edge | fF | 21.25 | 25.2 | 29.63 | 25.2 | 29.63 | 29.63 | 21.25 | 21.25 | `injector` | mca_csa_core extracted, rest schematic |
 | Injector level step for 20 fC (vinj_hi - vinj_lo) | V | 0.675 | 0.7935 | 0.9413 | 0.7935 | 0.675 | 0.675 | 0.9413 | 0.9413 | `injector` | mca_csa_core extracted, rest schematic |
-| Injector against detector, worst of 1 and 20 fC | % | 1.069 | 1.157 | 1.255 | 1.157 | 1.069 | 1.069 | 1.254 | 1.255 | `injector` | mca_csa_core extracted, rest schematic |
-| Injector against detector at 1 fC | % | 1.069 | 1.157 | 1.255 | 1.157 | 1.069 | 1.069 | 1.254 | 1.255 | `injector` | mca_csa_core extracted, rest schematic |
+| Injector against detector, worst of 1 and 20 fC | % | 1.172 | 1.279 | 1.401 | 1.279 | 1.172 | 1.173 | 1.398 | 1.401 | `injector` | mca_csa_core extracted, rest schematic |
+| Injector against detector at 1 fC | % | 1.172 | 1.279 | 1.401 | 1.279 | 1.172 | 1.173 | 1.398 | 1.401 | `injector` | mca_csa_core extracted, rest schematic |
+| Injector against detector at 20 fC | % | 0.3081 | 0.3643 | 0.4691 | 0.3643 | 0.3358 | 0.3081 | 0.4417 | 0.4168 | `injector` | mca_csa_core extracted, rest schematic |
 | Idle shout (the baseline), 1 nA leakage | V | 0.6504 | 0.8285 | 1.036 | 0.8285 | 0.6642 | 0.7934 | 0.891 | 1.019 | `function` | mca_csa_core extracted, rest schematic |
-| Idle shout - vbl | mV | -32.68 | -27.94 | -23.53 | -27.94 | -30.94 | -32.68 | -23.53 | -25.07 | `function` | mca_csa_core extracted, rest schematic |
+| Idle shout - vbl | mV | -32.67 | -27.95 | -23.53 | -27.95 | -30.97 | -32.67 | -23.53 | -25.05 | `function` | mca_csa_core extracted, rest schematic |
 | vref - in | mV | 0.9193 | 1.507 | 1.893 | 1.507 | 1.357 | 1.884 | 1.292 | 1.893 | `pulse` | mca_csa_core extracted, rest schematic |
-| Mf's saturation current, 1 nA flowing | nA | 1.74 | 2.062 | 2.429 | 2.062 | 1.823 | 1.999 | 2.199 | 2.429 | `pulse` | mca_csa_core extracted, rest schematic |
-| CSA recovery to 5 mV after 20 fC | us | 14.45 | 19.71 | 27.71 | 19.71 | 26.13 | 24.53 | 15.16 | 14.45 | `recovery` | mca_csa_core extracted, rest schematic |
-| Least V_DS - V_DSAT of the CSA's sources and cascodes, 20 fC and strobe edges | mV | 56.88 | 75.85 | 82.89 | 75.85 | 71.3 | 82.89 | 70.57 | 82.17 | `recovery` | mca_csa_core extracted, rest schematic |
-| Second 20 fC peak, 100 us later, against the first | % | -2.77e-05 | 2.473e-05 | 2.473e-05 | 2.473e-05 | 0 | -2.77e-05 | 2.191e-05 | -2.184e-05 | `recovery` | mca_csa_core extracted, rest schematic |
-| Peak change over four strobe periods (16 us high, 16 us low) at about 20 fC | % | -0.01116 | 0.005191 | 0.005191 | 0.005191 | -0.007904 | -0.003631 | -0.01116 | -0.001229 | `recovery` | mca_csa_core extracted, rest schematic |
-| CSA phase margin, least over 1, 2 and 5 pF | deg | 99.58 | 100.6 | 100.9 | 100.6 | 99.72 | 99.58 | 100.3 | 99.73 | `csa_loop` | mca_csa_core extracted, rest schematic |
-| Shaper stage 1 / stage 2 phase margin | deg | 81.49 / 75.45 | 85.09 / 76.19 | 87.16 / 77.53 | 85.09 / 76.19 | 87.08 / 76.58 | 85.66 / 75.45 | 83.64 / 76.72 | 81.49 / 75.61 | `shaper_loop` | mca_csa_core extracted, rest schematic |
-| Channel start-up, longest of 1 us and 1 ms ramps | us | 113.5 | 145.8 | 181.7 | 145.8 | 158.9 | 152.6 | 130 | 128.7 | `startup` | mca_csa_core extracted, rest schematic |
-| Bias start-up, longest of 1 us and 1 ms ramps | us | 6.084 | 6.374 | 7.518 | 6.374 | 7.518 | 6.564 | 6.423 | 6.084 | `startup` | mca_csa_core extracted, rest schematic |
-| Supply power, idle | uW | 254.3 | 254.3 | 254.3 | 254.3 | - | - | - | - | `power` | mca_csa_core extracted, rest schematic |
-| Model's shaper peak for 5 fC against the transistors' | % | -0.158 | -0.158 | -0.158 | -0.158 | - | - | - | - | `model` | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) |
-| Threshold scan (model): noise from the S-curve's width | e- rms | 214 | 214 | 214 | 214 | - | - | - | - | `model` | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) |
-| Threshold scan (model): gain from the S-curve's 50 % point | mV/fC | 20.12 | 20.12 | 20.12 | 20.12 | - | - | - | - | `model` | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) |
-| Sequencer through d_cosim: hit errors | hits | 0 | 0 | 0 | 0 | - | - | - | - | `function_seq` | mca_csa_core extracted, rest schematic; sequencer RTL in Icarus (d_cosim) |
-| Sequencer through d_cosim: first strobe after the supply ramp | us | 409.9 | 409.9 | 409.9 | 409.9 | - | - | - | - | `function_seq` | mca_csa_core extracted, rest schematic; sequencer RTL in Icarus (d_cosim) |
-| Sequencer through d_cosim: baseline within 1 mV after the supply ramp | us | 173.2 | 173.2 | 173.2 | 173.2 | - | - | - | - | `function_seq` | mca_csa_core extracted, rest schematic; sequencer RTL in Icarus (d_cosim) |
-| Sequencer bench: clocks from reset's release to the first strobe | clocks | 4098 | 4098 | 4098 | 4098 | - | - | - | - | `seq_bench` | sequencer RTL and the model (Icarus) |
-| Sequencer, routed: worst setup / hold slack, slow and fast Liberty, 5 % derate | ns | 74.4 / 0.197 | 74.4 / 0.197 | 74.4 / 0.197 | 74.4 / 0.197 | - / - | - / - | - / - | - / - | `seq_flow` | sequencer's routed layout (sky130_fd_sc_hd) |
+| Mf's saturation current, 1 nA flowing | nA | 1.74 | 2.062 | 2.431 | 2.062 | 1.822 | 2 | 2.199 | 2.431 | `pulse` | mca_csa_core extracted, rest schematic |
+| CSA recovery to 5 mV after 20 fC | us | 14.47 | 19.74 | 27.75 | 19.74 | 26.19 | 24.55 | 15.18 | 14.47 | `recovery` | mca_csa_core extracted, rest schematic |
+| Least V_DS - V_DSAT of the CSA's sources and cascodes, 20 fC and strobe edges | mV | 58.99 | 76.22 | 83.24 | 76.22 | 71.64 | 83.24 | 70.94 | 82.56 | `recovery` | mca_csa_core extracted, rest schematic |
+| Second 20 fC peak, 100 us later, against the first | % | -0.08304 | 2.835e-14 | 2.797e-05 | 2.835e-14 | 2.797e-05 | -0.08304 | 0 | 0 | `recovery` | mca_csa_core extracted, rest schematic |
+| Peak change over four strobe periods (16 us high, 16 us low) at about 20 fC | % | -0.0159 | -0.009773 | 0.02031 | -0.009773 | -0.01377 | -0.004929 | -0.0159 | 0.02031 | `recovery` | mca_csa_core extracted, rest schematic |
+| CSA phase margin, least over 1, 2 and 5 pF | deg | 99.65 | 102.3 | 102.3 | 102.3 | 101.2 | 101 | 100.2 | 99.65 | `csa_loop` | mca_csa_core extracted, rest schematic |
+| Shaper stage 1 / stage 2 phase margin | deg | 81.33 / 75.45 | 85.11 / 76.2 | 87.37 / 77.54 | 85.11 / 76.2 | 87.28 / 76.59 | 85.84 / 75.45 | 83.49 / 76.73 | 81.33 / 75.62 | `shaper_loop` | mca_csa_core extracted, rest schematic |
+| Channel start-up, longest of 1 us and 1 ms ramps | us | 107.9 | 138.6 | 176.2 | 138.6 | 153.1 | 145 | 124.5 | 123.3 | `startup` | mca_csa_core extracted, rest schematic |
+| Bias start-up, longest of 1 us and 1 ms ramps | us | 5.965 | 6.4 | 7.48 | 6.4 | 7.48 | 6.226 | 6.152 | 5.965 | `startup` | mca_csa_core extracted, rest schematic |
+| High range: charge gain at the shaper peak, 4 fC | mV/fC | 4.537 | 5.102 | 5.784 | 5.102 | 4.542 | 4.537 | 5.784 | 5.781 | `range_gain` | mca_csa_core extracted, rest schematic |
+| Gain ratio, normal range (1 fC) over high range (4 fC) | ratio | 3.894 | 3.919 | 3.94 | 3.919 | 3.93 | 3.94 | 3.894 | 3.903 | `range_gain` | mca_csa_core extracted, rest schematic |
+| High range: peaking time, 4 fC | us | 0.6613 | 0.9014 | 1.192 | 0.9014 | 1.124 | 1.159 | 0.6807 | 0.7032 | `range_gain` | mca_csa_core extracted, rest schematic |
+| High range: ENC, 2 pF and 1 nA detector, from .noise (an estimate), four Mf units' and Mpz's shot noise in full | e- rms | 466.1 | 515.2 | 574.1 | 515.2 | 525.6 | 568.6 | 472.4 | 512.4 | `noise` | mca_csa_core extracted, rest schematic |
+| High range: integral non-linearity, 2-80 fC | % FS | 0.03623 | 0.0618 | 0.1788 | 0.0618 | 0.03623 | 0.04793 | 0.1788 | 0.06966 | `linearity` | mca_csa_core extracted, rest schematic |
+| High range: injector against detector, worst of 4 and 20 fC | % | 0.4487 | 0.4942 | 0.5519 | 0.4942 | 0.4487 | 0.4514 | 0.5519 | 0.5492 | `injector` | mca_csa_core extracted, rest schematic |
+| High range: CSA phase margin, least over 1, 2 and 5 pF | deg | 77.21 | 79 | 80.72 | 79 | 77.21 | 78.21 | 79.52 | 80.72 | `csa_loop` | mca_csa_core extracted, rest schematic |
+| Mean current above the leakage held with out inside its swing, normal / high range | nA | 0.8942 / 6.563 | 1.231 / 7.908 | 1.687 / 9.72 | 1.231 / 7.908 | 0.9321 / 6.726 | 1.027 / 7.091 | 1.558 / 9.218 | 1.687 / 9.72 | `rate` | mca_csa_core extracted, rest schematic |
+| Settling of shout to 1 mV after a range change, the longer way | us | 4.829 | 7.635 | 10.88 | 7.635 | 10.88 | 8.192 | 6.461 | 4.829 | `range_settle` | mca_csa_core extracted, rest schematic |
+| Supply power, idle | uW | 197.6 | 254.3 | 349.3 | 254.3 | 197.6 | 233.2 | 295.7 | 349.3 | `power` | mca_csa_core extracted, rest schematic |
+| Model's shaper peak for 5 fC against the transistors' | % | - | -0.1052 | - | -0.1052 | - | - | - | - | `model` | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) |
+| Threshold scan (model): noise from the S-curve's width | e- rms | - | 216.3 | - | 216.3 | - | - | - | - | `model` | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) |
+| Threshold scan (model): gain from the S-curve's 50 % point | mV/fC | - | 19.97 | - | 19.97 | - | - | - | - | `model` | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) |
+| Sequencer through d_cosim: hit errors | hits | - | 0 | - | 0 | - | - | - | - | `function_seq` | mca_csa_core extracted, rest schematic, sequencer RTL in Icarus (d_cosim) |
+| Sequencer through d_cosim: first strobe after the supply ramp | us | - | 409.9 | - | 409.9 | - | - | - | - | `function_seq` | mca_csa_core extracted, rest schematic, sequencer RTL in Icarus (d_cosim) |
+| Sequencer through d_cosim: baseline within 1 mV after the supply ramp | us | - | 158 | - | 158 | - | - | - | - | `function_seq` | mca_csa_core extracted, rest schematic, sequencer RTL in Icarus (d_cosim) |
+| Sequencer bench: clocks from reset's release to the first strobe | clocks | - | 4098 | - | 4098 | - | - | - | - | `seq_bench` | sequencer RTL and the model (Icarus) |
+| Sequencer, routed: worst setup / hold slack, slow and fast Liberty, 5 % derate | ns | - / - | 74.4 / 0.197 | - / - | 74.4 / 0.197 | - / - | - / - | - / - | - / - | `seq_flow` | sequencer's routed layout (sky130_fd_sc_hd) |
 
 <!-- corners:end -->
 
@@ -157,8 +184,7 @@ The limits each figure is judged against are in the README's table of results. T
 specification limits supply power at typical only (270 µW, row `power`). The row
 `power_corners` prints it at every corner for your supply budget and gates nothing. Power
 rises with the supply and the bias current, from 197.6 µW at ss_cold to 349.3 µW at ff_hot
-(the `power` bench of `signoff sim signoff/modchargeamp.toml power --schematic`, every cell
-from its schematic).
+(the `power` bench of the sign-off run, extracted core).
 
 ### Crossings
 
@@ -168,7 +194,7 @@ temperature the other way round: each bench ran once at each of these crossings,
 
 <!-- crossings:begin (generated by tools/crossings_table.py; do not edit by hand) -->
 
-From `make crossings` of 2026-12-25 (`signoff sim benches/crossings.toml`, every bench, once at each crossing, nominal seeds); mca_csa_core from its extraction, the other cells from their schematics. A value is the row's worst figure at that crossing over its loads or ramps, and the verdict signoff's status there; rows of the typical corner alone are shown for reference and not judged there.
+From `make crossings` of 2026-12-25 (`signoff sim benches/crossings.toml`, every bench, once at each crossing, nominal seeds), mca_csa_core from its extraction, the other cells from their schematics. A value is the row's worst figure at that crossing over its loads or ramps, and the verdict is signoff's status there. Rows of the typical corner alone are shown for reference and not judged there.
 
 | Crossing | process | V | C | res, cap |
 |---|---|---|---|---|
@@ -183,25 +209,34 @@ From `make crossings` of 2026-12-25 (`signoff sim benches/crossings.toml`, every
 
 | Block | Bench | Row | Limit | `ss_lowrc_cold` | `ff_highrc_cold` | `ff_highrc_hot` | `ff_1v7_hot` | `ss_1v9_cold` | `ss_lowrc_hot` | `sf` | `fs` | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| mca_bias | `startup` | `bias_startup` | at most 20 | 6.3273 | 7.1376 | 6.5079 | 6.5918 | 6.5385 | 5.9877 | 6.5189 | 6.9812 | met at every crossing |
-| mca_bias | `startup` | `channel_startup` | at most 400 | 113.64 | 182.14 | 178.74 | 126.59 | 160.24 | 112.09 | 138.04 | 149.75 | met at every crossing |
-| mca_csa_core | `csa_loop` | `csa_phase_margin` | at least 60 | 100.86 | 99.851 | 99.692 | 100.39 | 99.913 | 100.56 | 100.14 | 100.71 | met at every crossing |
-| mca_csa_core, mca_shaper | `pulse` | `charge_gain_typ` | at least 19.6, at most 20.4 | 22.747 | 17.929 | 17.969 | 22.657 | 17.991 | 22.758 | 20.102 | 20.162 | typical-corner row: not judged here |
-| mca_csa_core, mca_shaper | `pulse` | `charge_gain` | at least 16.32, at most 23.52 | 22.747 | 17.929 | 17.969 | 22.657 | 17.991 | 22.758 | 20.102 | 20.162 | met at every crossing |
-| mca_csa_core, mca_shaper | `pulse` | `peaking_time` | at least 0.7, at most 1.3 | 0.71207 | 1.2367 | 1.271 | 0.77059 | 1.1905 | 0.7377 | 0.97036 | 0.96458 | met at every crossing |
-| mca_csa_core, mca_shaper | `pulse` | `mf_isat_margin` | at least 1.3 | 2.3013 | 1.7398 | 1.911 | 2.3865 | 1.8636 | 2.5797 | 2.053 | 2.0601 | met at every crossing |
-| mca_shaper | `shaper_loop` | `shaper1_phase_margin` | at least 60 | 83.794 | 87.159 | 85.579 | 83.058 | 87.082 | 82.329 | 85.256 | 85.064 | met at every crossing |
-| mca_shaper | `shaper_loop` | `shaper2_phase_margin` | at least 60 | 75.977 | 77.535 | 76.217 | 77.573 | 76.472 | 75.615 | 76.162 | 76.575 | met at every crossing |
+| mca_bias | `startup` | `bias_startup` | at most 20 | 6.1772 | 7.2326 | 6.5155 | 6.6262 | 6.6161 | 5.9173 | 6.4239 | 6.9162 | met at every crossing |
+| mca_bias | `startup` | `channel_startup` | at most 400 | 107.75 | 175.19 | 170.4 | 122.12 | 154.42 | 107.85 | 131.6 | 144.47 | met at every crossing |
+| mca_csa_core | `csa_loop` | `csa_phase_margin` | at least 60 | 100.78 | 101.33 | 101.1 | 100.28 | 101.33 | 100.44 | 101.95 | 102.35 | met at every crossing |
+| mca_csa_core | `csa_loop` | `csa_phase_margin_high` | at least 60 | 79.007 | 77.925 | 79.075 | 80.267 | 77.968 | 80.111 | 77.416 | 80.227 | met at every crossing |
+| mca_csa_core, mca_shaper | `pulse` | `charge_gain_typ` | at least 19.6, at most 20.4 | 22.559 | 17.812 | 17.853 | 22.459 | 17.88 | 22.569 | 19.953 | 20.016 | typical-corner row: not judged here |
+| mca_csa_core, mca_shaper | `pulse` | `charge_gain` | at least 16.32, at most 23.52 | 22.559 | 17.812 | 17.853 | 22.459 | 17.88 | 22.569 | 19.953 | 20.016 | met at every crossing |
+| mca_csa_core, mca_shaper | `pulse` | `peaking_time` | at least 0.7, at most 1.3 | 0.71531 | 1.2414 | 1.2759 | 0.77431 | 1.1948 | 0.74117 | 0.97451 | 0.96859 | met at every crossing |
+| mca_csa_core, mca_shaper | `pulse` | `mf_isat_margin` | at least 1.3 | 2.2992 | 1.7397 | 1.913 | 2.3874 | 1.8631 | 2.5799 | 2.052 | 2.0602 | met at every crossing |
+| mca_shaper | `shaper_loop` | `shaper1_phase_margin` | at least 60 | 83.653 | 87.365 | 85.772 | 82.93 | 87.286 | 82.184 | 85.257 | 85.113 | met at every crossing |
+| mca_shaper | `shaper_loop` | `shaper2_phase_margin` | at least 60 | 75.987 | 77.54 | 76.222 | 77.581 | 76.479 | 75.625 | 76.171 | 76.581 | met at every crossing |
 | mca_disc | `function` | `function` | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met at every crossing |
 | mca_disc | `function` | `function_low_threshold` | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met at every crossing |
 | mca_disc | `function` | `function_high_threshold` | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met at every crossing |
-| mca_injector | `injector` | `injector_agreement` | at least -3, at most 3 | 1.1543 | 1.1686 | 1.1744 | 1.1541 | 1.1662 | 1.156 | 1.1565 | 1.1566 | met at every crossing |
-| mca_injector | `injector` | `injector_low_charge` | at least -3, at most 3 | 1.1543 | 1.1686 | 1.1744 | 1.1541 | 1.1662 | 1.156 | 1.1565 | 1.1566 | met at every crossing |
-| channel | `noise` | `enc` | at most 300 | 200.08 | 219.93 | 234.31 | 216.43 | 219.1 | 215.42 | 214.57 | 217.29 | met at every crossing |
-| channel | `linearity` | `linearity` | at most 1 | 0.18997 | 0.041212 | 0.047428 | 0.34894 | 0.024367 | 0.26861 | 0.031314 | 0.024902 | met at every crossing |
-| channel | `recovery` | `recovery_20fc` | at most 100 | 14.679 | 27.715 | 26.066 | 14.971 | 24.74 | 13.477 | 20.842 | 18.676 | met at every crossing |
-| channel | `recovery` | `csa_headroom` | at least 50 | 56.883 | 65.514 | 76.623 | 77.358 | 75.479 | 89.683 | 62.066 | 89.955 | met at every crossing |
+| mca_injector | `injector` | `injector_agreement` | at least -3, at most 3 | 1.3014 | 1.2723 | 1.2772 | 1.2992 | 1.2708 | 1.3022 | 1.2784 | 1.2774 | met at every crossing |
+| mca_injector | `injector` | `injector_low_charge` | at least -3, at most 3 | 1.3014 | 1.2723 | 1.2772 | 1.2992 | 1.2708 | 1.3022 | 1.2784 | 1.2774 | met at every crossing |
+| mca_injector | `injector` | `injector_agreement_high` | at least -3, at most 3 | 0.5373 | 0.4684 | 0.4737 | 0.5286 | 0.468 | 0.539 | 0.4893 | 0.4966 | met at every crossing |
+| channel | `noise` | `enc` | at most 300 | 202.22 | 222 | 236.68 | 219.21 | 220.95 | 217.93 | 216.91 | 219.44 | met at every crossing |
+| channel | `noise` | `enc_high` | at most 850 | 466.13 | 530.57 | 574.06 | 510.77 | 528.54 | 508.88 | 511.53 | 519.86 | met at every crossing |
+| channel | `linearity` | `linearity` | at most 1 | 0.18733 | 0.036794 | 0.04252 | 0.33709 | 0.025874 | 0.25924 | 0.025842 | 0.027173 | met at every crossing |
+| channel | `linearity` | `linearity_high` | at most 1 | 0.079805 | 0.083024 | 0.089474 | 0.63248 | 0.044841 | 0.43147 | 0.085457 | 0.0736 | met at every crossing |
+| channel | `recovery` | `recovery_20fc` | at most 100 | 14.708 | 27.749 | 26.07 | 14.992 | 24.776 | 13.498 | 20.878 | 18.701 | met at every crossing |
+| channel | `recovery` | `csa_headroom` | at least 50 | 58.988 | 65.856 | 76.987 | 77.756 | 75.845 | 90.082 | 62.429 | 90.328 | met at every crossing |
 | channel | `power` | `power` | at most 270 | 291.68 | 202.98 | 239.18 | 305.35 | 226.94 | 345.2 | 249.25 | 259.36 | typical-corner row: not judged here |
+| mca_range | `range_gain` | `range_gain_ratio` | at least 3.88, at most 4.12 | 3.9041 | 3.9201 | 3.9322 | 3.8995 | 3.9367 | 3.9153 | 3.9068 | 3.9309 | met at every crossing |
+| mca_range | `range_gain` | `charge_gain_high` | at least 4.08, at most 6.12 | 5.7782 | 4.5437 | 4.5403 | 5.7596 | 4.5419 | 5.7643 | 5.1073 | 5.0921 | met at every crossing |
+| mca_range | `range_settle` | `range_settle` | at most 400 | 7.2143 | 9.5401 | 7.3038 | 5.8737 | 10.85 | 5.9248 | 6.596 | 7.4891 | met at every crossing |
+| channel | `rate` | `rate_current_high` | at least 4 | 9.3407 | 6.5632 | 6.9159 | 9.4847 | 6.9273 | 10.14 | 7.6111 | 8.2326 | met at every crossing |
+| channel | `range_function` | `function_high_range` | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met at every crossing |
 
 <!-- crossings:end -->
 
@@ -219,15 +254,20 @@ blocks as schematics).
 ![ENC against detector capacitance](img/enc_cdet.png)
 
 ENC against detector capacitance, 1 to 5 pF with 1 nA, at the five corners and the three
-crossings kept as corners of the sign-off (dashed). The `noise` bench ran through `make curves`
-(`signoff sim ... noise --corner C --at cdet=1p,2p,3p,4p,5p`), from .noise (an estimate) with
-Mf's and Mpz's shot noise in full. From `make curves CURVES_FLAGS=--schematic` of 2026-12-25,
-every cell from its schematic: 182.6 to 215.5 e- at 1 pF, 196.5 to 230.5 e- at 2 pF (the
-specification's point) and 257.3 to 295.8 e- at 5 pF over the eight corners. At tt ENC grows
-by 14.3 e- from 1 to 2 pF and by 23.1 e- from 4 to 5 pF, because the series noise grows with
-the capacitance while Mf's parallel noise stays. The worst corner is x_ff_highrc_hot at every
-capacitance (249.6 e- at 3 pF, 271.7 e- at 4 pF, 295.8 e- at 5 pF). The specification's 300 e-
-holds at every corner for detectors up to 5 pF in this run, with 4.2 e- to spare at 5 pF.
+crossings kept as corners of the sign-off (dashed). The `noise` bench ran at each corner with
+`make curves` (`signoff sim signoff/modchargeamp.toml noise --corner C --samples 0 --at
+cdet=1p,2p,3p,4p,5p`, 2026-12-25), from .noise (an estimate) with Mf's and
+Mpz's shot noise in full, the CSA core from its extraction and the other cells from their
+schematics. Over the eight corners ENC is 188.3 to 221.4 e- at 1 pF, 202.2 to 236.7 e- at
+2 pF (the specification's point) and 261.6 to 301.3 e- at 5 pF. At tt it grows by 14.4 e- from
+1 to 2 pF and by 22.6 e- from 4 to 5 pF, because the series noise grows with the capacitance
+while Mf's parallel noise stays. The worst corner is x_ff_highrc_hot at every capacitance
+(255.8 e- at 3 pF, 277.6 e- at 4 pF, 301.3 e- at 5 pF). The specification's 300 e- holds at
+every corner for detectors up to 4 pF. At 5 pF it holds at the other seven corners and is
+exceeded by 1.3 e- at x_ff_highrc_hot. The same run gives the high range (`rng` high, not
+drawn in the picture) 459.4 to 567.0 e- at 1 pF, 466.1 to 574.1 e- at 2 pF and 498.5 to
+607.5 e- at 5 pF, lowest at x_ss_lowrc_cold and highest at x_ff_highrc_hot, inside its own
+850 e- at every capacitance.
 
 ![Linearity over 0.5 to 20 fC](img/linearity.png)
 
@@ -245,28 +285,28 @@ bench (extracted core).
 
 ![The drawn CSA core](img/mca_csa_core_layout.png)
 
-The drawn CSA core (`make layout-png`, from the GDS that `make layout` builds): M1 in 30
-fingers, the cascodes, Mf in its own n-well, and the 5 x 5 MIM unit array with Cinj at its
-centre and Cf's four units beside it.
+The drawn CSA core, 66.5 x 68.1 µm (4,526 µm², the area in the core's sign-off), from the GDS
+that `make layout` builds (`make layout-png`): M1 in 30 fingers, the cascodes, the four Mf
+units in one n-well, the range gates, and the 7 x 7 MIM unit array. Cinj is at its centre, Cf's
+four units beside it, the twelve Cfx units at the diagonals and at (±1, ±2) and (±2, ±1), and
+dummies fill the rest.
 
 ## Setting the threshold
 
-The shaper's idle output sits below `vbl`, because the detector's leakage flows through Mf
-and the pole-zero network, and `vref - in` adds about 2.8 mV at `shout` per mV (design review,
-DR6). The table gives idle `shout - vbl` at 1 nA, -20 to -33 mV over the corners or about 1 to
-1.8 fC, and it spreads over mismatch. A threshold set from `vbl` would sit at or inside the
-baseline for small charges. With `vth` = `vbl` - 20 mV (1 fC) and no charge, `hit` stays high
-at tt, ss_cold, ss_hot and the two crossings of ff devices with high resistors. At ff_cold,
-ff_hot and ss devices with low resistors, cold, the baseline sits only 0.5 to 1.8 mV beyond
-that threshold, inside the comparator's hysteresis (the function bench's `hit_idle_vbl_vth_v`
-and `vbl_offset_mv`, sign-off run).
+The shaper's idle output sits below `vbl`, because the detector's leakage flows through Mf and
+the pole-zero network, and `vref - in` adds about 2.8 mV at `shout` per mV (design review, DR6).
+The table gives idle `shout - vbl` at 1 nA, -23.5 to -32.7 mV over the eight corners or about
+1.0 to 1.8 fC, and it spreads over mismatch. A threshold set from `vbl` would sit inside the
+baseline for small charges. With `vth` = `vbl` - 20 mV (1 fC) and no charge, `hit` stays high at
+all eight corners, because the baseline sits 3.5 to 12.7 mV beyond that threshold (the function
+bench's `hit_idle_vbl_vth_v` and `vbl_offset_mv`, sign-off run, extracted core).
 
 Set the threshold this way, at the working leakage:
 
 1. With the detector biased and no charge arriving, read idle `shout` at the pin.
 2. Set `vth` = idle `shout` - Q_th x G, with G the channel's gain (about 20 mV/fC at tt and
-   17.9 to 22.8 mV/fC over the corners in the table above), or the gain you measured through
-   the injector as below.
+   17.8 to 22.6 mV/fC over the corners and the crossings in the tables above), or the gain you
+   measured through the injector as below.
 
 The function bench does exactly this at every corner with thresholds of 1 fC (0.5 fC gives
 no hit, 2 fC one) and 16 fC (12 fC none, 20 fC one), through the injector and the detector.
@@ -313,22 +353,24 @@ together (a gap of 0.50 ns at ss_cold and 0.23 ns at ff_hot).
 
 The strobe and the injector's controls couple into `in` through at most 5 aF in the channel's
 estimate (0.009 fC for a 1.8 V edge, 0.9 % of 1 fC). They lie outside the drawn core, and the
-channel's wiring is not drawn yet. Inside the core, `inj` couples into `in` through 0.064 fF of
-wiring (extraction), 0.25 % of a unit. A charge through the injector therefore reads high
-against the same charge from the detector. The table by corner gives this error at each
-corner for 1 fC and 20 fC (rows Injector against detector). In the injector bench's run at
-the eight corners (`signoff sim signoff/modchargeamp.toml injector --schematic`, every cell
-from its schematic) it was +0.85 to +0.95 % at 1 fC and +0.02 to +0.07 % at 20 fC. Most of the
-1 fC figure is the strobe's coupling estimate.
+channel's wiring is not drawn yet. Inside the core, `inj` couples 0.069 fF into `in` and
+0.026 fF into `cfx`, which the normal range joins to `in` (extraction). The core's row
+`inj_coupling` reads 0.095 fF at tt, ss_cold and ff_hot, 0.38 % of a unit at tt. A charge
+through the injector therefore reads high against the same charge from the detector. The
+table by corner gives this error at each corner for 1 fC and 20 fC (rows Injector against
+detector). In the injector bench of the sign-off run at the eight corners (extracted core, the
+other cells from their schematics) it was +1.17 to +1.40 % at 1 fC and +0.31 to +0.47 % at
+20 fC. Most of the 1 fC figure is the strobe's coupling estimate.
 
 The detector's charge and the injector's see the same feedback, so Mf's own charge does not
 enter the error. In weak inversion the kit's model gives Mf an intrinsic charge between `in`
-and `out`, which a step on `out` puts into `in` against Cf's. That is 0.5 to 1.1 fF less
-feedback at the shaper's frequency (330 kHz), and the gain through the injector,
-C(in,inj)/C(in,out), sits 0.31 to 1.07 % above 1/4, the most at ff_hot (core_ratio bench,
-`ratio_mf_on_error_pct`). With Mf held off, the drawn core's ratio is within 0.24 % of 1/4 at
-tt, ss_cold and ff_hot, and Cinj as drawn is within 0.31 % of the kit's unit (the core's
-sign-off).
+and `out`, which a step on `out` puts into `in` against Cf's. In the core's sign-off
+(extracted) that is 0.40 to 0.68 fF less feedback at the shaper's frequency (330 kHz). It lifts
+the gain through the injector, C(in,inj)/C(in,out), by 0.33 to 0.79 %, the most at ff_hot,
+to -0.23 to +0.31 % of 1/4 (core_ratio bench, `ratio_mf_on_error_pct`). With Mf held off, the
+drawn core's ratio is -0.63, -0.56 and -0.48 % from 1/4 at tt, ss_cold and ff_hot (-0.59,
+-0.52 and -0.43 % from 1/16 in the high range), and Cinj as drawn is +0.32 to +0.45 % from the
+kit's unit (the core's sign-off, `signoff run signoff/mca_csa_core.toml`, 2026-12-25).
 
 ### Production test
 
@@ -354,10 +396,11 @@ Run the test with the sequencer (The test-mode sequencer, below):
 
 Do not read the gain from one 50 % point. V50(Q) holds the discriminator's rising trip point
 and the injector's coupling besides Q x G, and both weigh most at small charges. In the
-model's long scan at tt (The model and threshold scans), the 50 % point of 1 fC lies 17.31 mV
-below the baseline, which would give 17.31 mV/fC and fail the typical band. The slope of the
-50 % points over 0.5 to 20 fC gives 20.140 mV/fC in the same scan, against 20.14 mV/fC from the
-transistor pulse at tt.
+model's long scan at tt (`make scan` of 2026-12-25, the model with its parameters from the
+extracted core's transistor runs), the 50 % point of 1 fC lies 17.16 mV below the baseline,
+which would give 17.16 mV/fC and fail the typical band. The slope of the 50 % points over 0.5
+to 20 fC gives 19.994 mV/fC in the same scan, against 19.994 mV/fC from the transistor pulse
+at tt (row `charge_gain_typ`, sign-off run).
 
 ## Rate and recovery
 
@@ -389,14 +432,17 @@ mean current the CSA can carry grow four times.
 | injector against detector | +1.17 to +1.40 % (1 and 20 fC) | +0.45 to +0.55 % (4 and 20 fC) |
 | peaking time | 0.715 to 1.276 µs (1 fC) | 0.661 to 1.192 µs (4 fC) |
 | CSA phase margin, 1 to 5 pF | 99.6 deg at least | 77.2 deg at least |
-| mean current held above the leakage (tt) | 1.23 nA | 7.92 nA |
+| mean current held above the leakage (tt) | 1.23 nA | 7.91 nA |
 
 The figures span the eight corners of the sign-off run (`signoff run
 signoff/modchargeamp.toml`, 2026-12-25) with the CSA core from its extraction and the other
-cells from their schematics. The table by corner gives each corner's value. The gain ratio
+cells from their schematics. The table by corner gives each corner's value, and the table of
+crossings (`make crossings`) the rows at eight crossings. There the integral non-linearity
+reaches 0.34 % FS in the normal range and 0.63 % FS in the high range at x_ff_1v7_hot, and
+every other span of the table above holds there. The gain ratio
 between the ranges, normal (1 fC) over high (4 fC), is 3.894 to 3.940 (row
 `range_gain_ratio`, 4 within 3 %). It sits below 4 because the normal range's CSA rises in
-about 245 ns and the high range's about four times faster, which costs the normal range about
+about 246 ns and the high range's about four times faster, which costs the normal range about
 2 % of its peak. The same difference makes the high range peak earlier, below the
 specification's 0.7 µs at ff_cold (0.681 µs) and x_ss_lowrc_cold (0.661 µs). That figure is
 not met and stands in `signoff/pending`.
@@ -409,13 +455,14 @@ baseline is 0.46 fC.
 ### Changing the range
 
 A change joins Cfx to `out` or to `in` and dumps the three Mf units' gate charge onto `vgf`,
-which cuts Mf and Mpz until the `vgf` replica's sink restores it. `vgf` jumps about 134 mV at
+which cuts Mf and Mpz until the `vgf` replica's sink restores it. `vgf` jumps about 158 mV at
 tt. The range settling figure in the table by corner is the time from the change to `shout`
-staying within 1 mV of its idle level in the new range, the longer of the two directions:
-4.8 to 10.9 µs over the corners (row `range_settle`). Wait at least 20 µs after a change
-before you read the baseline. The idle `shout` differs between the ranges (0.8256 V normal
-and 0.8465 V high at tt in the `range_settle` bench), because the leakage's share through Mpz
-falls four times in the high range. Read the baseline and set `vth` again after every change.
+staying within 1 mV of its idle level in the new range, the longer of the two directions: 4.8 to
+10.9 µs over the corners (row `range_settle`). Wait at least 20 µs after a change before you
+read the baseline. The idle `shout` differs between the ranges (0.8285 V normal and 0.8495 V
+high at tt in the `range_settle` bench of the sign-off run), because the leakage's share through
+Mpz falls four times in the high range. Read the baseline and set `vth` again after every
+change.
 
 ### Threshold and test charge in the high range
 
@@ -430,15 +477,20 @@ tests the high range's gain at 4 to 20 fC (Cinj/Cf = 1/16), not at its full scal
 The mean current held is the current above the 1 nA leakage that moves `out` by one full-scale
 swing (200 mV in either range) at DC, from the `rate` bench. It follows the Mf units'
 saturation current less the leakage, so the high range holds about six times the normal
-range's. The model's rate curve (The model and threshold scans) shows where each range's
-hit count falls short with Poisson pulses.
+range's (7.91 against 1.23 nA at tt in the sign-off run). The model's rate table (The model
+and threshold scans, Rate) shows where each range's hit count falls short with Poisson pulses.
+In `make rate` of 2026-12-25 both ranges count 10 % short at 50 to 52 kHz, where pulses pile
+up in the shaper.
 
 ## Power-up
 
-The bias starts within the bias start-up figure of the supply ramp's end. The CSA's operating
-point, set through Mf's nA, takes up to the channel start-up figure (worst at the slow corners
-with a 1 µs ramp). Both figures are counted from the end of the supply's ramp. A figure of 0
-(the bias with the 1 ms ramp) means the reference had settled within 5 % before the ramp
+The bias starts within 7.5 µs of the supply ramp's end (the bias start-up figure, 6.4 µs at tt).
+The CSA's operating point, set through Mf's nA, takes up to 176.2 µs (the channel start-up
+figure, 138.6 µs at tt). Both are the longest over a 1 µs and a 1 ms ramp, and the 1 µs ramp
+is the slower at every corner. The CSA is slowest with fast devices and high resistors
+(x_ff_highrc_cold, 176.2 µs, and x_ff_highrc_hot, 170.6 µs). Both figures are counted from the
+end of the supply's ramp, in the `startup` bench of the sign-off run (extracted core). A figure
+of 0 (the bias with the 1 ms ramp) means the reference had settled within 5 % before the ramp
 ended. Wait 410 µs after power-up before your first measurement (the sequencer's 4096 clocks
 at 10 MHz).
 
@@ -471,7 +523,7 @@ Timing:
 ```
 
 - After reset the sequencer waits 4096 clocks (409.6 µs) once, longer than the channel's
-  start-up (181.7 µs at most in the table above). A rising `en` during the wait starts its
+  start-up (176.2 µs at most in the table above). A rising `en` during the wait starts its
   run when the wait ends.
 - Each rising `en` clears `hits` and `done` and starts one run of `n_inj` strobe periods, 16 µs
   high and 16 µs low (160 clocks each). `n_inj` = 0 raises `done` at once.
@@ -498,7 +550,7 @@ Figures from the sign-off run (the table of figures above):
   synchroniser, then the 4096-clock wait): 409.8 µs at 10 MHz (`seq_bench`). With the supply
   ramping from 0 and `rst_n` released at the ramp's end, the first strobe reached the
   transistor channel 409.9 µs after the ramp, when its baseline had been within 1 mV of its
-  final value since 173.2 µs (`function_seq` at tt). The same bench at ss_cold
+  final value since 158.0 µs (`function_seq` at tt). The same bench at ss_cold
   (`make function-seq-ss-cold`, 2026-12-25, outside CI): baseline within 1 mV at 184.3 µs,
   0.023 mV from its final value at the first strobe, 0 hit errors.
 - `hit` passes two flip-flops, so a hit is counted 2 to 3 clocks (200 to 300 ns) after it
@@ -515,15 +567,15 @@ Figures from the sign-off run (the table of figures above):
 
 ## Discriminator
 
-`hit` rises when the shaper output falls below `vth` by the rising trip point, and falls when
-it comes back above `vth` less the falling trip point. The two lie H/2 either side of the
+`hit` rises when the shaper output falls below `vth` by the rising trip point, and falls when it
+comes back above `vth` less the falling trip point. The two lie H/2 either side of the
 comparator's offset. The hysteresis H is a current that `hit` steers into the first stage's
-load, H = 2 I_h/gm of the input pair: 5.6 to 7.7 mV over the five corners, 5.35 to 7.05 mV
-over 30 seeds at tt and ss_cold (block bench mca_disc_tb, three common modes each). The
-window the function needs is 4.5 to 8.85 mV. Its floor is six sigma of the noise at the
-comparator's input (0.63 to 0.70 mV rms, from the noise bench at tt, ss_cold and ss_hot), and
-its ceiling a quarter of a femtocoulomb of threshold shift (H/2) at the lowest gain
-(17.7 mV/fC). The offset is 2.7 mV sigma (0.15 fC at 17.7 mV/fC). It moves both trip points
+load, H = 2 I_h/gm of the input pair: 5.6 to 7.7 mV over the five corners, 5.35 to 7.05 mV over
+30 seeds at tt and ss_cold (block bench mca_disc_tb, three common modes each). The window the
+function needs is 4.5 to 8.9 mV. Its floor is six sigma of the noise at the comparator's input
+(0.63 to 0.70 mV rms, from the noise bench at tt, ss_cold and ss_hot), and its ceiling a quarter
+of a femtocoulomb of threshold shift (H/2) at the lowest gain (17.8 mV/fC at x_ff_highrc_cold in
+the sign-off run). The offset is 2.7 mV sigma (0.15 fC at 17.8 mV/fC). It moves both trip points
 alike and is part of the threshold's error, which setting `vth` from the idle `shout` does not
 remove. The decision takes at most 128 ns after a 2 mV overdrive (30 seeds at tt and ss_cold).
 
@@ -532,14 +584,15 @@ remove. The decision takes at most 128 ns after a 2 mV overdrive (30 seeds at tt
 The CSA output drives Cpz (2 pF) into the first shaper amplifier's summing node, which that
 amplifier holds only up to its loop's crossover (about 3 MHz at tt). Above it the load on the
 CSA output falls, which makes a pole-zero doublet in the CSA's response: a complex zero pair
-near 3.0 MHz and a real pole near 1.4 MHz with the 2 pF detector at tt. A 1 fC step reaches
-62 % of its final value in 50 ns and settles the rest with about 110 ns (10-90 % rise 242 ns
-at tt with 2 pF, from design bench csa_step_tb, which adds Mf's drained charge back). Its effect on the
-channel, from a scratch run with Cpz's far end held by an ideal buffer: the gain is 0.6 to
-0.7 % lower and the peak 7 to 13 ns later than without the doublet at tt, ff_hot and ss_cold.
-Every gain and peaking figure here includes it. The same zero lifts the CSA loop's phase
-margin above 90 degrees (the `csa_loop` figure). Tian's double injection at M1's gate agrees
-within 2.5 degrees at the five corners (design bench csa_tian_tb).
+near 3.0 MHz and a real pole near 1.4 MHz with the 2 pF detector at tt. A 1 fC step reaches 62 %
+of its final value in 50 ns and settles the rest with about 110 ns. Its 10-90 % rise is 246 ns
+at tt with 2 pF and 193 ns with 1 pF (design bench csa_step_tb at tt, every cell from its
+schematic, which adds Mf's drained charge back). Its effect on the channel, from a scratch run
+with Cpz's far end held by an ideal buffer: the gain is 0.6 to 0.7 % lower and the peak 7 to 13
+ns later than without the doublet at tt, ff_hot and ss_cold. Every gain and peaking figure here
+includes it. The same zero lifts the CSA loop's phase margin above 90 degrees (the `csa_loop`
+figure). Tian's double injection at M1's gate agrees within 2.5 degrees at the five corners
+(design bench csa_tian_tb).
 
 ## The model and threshold scans
 
@@ -631,10 +684,10 @@ injector gives 1.2 % more at tt (the injector's agreement above).
 
 The `model` bench compares the model's peak for 5 fC with the transistor channel's (row
 `model_agreement`, in the range that `--at rng=` sets, normal by default) and runs a threshold
-scan of 2 fC in the normal range or 8 fC in the high range (200 pulses at each of 17
-thresholds, noise seed 1). Its S-curve, fitted by probit maximum likelihood, gives the gain from
-its 50 % point and a noise figure from its width (row `scan_enc`). At tt, with the CSA core from
-its schematic:
+scan of 2 fC in the normal range or 8 fC in the high range (200 pulses at each of 17 thresholds,
+noise seed 1). Its S-curve, fitted by probit maximum likelihood, gives the gain from its 50 %
+point and a noise figure from its width (row `scan_enc`). At tt, with the CSA core from its
+schematic:
 
 | Range | Model's 5 fC peak against the channel's | Scan gain | Scan width | ENC from .noise |
 |---|---|---|---|---|
@@ -642,43 +695,46 @@ its schematic:
 | high (`--at rng=1`) | -0.013 % (25.746 against 25.750 mV) | 5.146 mV/fC | 476.3 ± 16.1 e- | 476.8 e- |
 
 The high range's scan width is above the row's 300 e-, as its ENC is. Sign-off runs the normal
-range. Under planted fault 2 (Mf's gate replica sized for ten times its current, applied to a
-copy, the `model` bench at tt with the CSA core from its schematic), ENC from .noise became
-569.5 e- and the scan's width 566.7 e-, so `scan_enc` fails through the model's noise, while the
-model still agreed with the transistors (+0.22 %).
+range. In the sign-off run, with the extracted core, the model's 5 fC peak was -0.105 % from the
+channel's (99.97 against 100.07 mV), and the scan gave 19.97 mV/fC and a width of 216.3 ± 7.3 e-
+against 218.0 e- from .noise (rows `model_agreement` and `scan_enc`). Under planted fault 2
+(Mf's gate replica sized for ten times its current, applied to a copy, the `model` bench at tt
+with the CSA core from its schematic), ENC from .noise became 569.5 e- and the scan's width
+566.7 e-, so `scan_enc` fails through the model's noise, while the model still agreed with the
+transistors (+0.22 %).
 
 The model's peaks and peaking times away from the judged point (`make agreement`):
 
 <!-- agreement:begin (generated by make agreement, tools/model_table.py; do not edit by hand) -->
 
-From `make agreement` of 2026-12-25 (the model's parameters from that run's block benches, the CSA core from its schematic: the target's steps, each signoff sim with --schematic).
+From `make agreement` of 2026-12-25 (the model's parameters from that run's block benches, extracted core).
 
 | Corner | Range | Charge (fC) | Channel peak (mV) | Model peak (mV) | Error (%) | Channel peaking (us) | Model peaking (us) | Error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | normal | 0.5 | 10.10 | 10.10 | +0.02 | 0.963 | 0.962 | -0.06 |
-| tt | normal | 1 | 20.21 | 20.21 | -0.01 | 0.962 | 0.962 | -0.01 |
-| tt | normal | 2 | 40.44 | 40.41 | -0.06 | 0.961 | 0.962 | +0.06 |
-| tt | normal | 5 | 101.21 | 101.03 | -0.18 | 0.960 | 0.962 | +0.17 |
-| tt | normal | 10 | 202.68 | 202.07 | -0.30 | 0.961 | 0.962 | +0.14 |
-| tt | normal | 20 | 405.88 | 404.14 | -0.43 | 0.964 | 0.962 | -0.20 |
-| tt | high | 2 | 10.29 | 10.30 | +0.12 | 0.898 | 0.897 | -0.12 |
-| tt | high | 5 | 25.75 | 25.75 | -0.01 | 0.897 | 0.897 | -0.03 |
-| tt | high | 8 | 41.24 | 41.19 | -0.10 | 0.897 | 0.897 | +0.04 |
-| tt | high | 20 | 103.36 | 102.99 | -0.36 | 0.895 | 0.897 | +0.21 |
-| tt | high | 40 | 207.33 | 205.97 | -0.65 | 0.896 | 0.897 | +0.11 |
-| tt | high | 80 | 416.00 | 411.94 | -0.97 | 0.903 | 0.897 | -0.69 |
-| ss_cold | normal | 5 | 90.16 | 90.03 | -0.15 | 1.189 | 1.191 | +0.12 |
-| ss_cold | high | 5 | 22.86 | 22.85 | -0.02 | 1.120 | 1.120 | -0.02 |
-| ff_hot | normal | 5 | 114.67 | 114.46 | -0.19 | 0.755 | 0.758 | +0.34 |
-| ff_hot | high | 5 | 29.33 | 29.32 | -0.02 | 0.699 | 0.699 | -0.01 |
+| tt | normal | 0.5 | 9.99 | 10.00 | +0.03 | 0.971 | 0.970 | -0.06 |
+| tt | normal | 1 | 19.99 | 19.99 | -0.00 | 0.970 | 0.970 | -0.00 |
+| tt | normal | 2 | 40.01 | 39.99 | -0.05 | 0.969 | 0.970 | +0.10 |
+| tt | normal | 5 | 100.07 | 99.97 | -0.11 | 0.968 | 0.970 | +0.28 |
+| tt | normal | 10 | 200.24 | 199.94 | -0.15 | 0.967 | 0.970 | +0.34 |
+| tt | normal | 20 | 400.76 | 399.87 | -0.22 | 0.969 | 0.970 | +0.09 |
+| tt | high | 2 | 10.19 | 10.21 | +0.19 | 0.902 | 0.901 | -0.12 |
+| tt | high | 5 | 25.53 | 25.52 | -0.01 | 0.901 | 0.901 | -0.02 |
+| tt | high | 8 | 40.89 | 40.84 | -0.13 | 0.900 | 0.901 | +0.06 |
+| tt | high | 20 | 102.58 | 102.10 | -0.47 | 0.899 | 0.901 | +0.26 |
+| tt | high | 40 | 205.67 | 204.19 | -0.72 | 0.899 | 0.901 | +0.24 |
+| tt | high | 80 | 412.35 | 408.39 | -0.96 | 0.905 | 0.901 | -0.46 |
+| ss_cold | normal | 5 | 89.29 | 89.25 | -0.05 | 1.197 | 1.200 | +0.20 |
+| ss_cold | high | 5 | 22.72 | 22.72 | -0.01 | 1.124 | 1.124 | -0.03 |
+| ff_hot | normal | 5 | 113.06 | 112.82 | -0.22 | 0.761 | 0.765 | +0.47 |
+| ff_hot | high | 5 | 28.93 | 28.93 | +0.00 | 0.703 | 0.703 | -0.02 |
 
 Model parameters from the block runs of each corner's model bench: build/agreement/tt/spec/model/tt, build/agreement/ss_cold/spec/model/ss_cold, build/agreement/ff_hot/spec/model/ff_hot.
 
 <!-- agreement:end -->
 
 The model is linear from the CSA's step on, and the channel's gain rises slightly with charge,
-so the model's peak falls behind by up to 0.43 % at 20 fC (normal) and 0.97 % at 80 fC (high).
-The peaking times agree within 0.7 % at the fixed 25 ns step, because a charge enters the
+so the model's peak falls behind by up to 0.22 % at 20 fC (normal) and 0.96 % at 80 fC (high).
+The peaking times agree within 0.5 % at the fixed 25 ns step, because a charge enters the
 model at its own time and the peak is read at the vertex of a parabola through the samples.
 
 ### Rate
@@ -692,30 +748,31 @@ not by a time.
 
 <!-- rate:begin (generated by make rate, tools/model_table.py; do not edit by hand) -->
 
-From `make rate` of 2026-12-25 (the model's parameters from that run's block benches, the CSA core from its schematic: the target's steps, its signoff sim with --schematic).
+From `make rate` of 2026-12-25 (the model's parameters from that run's block benches, extracted core).
 
 | Rate (kHz) | Normal range, 2 fC: hits | Cut at the swing | High range, 8 fC: hits | Cut at the swing |
 |---|---|---|---|---|
 | 5 | 989 | 0 | 989 | 0 |
 | 10 | 978 | 0 | 982 | 0 |
 | 20 | 946 | 0 | 950 | 0 |
-| 50 | 901 | 0 | 905 | 0 |
-| 100 | 806 | 0 | 813 | 0 |
-| 200 | 609 | 0 | 649 | 0 |
-| 500 | 304 | 7 | 328 | 0 |
-| 1000 | 141 | 720 | 97 | 363 |
-| 2000 | 28 | 927 | 26 | 823 |
+| 50 | 900 | 0 | 904 | 0 |
+| 100 | 805 | 0 | 813 | 0 |
+| 200 | 607 | 0 | 649 | 0 |
+| 500 | 301 | 0 | 326 | 0 |
+| 1000 | 132 | 686 | 93 | 319 |
+| 2000 | 23 | 917 | 26 | 807 |
 
-Normal range: the count falls 10 % short at 50 kHz; Mf's limit n I_sat - I_leak = 1 nA carries 2 fC pulses up to 500 kHz.
-High range: the count falls 10 % short at 52 kHz; Mf's limit n I_sat - I_leak = 6.39 nA carries 8 fC pulses up to 798 kHz.
+Normal range: the count falls 10 % short at 50 kHz; Mf's limit n I_sat - I_leak = 1.06 nA carries 2 fC pulses up to 531 kHz.
+High range: the count falls 10 % short at 52 kHz; Mf's limit n I_sat - I_leak = 6.62 nA carries 8 fC pulses up to 828 kHz.
 1000 pulses at each rate, Poisson arrival seeds 1-9 (normal) and 101-109 (high), noise seed 1; threshold at half the pulse. Model parameters from build/rate/sim/spec/model/tt.
 
 <!-- rate:end -->
 
 In both ranges the count falls 10 % short near 50 kHz, where pulses pile up in the shaper. The
-CSA saturates only far above that: charges are first cut at the end of `out`'s swing at
-500 kHz in the normal range and 1 MHz in the high range, where the average current reaches
-Mf's limit. The high range therefore takes four times the charge and six times the current
+CSA saturates only far above that. Mf's limit carries the mean current of 2 fC pulses up to
+531 kHz in the normal range and of 8 fC pulses up to 828 kHz in the high range, and of the
+rates in the table, charges are first cut at the end of `out`'s swing at 1 MHz in both. The
+high range therefore takes four times the charge and six times the current
 before the CSA saturates, and its counting rate is set by the shaper as in the normal range.
 
 ### Threshold scans
@@ -728,14 +785,14 @@ From `make scan` of 2026-12-25 (the model at tt, its parameters from that run's 
 
 | Charge (fC) | 50 % point below the baseline (mV) | Gain (mV/fC) | Width (e- rms) | Pass |
 |---|---|---|---|---|
-| 0.5 | 7.23 | 20.090 +- 0.052 | 214.5 +- 7.3 | pass |
-| 1 | 17.31 | 20.131 +- 0.026 | 212.2 +- 7.2 | pass |
-| 2 | 37.45 | 20.134 +- 0.013 | 212.1 +- 7.2 | pass |
-| 5 | 97.90 | 20.143 +- 0.005 | 212.2 +- 7.2 | pass |
-| 10 | 198.61 | 20.143 +- 0.003 | 219.3 +- 7.3 | pass |
-| 20 | 399.96 | 20.139 +- 0.001 | 218.6 +- 7.3 | pass |
+| 0.5 | 7.15 | 19.942 +- 0.052 | 216.8 +- 7.3 | pass |
+| 1 | 17.16 | 19.982 +- 0.026 | 214.5 +- 7.3 | pass |
+| 2 | 37.15 | 19.985 +- 0.013 | 215.6 +- 7.3 | pass |
+| 5 | 97.16 | 19.995 +- 0.005 | 214.4 +- 7.3 | pass |
+| 10 | 197.15 | 19.997 +- 0.003 | 222.0 +- 7.4 | pass |
+| 20 | 397.03 | 19.992 +- 0.001 | 218.8 +- 7.4 | pass |
 
-Gain from the slope of the 50 % points over 0.5-20 fC: 20.140 mV/fC; largest deviation from that line 0.008 % of full scale (20 fC).
-Pass: width at most 300 e- rms (the specification's ENC) and gain within 19.6-20.4 mV/fC (the typical band). Model parameters from build/scan/sim/spec/model/tt: gain 20.14 mV/fC, ENC 215.7 e-, trip points 2.82 / -3.78 mV; 200 pulses at each of 17 thresholds, noise seeds 1 to 6 in the order of the charges.
+Gain from the slope of the 50 % points over 0.5-20 fC: 19.994 mV/fC; largest deviation from that line 0.009 % of full scale (20 fC).
+Pass: width at most 300 e- rms (the specification's ENC) and gain within 19.6-20.4 mV/fC (the typical band). Model parameters from build/scan/sim/spec/model/tt: gain 19.99 mV/fC, ENC 218 e-, trip points 2.82 / -3.78 mV; 200 pulses at each of 17 thresholds, noise seeds 1 to 6 in the order of the charges.
 
 <!-- scan:end -->
