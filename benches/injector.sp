@@ -46,7 +46,7 @@ xch in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd 0 mca_channel
 
 .control
 save v(xch.shi) v(ncinj)
-* test charges: 1 and 20 fC, in the high range 4 and 20 fC (the level window stops near 20 fC)
+* test charges: 1 and 20 fC, in the high range 4 and 20 fC (the level window gives 23.4 fC at the lowest density)
 set charges = ( 1 20 )
 if rngv > 0.5
   set charges = ( 4 20 )

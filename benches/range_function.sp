@@ -1,9 +1,4 @@
 modchargeamp range_function bench: discriminator hits in the high range for 8 and 40 fC against a 20 fC threshold
-* The baseline is read as a tester reads it, at shout on a 5 pF probe with the leakage
-* flowing, and vth = baseline - 20 fC x 5 mV/fC. 8 fC goes through the injector and the
-* detector; 40 fC through the detector alone, because it needs 1.6 V on Cinj at tt and the
-* injector's level window stops near 20 fC. Errors: missed or false rising edges of hit,
-* plus one for hit high before the charge or at the end.
 .include spice/mca_csa.spice
 .include spice/mca_channel.spice
 
@@ -37,7 +32,7 @@ xch in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd 0 mca_channel
 .control
 save v(hit) v(vdd) v(shout)
 
-* the idle baseline at the pin, and the threshold from it
+* read the idle baseline at the probe, as a tester does; threshold 20 fC x 5 mV/fC below it
 op
 let vth_v = v(shout) - 20*5e-3
 echo "vth_high_range_v = $&vth_v"
@@ -45,7 +40,9 @@ set vthh = "$&vth_v"
 alterparam vthv = $vthh
 
 set errs = 0
-* runs: 1 = 8 fC injector, 2 = 8 fC detector, 3 = 40 fC detector
+* runs: 1 = 8 fC injector, 2 = 8 fC detector, 3 = 40 fC detector. 40 fC needs 1.6 V on Cinj
+* at tt, beyond the injector's level window. An error is a missed or false rise of hit, or
+* hit high at the start or the end.
 foreach run 1 2 3
   set expect = 0
   alterparam qfc = 8

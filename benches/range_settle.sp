@@ -1,8 +1,4 @@
 modchargeamp range_settle bench: shout back at its idle level after rng toggles, normal to high and high to normal
-* rng is static and changes between runs. A change dumps Cfx (in - out) onto in and the
-* extra Mf units' gate charge onto vgf, which cuts Mf and Mpz until the vgf replica's sink
-* restores it. settle_*_us: from the toggle to the last time shout is more than 1 mV from
-* its idle level in the new range, that level from an operating point in the same deck.
 .include spice/mca_csa.spice
 .include spice/mca_channel.spice
 
@@ -44,7 +40,8 @@ op
 let idle_high_v = v(shout)
 set idle_h = "$&idle_high_v"
 
-* normal to high
+* normal to high: the settling time runs from the toggle to the last time shout is more than
+* 1 mV from the new range's idle level
 alter @vrng[pwl] = [ 0 $&lo 10u $&lo 10.01u $&hi ]
 tran 20n 410u 0 100n
 let dev = abs(v(shout) - $idle_h)

@@ -1,14 +1,10 @@
 modchargeamp rate bench: mean input current above the leakage that each range holds with the CSA output inside its swing
-* A DC current irate adds to the detector's 1 nA: the mean signal current of a high photon
-* rate. Mf carries it at V_SD = -U_T ln(1 - I/(n I_sat)), so out falls slowly and then
-* runs away near n I_sat - I_leak. rate_current_*_na: the current at which out has fallen by
-* 200 mV, one full-scale pulse's swing in either range (20 fC on 100.8 fF, 80 fC on 403 fF).
 .include spice/mca_csa.spice
 .include spice/mca_channel.spice
 
 vdd vdd 0 {vdd}
 .csparam vsup={vdd}
-* detector model and the mean signal current
+* detector model, and irate, the mean signal current of a high photon rate
 cdet in 0 2p
 ileak 0 in 1n
 irate 0 in dc 0
@@ -37,7 +33,8 @@ xch in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd 0 mca_channel
 save v(xch.out) v(in) v(ntemp)
 
 * each range: Mf's law at the operating point predicts the current, n I_sat - I_leak; a fine
-* sweep from 0.7 to 1.3 times that finds where out has fallen by 200 mV
+* sweep from 0.7 to 1.3 times that finds where out has fallen by 200 mV, one full-scale
+* pulse's swing in either range (20 fC on 100.8 fF, 80 fC on 403 fF)
 foreach range 0 1
   if $range = 1
     alter vrng dc = $&vsup

@@ -335,8 +335,9 @@ the helper agrees within 0.1 %.
 
 Keep `vinj_lo` within 0 to 0.1 V and `vinj_hi` at or below 1.1 V. 1 fC is a 39.7 mV step at
 tt. 20 fC is a 0.79 V step at tt and 0.94 V at the lowest MIM density, which puts `vinj_hi` at
-1.04 V when `vinj_lo` is 0.1 V. The full window gives up to 29.6 fC at the highest density,
-so choose the step for a charge inside the channel's 0.5 to 20 fC.
+1.04 V when `vinj_lo` is 0.1 V. The full window (a 1.1 V step) gives up to 23.4 fC at the
+lowest density and 32.6 fC at the highest, so choose the step for a charge inside the range in
+use (0.5 to 20 fC in the normal range).
 
 The transmission gates are lvt pairs and conduct over the whole window at every corner. Their
 on-resistance is highest near 0.95 V at ss_cold (about 16 kOhm). The block bench
@@ -469,7 +470,7 @@ change.
 Set `vth` = idle `shout` - Q_th x G with the high range's G, about 5.1 mV/fC at tt. The
 `range_function` bench does this at every corner with a 20 fC threshold: 8 fC gives no hit
 through the injector or the detector, and 40 fC one hit from the detector. The injector's
-level window reaches about 20 fC at the lowest MIM density and 29.6 fC at the highest, so it
+level window reaches 23.4 fC at the lowest MIM density and 32.6 fC at the highest, so it
 tests the high range's gain at 4 to 20 fC (Cinj/Cf = 1/16), not at its full scale.
 
 ### Rate

@@ -433,6 +433,11 @@ Mf's limit. Before that, the normal range's sweep stopped at 4 nA, so under plan
 (four Mf units in the normal range) its measure found no crossing and voided the run instead
 of failing the row. Both ranges now sweep to 20 nA.
 
+**Three block benches lost the channel when the range leaf arrived (csa_step_tb, csa_tian_tb,
+mca_baseline_tb at tt).** They include each leaf's file by name rather than through signoff,
+so `mca_channel`'s new instance of `mca_range` had no subcircuit ("unknown subckt"). Fix: each
+includes `spice/mca_range.spice`; the three ran again at tt.
+
 ### The sequencer through d_cosim (function_seq)
 
 **An adc_bridge with two thresholds gives x between them, and the sequencer's edge detector
