@@ -8,8 +8,8 @@ layout, logic and documents (D). For each: its severity, the fix or the reason f
 the run that covers it with what that run printed.
 
 "Sign-off run" is ``signoff run signoff/modchargeamp.toml`` of 2026-12-25 (verdict SIGNOFF
-PASS, 41 rows, and six ``[[fault]]`` entries for the five planted faults, every one caught),
-with the CSA core, a 7 x 7 MIM array, simulated from its extraction and the other cells from
+PASS, 42 rows of which 40 gate and two are stretch rows, and six ``[[fault]]`` entries for
+the five planted faults, every one caught), with the CSA core, a 7 x 7 MIM array, simulated from its extraction and the other cells from
 their schematics, ENC counting Mf's and Mpz's shot noise in full; "core sign-off" is
 ``signoff run signoff/mca_csa_core.toml`` of the same day (SIGNOFF PASS). Block benches run through
 ``tools/run_block.sh BENCH CORNER [SEED]``. Corners named ``x_`` are crossings of the
