@@ -180,16 +180,15 @@ and the `signoff` command. On a fresh machine of this kind, run:
 
 `.ci/run` is the CI. It installs the Debian packages the project uses, prints
 `signoff/pending` and runs `make test`. Its last whole run was on a clean clone of commit
-7a12c9b with an empty HOME and a copy of the shared folder beside it. It took 905 s on this
-machine's 8 cores (the `ci: wall time` line it prints), while other runs (`make scan` and
-`make curves` on four cores) shared the machine. Both configurations,
+fe38208 with an empty HOME and a copy of the shared folder beside it. It took 692 s on this
+machine's 8 cores (the `ci: wall time` line it prints). Both configurations,
 `signoff/mca_csa_core.toml` and the channel, ended in SIGNOFF PASS. The channel met 40 of 40
-gating rows in 493 s and printed its two stretch rows as missed (they gate nothing). Its six
-planted-fault entries were all caught in 314 s, and the lock check passed. The tests printed 30,
+gating rows in 322 s and printed its two stretch rows as missed (they gate nothing). Its six
+planted-fault entries were all caught in 294 s, and the lock check passed. The tests printed 30,
 12 and 22 passed with none failed. That run's figures match the table above except the start-up
-times, which move by up to 1.6 us between runs of the same design (channel start-up at most
-175.2 us in the CI run, 176.2 us above; bias start-up at most 7.52 us against 7.48 us). In a
-clone with no ../shared/lock beside it, signoff prints the lock check as not applicable.
+times, which move by up to 1.3 us between runs of the same design (channel start-up at most
+175.9 us in the CI run, 176.2 us above; bias start-up at most 7.48 us in both). In a clone with
+no ../shared/lock beside it, signoff prints the lock check as not applicable.
 
 `signoff` is the project's sign-off and a tool this project needs. `make test` ends with
 `signoff run` on each configuration in `signoff/`. The channel is `signoff/modchargeamp.toml`,
