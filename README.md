@@ -187,7 +187,7 @@ gating rows in 322 s and printed its two stretch rows as missed (they gate nothi
 planted-fault entries were all caught in 294 s, and the lock check passed. The tests printed 30,
 12 and 22 passed with none failed. That run's figures match the table above except the start-up
 times, which move by up to 1.3 us between runs of the same design (channel start-up at most
-175.9 us in the CI run, 176.2 us above; bias start-up at most 7.48 us in both). In a clone with
+175.9 us in the CI run and 176.2 us above, bias start-up at most 7.48 us in both). In a clone with
 no ../shared/lock beside it, signoff prints the lock check as not applicable.
 
 `signoff` is the project's sign-off and a tool this project needs. `make test` ends with
