@@ -1,18 +1,10 @@
 #!/usr/bin/env python3
-"""model bench: the real-number model's parameters from block runs, tested against the channel.
+"""model bench: the real-number model on block runs, against the channel
 
-A command bench of signoff/modchargeamp.toml, run once per corner in $SIGNOFF_DIR. Block runs
-at the corner, in each range: the CSA (model_csa.sp), the shaper on a replay of the CSA's
-output (model_shaper.sp), the discriminator at the shaper's baseline (model_disc.sp). The
-channel (model_channel.sp) gives ENC in each range, as the noise bench computes it, and the
-peaks the model is tested against. rtl/mca_model.sv then runs in Icarus on the block figures:
-its peaks against the channel's (peak_error_pct at 5 fC in the range of $SIGNOFF_RNG, default
-normal) and a threshold scan in that range (scan_enc_e). Exits non-zero when a simulation
-fails or a figure is missing.
-Also, on the parameters of an earlier run (its params.txt):
-  benches/model.py --long RUN_DIR OUT_DIR   threshold scans over 0.5-20 fC (make scan)
-  benches/model.py --rate RUN_DIR OUT_DIR   hit counts against Poisson rate (make rate)
-  benches/model.py --agreement OUT_DIR RUN_DIR...  the agreement table of runs (make agreement)
+Usage: benches/model.py (a command bench of signoff/modchargeamp.toml)
+       benches/model.py --long RUN_DIR OUT_DIR        (make scan)
+       benches/model.py --rate RUN_DIR OUT_DIR        (make rate)
+       benches/model.py --agreement OUT_DIR RUN_DIR... (make agreement)
 """
 import math
 import os

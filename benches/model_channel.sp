@@ -1,7 +1,5 @@
 modchargeamp model bench, channel: the transistors' peaks to test the model against, and ENC
-* Run by benches/model.py, which fills in the corner's header, the leaf cells, the range and
-* the control lines of each test charge. The channel loaded as in the pulse bench: detector 2 pF and 1 nA, tester pins, the
-* pad's 1 pF on shout, 20 fF on hit. ENC is computed as the noise bench does it.
+* filled in by benches/model.py: the corner's header, the leaf cells, the range, each charge
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/mca_csa.spice

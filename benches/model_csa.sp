@@ -1,10 +1,5 @@
 modchargeamp model bench, CSA: charge gain, Mf's current limit and the swing of out
-* Run by benches/model.py, which fills in the corner's header, the leaf cells, the range and
-* the test charge (fC). mca_csa with its own
-* mca_bias, mca_range and mca_injector, loaded by its next stage, mca_shaper. The detector
-* model feeds in: 2 pF, 1 nA, the charge as a 4 ns current pulse with 1 ns edges at 1 us.
-* From 8 us, an overload drives out to the end of its swing at about 0.3 V/us in either range:
-* 30 nA a unit of Mf, more than Mf carries even with ten times its current.
+* filled in by benches/model.py: the corner's header, the leaf cells, the range, the test charge
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/mca_csa.spice
@@ -21,6 +16,8 @@ vdd vdd 0 {vdd}
 cdet in 0 2p
 ileak 0 in 1n
 iq 0 in pulse(0 {qtest*0.2u} 1u 1n 1n 4n 100u)
+* overload from 8 us: 30 nA a unit of Mf, more than Mf carries even at ten times its current,
+* drives out to the end of its swing at about 0.3 V/us in either range
 isw 0 in pulse(0 {30n*(1 + 3*rng)} 8u 10n 10n 12u 100u)
 
 * tester pins, strobe held low

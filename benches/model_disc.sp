@@ -1,8 +1,5 @@
 modchargeamp model bench, discriminator: trip points at the shaper's idle baseline
-* Run by benches/model.py, as model_csa.sp is, once in each range at the idle shi of that
-* range's shaper run. mca_disc on its own mca_bias; inn at the baseline through 10 kOhm (the shaper's
-* output filter), inp (vth) through 10 kOhm from a triangle of +-25 mV at 1 mV/us after
-* 30 us of start-up with hit low; hit loaded by 20 fF.
+* filled in by benches/model.py: the corner's header, the leaf cells, the range's idle shi
 .include @HEADER@
 .include @NETLIST@
 .param cm=@CM@
@@ -12,6 +9,8 @@ modchargeamp model bench, discriminator: trip points at the shaper's idle baseli
 vdd vdd 0 {vdd}
 xbias vdd 0 vbn vbp vcn vcp vgf vref mca_bias
 xdisc inp inn vbn hit vdd 0 mca_disc
+* inn at the baseline through the shaper's 10 kOhm output filter; vth a triangle of +-25 mV
+* at 1 mV/us after 30 us of start-up with hit low
 vcm ncm 0 {cm}
 rinn ncm inn 10k
 vinp pin 0 pwl(0 {cm-0.025} 30u {cm-0.025} 80u {cm+0.025} 130u {cm-0.025})

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Puts a table of the model bench (build/rate/rate_table.md of `make rate`,
-build/agreement/agreement_table.md of `make agreement`) into the datasheet between its
-'NAME:begin' and 'NAME:end' markers, with the date of the table and the core it was run on.
+"""model_table: a model bench table into the datasheet
 
 Usage: python3 tools/model_table.py NAME TABLE [SHEET [CORE]]
 """
