@@ -75,7 +75,7 @@ would not see a fault; *low*, a figure or a statement.
      - medium
      - Start-up pulls vgf low; pulses spaced by 100 us; the datasheet gives the rate limit;
        the sequencer waits 4096 clocks after reset's release.
-     - Sign-off run, ``startup`` (row ``channel_startup``): at most 176.2 us
+     - Sign-off run, ``startup`` (row ``channel_startup``): at most 175.2 us
        (x_ff_highrc_cold, 1 us ramp) against 400; ``recovery`` (row ``recovery_20fc``):
        14.5-27.7 us against 100.
        Sign-off run, ``function_seq`` at tt (the sequencer in Icarus through d_cosim, from a
@@ -205,8 +205,8 @@ would not see a fault; *low*, a figure or a statement.
      - medium
      - The model is written as the channel's equations and takes every parameter from
        transistor runs at the same corner in its own run folder (``benches/model.py``).
-     - Sign-off run, ``model`` at tt (row ``model_agreement``): 5 fC peak -0.105 % against the
-       transistors; scan gain 19.97 mV/fC, scan noise 216.3 e- (row ``scan_enc``) against
+     - Sign-off run, ``model`` at tt (row ``model_agreement``): 5 fC peak -0.107 % against the
+       transistors; scan gain 19.97 mV/fC, scan noise 216.2 e- (row ``scan_enc``) against
        218.0 e- from .noise.
    * - C planted fault 2: Mf's gate replica for ten times its current
      - medium

@@ -81,13 +81,13 @@ From `signoff run signoff/modchargeamp.toml` of 2026-12-25, verdict **SIGNOFF PA
 | `linearity` | at most 1 | 0.01989 | 0.18733 (x_ss_lowrc_cold) | % FS | mca_csa_core extracted, rest schematic | `linearity`, 8 values | met on the schematic |
 | `csa_phase_margin` | at least 60 | 102.3 to 116.7 | 99.647 (ff_hot cdet=5p) | deg | mca_csa_core extracted, rest schematic | `csa_loop`, 24 values | met on the schematic |
 | `power` | at most 270 | 254.3 | 254.3 (tt) | uW | mca_csa_core extracted, rest schematic | `power`, 1 value | met on the schematic |
-| `model_agreement` | at least -3, at most 3 | -0.1052 | -0.10518 (tt) | % | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) | `model`, 1 value | met on the schematic |
+| `model_agreement` | at least -3, at most 3 | -0.107 | -0.10699 (tt) | % | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) | `model`, 1 value | met on the schematic |
 | `function` | at most 0 | 0 | 0 (tt) | hits | mca_csa_core extracted, rest schematic | `function`, 8 values | met on the schematic |
 | `function_sequencer` | at most 0 | 0 | 0 (tt) | hits | mca_csa_core extracted, rest schematic, sequencer RTL in Icarus (d_cosim) | `function_seq`, 1 value | met on the schematic |
 | `shaper1_phase_margin` | at least 60 | 85.11 | 81.333 (ff_hot) | deg | mca_csa_core extracted, rest schematic | `shaper_loop`, 8 values | met on the schematic |
 | `shaper2_phase_margin` | at least 60 | 76.2 | 75.454 (ss_hot) | deg | mca_csa_core extracted, rest schematic | `shaper_loop`, 8 values | met on the schematic |
-| `bias_startup` | at most 20 | 0 to 6.4 | 7.4798 (ss_cold tramp=1u) | us | mca_csa_core extracted, rest schematic | `startup`, 16 values | met on the schematic |
-| `channel_startup` | at most 400 | 3.829 to 138.6 | 176.21 (x_ff_highrc_cold tramp=1u) | us | mca_csa_core extracted, rest schematic | `startup`, 16 values | met on the schematic |
+| `bias_startup` | at most 20 | 0 to 6.17 | 7.5402 (ss_cold tramp=1u) | us | mca_csa_core extracted, rest schematic | `startup`, 16 values | met on the schematic |
+| `channel_startup` | at most 400 | 3.91 to 139.4 | 175.19 (x_ff_highrc_cold tramp=1u) | us | mca_csa_core extracted, rest schematic | `startup`, 16 values | met on the schematic |
 | `sequencer_bench` | at most 0 | 0 | 0 (tt) | failures | sequencer RTL and the model (Icarus) | `seq_bench`, 1 value | met |
 | `sequencer_reset` | at most 0 | 0 | 0 (tt) | outputs | sequencer RTL and the model (Icarus) | `seq_bench`, 1 value | met |
 | `sequencer_setup_slack` | at least 0 | 74.4 | 74.403 (tt) | ns | sequencer's routed layout (sky130_fd_sc_hd) | `seq_flow`, 1 value | met |
@@ -103,7 +103,7 @@ From `signoff run signoff/modchargeamp.toml` of 2026-12-25, verdict **SIGNOFF PA
 | `power_corners` | at most 270 | 254.3 | 349.3 (ff_hot) | uW | mca_csa_core extracted, rest schematic | `power`, 8 values | missed on the schematic (stretch) |
 | `linearity_mismatch` | at most 1 | - | 0.1331 (ss_cold sample 22) | % FS | mca_csa_core extracted, rest schematic | `linearity`, 30 values | met on the schematic |
 | `function_high_threshold_mismatch` | at most 0 | - | 0 (ss_cold sample 1) | hits | mca_csa_core extracted, rest schematic | `function`, 30 values | met on the schematic |
-| `scan_enc` | at most 300 | 216.3 | 216.3 (tt) | e- rms | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) | `model`, 1 value | met on the schematic |
+| `scan_enc` | at most 300 | 216.2 | 216.2 (tt) | e- rms | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) | `model`, 1 value | met on the schematic |
 | `range_gain_ratio` | at least 3.88, at most 4.12 | 3.919 | 3.8941 (ff_cold) | ratio | mca_csa_core extracted, rest schematic | `range_gain`, 8 values | met on the schematic |
 | `charge_gain_high` | at least 4.08, at most 6.12 | 5.102 | 5.7842 (ff_cold) | mV/fC | mca_csa_core extracted, rest schematic | `range_gain`, 8 values | met on the schematic |
 | `linearity_high` | at most 1 | 0.0618 | 0.17878 (ff_cold rng=1) | % FS | mca_csa_core extracted, rest schematic | `linearity`, 8 values | met on the schematic |
@@ -180,15 +180,17 @@ and the `signoff` command. On a fresh machine of this kind, run:
 
 `.ci/run` is the CI. It installs the Debian packages the project uses, prints
 `signoff/pending` and runs `make test`. Its last whole run was on a clean clone of commit
-fe38208 with an empty HOME and a copy of the shared folder beside it. It took 692 s on this
-machine's 8 cores (the `ci: wall time` line it prints). Both configurations,
-`signoff/mca_csa_core.toml` and the channel, ended in SIGNOFF PASS. The channel met 40 of 40
-gating rows in 322 s and printed its two stretch rows as missed (they gate nothing). Its six
-planted-fault entries were all caught in 294 s, and the lock check passed. The tests printed 30,
-12 and 22 passed with none failed. That run's figures match the table above except the start-up
-times, which move by up to 1.3 us between runs of the same design (channel start-up at most
-175.9 us in the CI run and 176.2 us above, bias start-up at most 7.48 us in both). In a clone with
-no ../shared/lock beside it, signoff prints the lock check as not applicable.
+e4c6ede with an empty HOME and a copy of the shared folder beside it. It took 1205 s on this
+machine's 8 cores (the `ci: wall time` line it prints), while a `make signoff` of the same
+commit shared the machine (692 s for the commit before it on an idle machine). Both
+configurations, `signoff/mca_csa_core.toml` and the channel, ended in SIGNOFF PASS. The channel
+met 40 of 40 gating rows in 759 s and printed its two stretch rows as missed (they gate
+nothing). Its six planted-fault entries were all caught in 309 s, and the lock check passed.
+The tests printed 30, 12 and 22 passed with none failed. That run's figures match the table
+above except the start-up times, which move by up to 1.5 us between runs of the same design
+(channel start-up at most 175.2 us in both, bias start-up at most 7.52 us in the CI run and
+7.54 us above). In a clone with no ../shared/lock beside it, signoff prints the lock check as
+not applicable.
 
 `signoff` is the project's sign-off and a tool this project needs. `make test` ends with
 `signoff run` on each configuration in `signoff/`. The channel is `signoff/modchargeamp.toml`,

@@ -157,8 +157,8 @@ From the sign-off run of 2026-12-25 (verdict SIGNOFF PASS). mca_csa_core is simu
 | Peak change over four strobe periods (16 us high, 16 us low) at about 20 fC | % | -0.0159 | -0.009773 | 0.02031 | -0.009773 | -0.01377 | -0.004929 | -0.0159 | 0.02031 | `recovery` | mca_csa_core extracted, rest schematic |
 | CSA phase margin, least over 1, 2 and 5 pF | deg | 99.65 | 102.3 | 102.3 | 102.3 | 101.2 | 101 | 100.2 | 99.65 | `csa_loop` | mca_csa_core extracted, rest schematic |
 | Shaper stage 1 / stage 2 phase margin | deg | 81.33 / 75.45 | 85.11 / 76.2 | 87.37 / 77.54 | 85.11 / 76.2 | 87.28 / 76.59 | 85.84 / 75.45 | 83.49 / 76.73 | 81.33 / 75.62 | `shaper_loop` | mca_csa_core extracted, rest schematic |
-| Channel start-up, longest of 1 us and 1 ms ramps | us | 107.9 | 138.6 | 176.2 | 138.6 | 153.1 | 145 | 124.5 | 123.3 | `startup` | mca_csa_core extracted, rest schematic |
-| Bias start-up, longest of 1 us and 1 ms ramps | us | 5.965 | 6.4 | 7.48 | 6.4 | 7.48 | 6.226 | 6.152 | 5.965 | `startup` | mca_csa_core extracted, rest schematic |
+| Channel start-up, longest of 1 us and 1 ms ramps | us | 107.8 | 139.4 | 175.2 | 139.4 | 151.6 | 146.6 | 123.4 | 123.9 | `startup` | mca_csa_core extracted, rest schematic |
+| Bias start-up, longest of 1 us and 1 ms ramps | us | 5.945 | 6.17 | 7.54 | 6.17 | 7.54 | 6.31 | 6.407 | 5.945 | `startup` | mca_csa_core extracted, rest schematic |
 | High range: charge gain at the shaper peak, 4 fC | mV/fC | 4.537 | 5.102 | 5.784 | 5.102 | 4.542 | 4.537 | 5.784 | 5.781 | `range_gain` | mca_csa_core extracted, rest schematic |
 | Gain ratio, normal range (1 fC) over high range (4 fC) | ratio | 3.894 | 3.919 | 3.94 | 3.919 | 3.93 | 3.94 | 3.894 | 3.903 | `range_gain` | mca_csa_core extracted, rest schematic |
 | High range: peaking time, 4 fC | us | 0.6613 | 0.9014 | 1.192 | 0.9014 | 1.124 | 1.159 | 0.6807 | 0.7032 | `range_gain` | mca_csa_core extracted, rest schematic |
@@ -169,8 +169,8 @@ From the sign-off run of 2026-12-25 (verdict SIGNOFF PASS). mca_csa_core is simu
 | Mean current above the leakage held with out inside its swing, normal / high range | nA | 0.8942 / 6.563 | 1.231 / 7.908 | 1.687 / 9.72 | 1.231 / 7.908 | 0.9321 / 6.726 | 1.027 / 7.091 | 1.558 / 9.218 | 1.687 / 9.72 | `rate` | mca_csa_core extracted, rest schematic |
 | Settling of shout to 1 mV after a range change, the longer way | us | 4.829 | 7.635 | 10.88 | 7.635 | 10.88 | 8.192 | 6.461 | 4.829 | `range_settle` | mca_csa_core extracted, rest schematic |
 | Supply power, idle | uW | 197.6 | 254.3 | 349.3 | 254.3 | 197.6 | 233.2 | 295.7 | 349.3 | `power` | mca_csa_core extracted, rest schematic |
-| Model's shaper peak for 5 fC against the transistors' | % | - | -0.1052 | - | -0.1052 | - | - | - | - | `model` | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) |
-| Threshold scan (model): noise from the S-curve's width | e- rms | - | 216.3 | - | 216.3 | - | - | - | - | `model` | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) |
+| Model's shaper peak for 5 fC against the transistors' | % | - | -0.107 | - | -0.107 | - | - | - | - | `model` | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) |
+| Threshold scan (model): noise from the S-curve's width | e- rms | - | 216.2 | - | 216.2 | - | - | - | - | `model` | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) |
 | Threshold scan (model): gain from the S-curve's 50 % point | mV/fC | - | 19.97 | - | 19.97 | - | - | - | - | `model` | model, its parameters from transistor runs (mca_csa_core extracted, rest schematic) |
 | Sequencer through d_cosim: hit errors | hits | - | 0 | - | 0 | - | - | - | - | `function_seq` | mca_csa_core extracted, rest schematic, sequencer RTL in Icarus (d_cosim) |
 | Sequencer through d_cosim: first strobe after the supply ramp | us | - | 409.9 | - | 409.9 | - | - | - | - | `function_seq` | mca_csa_core extracted, rest schematic, sequencer RTL in Icarus (d_cosim) |
@@ -485,11 +485,11 @@ up in the shaper.
 
 ## Power-up
 
-The bias starts within 7.5 µs of the supply ramp's end (the bias start-up figure, 6.4 µs at tt).
-The CSA's operating point, set through Mf's nA, takes up to 176.2 µs (the channel start-up
-figure, 138.6 µs at tt). Both are the longest over a 1 µs and a 1 ms ramp, and the 1 µs ramp
+The bias starts within 7.6 µs of the supply ramp's end (the bias start-up figure, 6.2 µs at tt).
+The CSA's operating point, set through Mf's nA, takes up to 175.2 µs (the channel start-up
+figure, 139.4 µs at tt). Both are the longest over a 1 µs and a 1 ms ramp, and the 1 µs ramp
 is the slower at every corner. The CSA is slowest with fast devices and high resistors
-(x_ff_highrc_cold, 176.2 µs, and x_ff_highrc_hot, 170.6 µs). Both figures are counted from the
+(x_ff_highrc_cold, 175.2 µs, and x_ff_highrc_hot, 170.4 µs). Both figures are counted from the
 end of the supply's ramp, in the `startup` bench of the sign-off run (extracted core). A figure
 of 0 (the bias with the 1 ms ramp) means the reference had settled within 5 % before the ramp
 ended. Wait 410 µs after power-up before your first measurement (the sequencer's 4096 clocks
@@ -524,7 +524,7 @@ Timing:
 ```
 
 - After reset the sequencer waits 4096 clocks (409.6 µs) once, longer than the channel's
-  start-up (176.2 µs at most in the table above). A rising `en` during the wait starts its
+  start-up (175.2 µs at most in the table above). A rising `en` during the wait starts its
   run when the wait ends.
 - Each rising `en` clears `hits` and `done` and starts one run of `n_inj` strobe periods, 16 µs
   high and 16 µs low (160 clocks each). `n_inj` = 0 raises `done` at once.
@@ -696,8 +696,8 @@ schematic:
 | high (`--at rng=1`) | -0.013 % (25.746 against 25.750 mV) | 5.146 mV/fC | 476.3 ± 16.1 e- | 476.8 e- |
 
 The high range's scan width is above the row's 300 e-, as its ENC is. Sign-off runs the normal
-range. In the sign-off run, with the extracted core, the model's 5 fC peak was -0.105 % from the
-channel's (99.97 against 100.07 mV), and the scan gave 19.97 mV/fC and a width of 216.3 ± 7.3 e-
+range. In the sign-off run, with the extracted core, the model's 5 fC peak was -0.107 % from the
+channel's (99.97 against 100.07 mV), and the scan gave 19.97 mV/fC and a width of 216.2 ± 7.3 e-
 against 218.0 e- from .noise (rows `model_agreement` and `scan_enc`). Under planted fault 2
 (Mf's gate replica sized for ten times its current, applied to a copy, the `model` bench at tt
 with the CSA core from its schematic), ENC from .noise became 569.5 e- and the scan's width

@@ -460,6 +460,12 @@ reading.
 
 ### The real-number model and its bench
 
+**The model's shaper run loaded shi through an ideal 20 kOhm (model bench, review of the
+deck).** The channel's pin resistor is the kit's `res_high_po`, with its body capacitance and
+temperature coefficient. Fix: the shaper's run uses the same kit resistor. `model_agreement` at
+tt moved from -0.105 % to -0.107 % and `scan_enc` from 216.3 to 216.2 e- (`signoff sim ...
+model --corner tt`, extracted core).
+
 **.noise saved no data in the model's channel deck.** A `save` before the noise analysis
 limited what it kept. Fix: the `save` comes after the noise run, as in the noise bench.
 
