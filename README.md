@@ -182,7 +182,7 @@ and the `signoff` command. On a fresh machine of this kind, run:
 `signoff/pending` and runs `make test`. Its last whole run was on a clean clone of commit
 e4c6ede with an empty HOME and a copy of the shared folder beside it. It took 1205 s on this
 machine's 8 cores (the `ci: wall time` line it prints), while a `make signoff` of the same
-commit shared the machine (692 s for the commit before it on an idle machine). Both
+commit shared the machine (692 s for fe38208 on an idle machine). Both
 configurations, `signoff/mca_csa_core.toml` and the channel, ended in SIGNOFF PASS. The channel
 met 40 of 40 gating rows in 759 s and printed its two stretch rows as missed (they gate
 nothing). Its six planted-fault entries were all caught in 309 s, and the lock check passed.
