@@ -27,14 +27,18 @@ blocks:
 	@printf '%s\n' $(foreach b,$(BLOCK_BENCHES),$(foreach c,$(CORNERS),"$(b) $(c)")) | \
 	  xargs -P $(JOBS) -L 1 tools/run_block.sh
 
-# Magic in batch, in build/layout; the GDS is removed first, so a failed run leaves none
+# each leaf's script in Magic in batch, in build/layout; a GDS is removed first, so a failed
+# run leaves none. Leaves with a MIM get the project's extraction (tools/extract_cell.sh).
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES := $(filter-out paint,$(basename $(notdir $(wildcard layout/*.tcl))))
+MIM_LEAVES := $(filter mca_csa_core mca_bias,$(LEAVES))
 layout:
-	@mkdir -p build/layout && rm -f build/layout/mca_csa_core.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mca_csa_core.tcl < /dev/null > magic.log 2>&1 \
-	  || { tail -20 magic.log; exit 1; }
-	@test -s build/layout/mca_csa_core.gds || { echo "layout: no build/layout/mca_csa_core.gds"; tail -20 build/layout/magic.log; exit 1; }
-	tools/extract_core.sh
+	@mkdir -p build/layout
+	@set -e; for c in $(LEAVES); do echo "layout $$c"; rm -f build/layout/$$c.gds; \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$c.tcl < /dev/null > $$c.log 2>&1) \
+	    || { tail -20 build/layout/$$c.log; exit 1; }; \
+	  test -s build/layout/$$c.gds || { echo "layout: no build/layout/$$c.gds"; tail -20 build/layout/$$c.log; exit 1; }; done
+	@set -e; for c in $(MIM_LEAVES); do tools/extract_cell.sh $$c; done
 
 pending:
 	@cat signoff/pending

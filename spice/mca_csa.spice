@@ -1,64 +1,11 @@
-* mca_csa: charge-sensitive amplifier, the drawn core plus the folded cascode's sources
-* A parent: included by the benches, never listed in signoff. Sink 75 uA at fold = M1 60 uA
-* + output branch 15 uA (tt). vbn: bias diode 4/2 at 5 uA; vbp: 1.6/2 pfet units at 1 uA.
+* mca_csa: charge-sensitive amplifier, the drawn core and its sources
+* A parent: included by the benches, never listed in signoff.
 
 .subckt mca_csa in out inj vdd vss vbn vbp vcn vcp vgf vref vgfx rngp rngn
 Xcore in out inj fold pld vdd vss vcn vcp vgf vref vgfx rngp rngn mca_csa_core
-
-* fold sink, 75 uA: ninety fingers of 4/2 over fifteen 25 um res_high_po units in parallel
-* (1.6 kOhm, 0.12 V), biased by the local reference below (a 1:15 copy, each unit at 5 uA as
-* its own). Ninety fingers keep V_DSAT near 70-80 mV (fifteen gave ~140 mV and left the
-* sink under 20 mV of headroom at the fold). With gm R ~2.2 the sink's noise and any noise
-* on its gate reach the fold node weaker than M1's, and the wide gate has little flicker.
-XMSINK fold vsnf ns vss sky130_fd_pr__nfet_01v8 w=360 l=2 nf=90 ad=52.2 as=53.36 pd=386.1 ps=394.7 nrd=0.0008 nrs=0.0008
-XRSS1  ns vss vss sky130_fd_pr__res_high_po_0p35 l=25
-XRSS2  ns vss vss sky130_fd_pr__res_high_po_0p35 l=25
-XRSS3  ns vss vss sky130_fd_pr__res_high_po_0p35 l=25
-XRSS4  ns vss vss sky130_fd_pr__res_high_po_0p35 l=25
-XRSS5  ns vss vss sky130_fd_pr__res_high_po_0p35 l=25
-XRSS6  ns vss vss sky130_fd_pr__res_high_po_0p35 l=25
-XRSS7  ns vss vss sky130_fd_pr__res_high_po_0p35 l=25
-XRSS8  ns vss vss sky130_fd_pr__res_high_po_0p35 l=25
-XRSS9  ns vss vss sky130_fd_pr__res_high_po_0p35 l=25
-XRSS10 ns vss vss sky130_fd_pr__res_high_po_0p35 l=25
-XRSS11 ns vss vss sky130_fd_pr__res_high_po_0p35 l=25
-XRSS12 ns vss vss sky130_fd_pr__res_high_po_0p35 l=25
-XRSS13 ns vss vss sky130_fd_pr__res_high_po_0p35 l=25
-XRSS14 ns vss vss sky130_fd_pr__res_high_po_0p35 l=25
-XRSS15 ns vss vss sky130_fd_pr__res_high_po_0p35 l=25
-* local reference of the sink: five 1.6/2 pfet units from vbp (5 uA) into six 4/2 nfet
-* fingers on one 25 um unit, so the sink copies it 15:1 at the same density and drop.
-XMSR vsn vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=5 ad=1.39 as=1.86 pd=10.1 ps=13.4 nrd=0.036 nrs=0.036
-XMSD vsn vsn nsr vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.012 nrs=0.012
-XRSR nsr vss vss sky130_fd_pr__res_high_po_0p35 l=25
-
-* p source, 15 uA: fifteen 1.6/2 pfet units at 1 uA (the vref replica has two); long for
-* output resistance at pld.
-XMPL pld vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=15 ad=3.71 as=3.25 pd=28.6 ps=25.0 nrd=0.012 nrs=0.012
-
-* Bias filters. A 1:15 mirror multiplies its reference's noise current by 15: unfiltered,
-* the bias's flicker and thermal noise set ENC near 1600 e-. The sink's gate: 1 MOhm
-* (res_high_po 0.35 um) into ~40 pF of nfet_01v8_lvt gate (inverted at ~0.7 V; MOS
-* capacitance is eight times the MIM's density and its bias dependence does not matter
-* here), corner ~4 kHz. The p source's gate: 3.7 MOhm into ~7 pF of pfet_01v8_lvt gate.
-* The resistor's noise at the gate, sqrt(4kT/R)/(wC), falls with C and with sqrt(R).
-* Keep CFP small and raise RFP instead: CFP's charge after power-up flows back through vbp
-* into the bias's pfet diode, and three times the capacitance held the reference current
-* off by more than 5 % for 20-28 us (startup bench, 1 us ramp, ss_cold and x_ff_highrc_cold).
-* CFN stops at twice its former size: three times took the channel's start-up to 309 us at
-* x_ff_highrc_cold.
-XRFN vsn vsnf vss sky130_fd_pr__res_high_po_0p35 l=1000
-XCFN1 vss vsnf vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=15 nf=4 ad=11.6 as=17.4 pd=82 ps=123 nrd=0.004 nrs=0.004
-XCFN2 vss vsnf vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=15 nf=4 ad=11.6 as=17.4 pd=82 ps=123 nrd=0.004 nrs=0.004
-XCFN3 vss vsnf vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=15 nf=4 ad=11.6 as=17.4 pd=82 ps=123 nrd=0.004 nrs=0.004
-XCFN4 vss vsnf vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=15 nf=4 ad=11.6 as=17.4 pd=82 ps=123 nrd=0.004 nrs=0.004
-XRFP vbp vbpf vss sky130_fd_pr__res_high_po_0p35 l=4000
-XCFP vdd vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
+Xsrc fold pld vdd vss vbp mca_csa_src
 
 * estimated wire loads between the core and its sources
 CWF fold vss 2f
 CWP pld vss 2f
-CWFN vsnf vss 2f
-CWSN vsn vss 2f
-CWFP vbpf vss 2f
 .ends mca_csa

@@ -17,8 +17,8 @@ out=$(tools/run_block.sh no_such_bench tt 2>&1); rc=$?
 check run_block_refuses_missing_bench '[ $rc -ne 0 ] && [[ "$out" == *"no bench"* ]]'
 out=$(python3 tools/disc_seeds.py tt 999999 999999 2>&1); rc=$?
 check disc_seeds_refuses_missing_log '[ $rc -ne 0 ] && [[ "$out" == *"no log"* ]]'
-out=$(env -u PDK_ROOT tools/extract_core.sh 2>&1); rc=$?
-check extract_core_refuses_without_kit '[ $rc -ne 0 ] && [[ "$out" == *"PDK_ROOT is not set"* ]]'
+out=$(env -u PDK_ROOT tools/extract_cell.sh mca_csa_core 2>&1); rc=$?
+check extract_cell_refuses_without_kit '[ $rc -ne 0 ] && [[ "$out" == *"PDK_ROOT is not set"* ]]'
 out=$(python3 tools/crossings_table.py /dev/null 2>&1); rc=$?
 check crossings_table_fails_without_its_runs_or_markers '[ $rc -ne 0 ] && [[ "$out" == *"crossings_table:"* ]]'
 # results table: min and max only where a quantity ran at all eight corners

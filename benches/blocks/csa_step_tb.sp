@@ -21,6 +21,7 @@ mca_csa design bench: the CSA output's step for 1 fC, its 10-90% rise and its se
 .include spice/mca_shaper.spice
 .include spice/mca_disc.spice
 .include spice/mca_csa_core.spice
+.include spice/mca_csa_src.spice
 .include spice/mca_csa.spice
 .include spice/mca_channel.spice
 

@@ -24,6 +24,7 @@ circbyline .include spice/mca_injector.spice
 circbyline .include spice/mca_range.spice
 circbyline .include spice/mca_shaper.spice
 circbyline .include spice/mca_disc.spice
+circbyline .include spice/mca_csa_src.spice
 circbyline .include cells_g.spice
 circbyline vdd vdd 0 {vdd}
 circbyline cdet in 0 1p

@@ -19,6 +19,7 @@ mca_baseline design bench: the idle shaper output split into its DC terms, one s
 .include kit.spice
 .include spice/mca_bias.spice
 .include spice/mca_csa_core.spice
+.include spice/mca_csa_src.spice
 .include spice/mca_shaper.spice
 .include spice/mca_disc.spice
 .include spice/mca_injector.spice

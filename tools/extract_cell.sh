@@ -1,12 +1,13 @@
 #!/usr/bin/env bash
-# mca_csa_core's extraction for sign-off
+# A drawn leaf's extraction with the MIM planes in order
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
+cell=${1:?usage: tools/extract_cell.sh CELL}
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 kit=$PDK_ROOT/sky130A/libs.tech/magic
-gds=$root/build/layout/mca_csa_core.gds
-out=$root/build/pex
-fail() { echo "extract_core: $*" >&2; exit 1; }
+gds=$root/build/layout/$cell.gds
+out=$root/build/pex/$cell
+fail() { echo "extract_cell: $*" >&2; exit 1; }
 [ -s "$gds" ] || fail "no $gds (run make layout first)"
 [ -f "$kit/sky130A.tech" ] && [ -f "$kit/sky130A.magicrc" ] || fail "no sky130A Magic tech under $kit"
 rm -rf "$out"; mkdir -p "$out"
@@ -23,7 +24,7 @@ new = (" planeorder metal3 6\n planeorder cap1 7\n planeorder metal4 8\n planeor
        " planeorder metal5 10\n planeorder metali 11\n planeorder block 12\n planeorder comment 13\n")
 s, n = old.subn(new, s)
 if n != 1:
-    sys.exit("extract_core: the kit's plane order was found %d times, expected once" % n)
+    sys.exit("extract_cell: the kit's plane order was found %d times, expected once" % n)
 open(dst, "w").write(s)
 PY
 sed "s#^tech load .*sky130A.tech#tech load $out/sky130A.tech#" "$kit/sky130A.magicrc" > "$out/sky130A.magicrc"
@@ -34,10 +35,10 @@ crashbackups stop
 if {[catch {
 drc off
 gds read $gds
-load mca_csa_core
+load $cell
 select top cell
-flatten mca_csa_core_flat
-load mca_csa_core_flat
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 port makeall
 extract do local
@@ -58,11 +59,11 @@ grep -q "SCRIPT FINISHED" "$out/extract.log" || { tail -20 "$out/extract.log" >&
 [ -s "$out/flat.spice" ] || fail "no flat.spice"
 
 # the schematic's port order; the extraction's ports must be the same names
-ports=$(sed -n 's/^\.subckt mca_csa_core //p' "$root/spice/mca_csa_core.spice")
-[ -n "$ports" ] || fail "no .subckt mca_csa_core in spice/mca_csa_core.spice"
-python3 - "$out/flat.spice" "$out/mca_csa_core.spice" "$ports" <<'PY'
+ports=$(sed -n "s/^\.subckt $cell //p" "$root/spice/$cell.spice")
+[ -n "$ports" ] || fail "no .subckt $cell in spice/$cell.spice"
+python3 - "$out/flat.spice" "$root/build/pex/$cell.spice" "$ports" "$cell" <<'PY'
 import sys
-src, dst, ports = sys.argv[1], sys.argv[2], sys.argv[3].split()
+src, dst, ports, cell = sys.argv[1], sys.argv[2], sys.argv[3].split(), sys.argv[4]
 lines = open(src).read().splitlines()
 # join continuation lines
 joined = []
@@ -71,21 +72,21 @@ for l in lines:
         joined[-1] += " " + l[1:].strip()
     else:
         joined.append(l)
-head = [i for i, l in enumerate(joined) if l.lower().startswith(".subckt mca_csa_core_flat")]
+head = [i for i, l in enumerate(joined) if l.lower().startswith(".subckt %s_flat " % cell)]
 if len(head) != 1:
-    sys.exit("extract_core: no single .subckt mca_csa_core_flat in flat.spice")
+    sys.exit("extract_cell: no single .subckt %s_flat in flat.spice" % cell)
 got = joined[head[0]].split()[2:]
-# a labelled inner net (cfx) becomes a port under port makeall: keep it inner, by its name
+# a labelled inner net (the core's cfx) becomes a port under port makeall: keep it inner, by its name
 inner = [p for p in got if p not in ports]
 if sorted(p for p in got if p in ports) != sorted(ports):
-    sys.exit("extract_core: extracted ports %s, schematic's %s" % (got, ports))
-joined[head[0]] = ".subckt mca_csa_core " + " ".join(ports)
+    sys.exit("extract_cell: extracted ports %s, schematic's %s" % (got, ports))
+joined[head[0]] = ".subckt %s %s" % (cell, " ".join(ports))
 body = []
 for l in joined:
     if l.lower().startswith(".ends"):
-        l = ".ends mca_csa_core"
+        l = ".ends " + cell
     body.append(l)
-open(dst, "w").write("* mca_csa_core, extracted by tools/extract_core.sh (Magic, MIM planes in order)\n"
+open(dst, "w").write("* %s, extracted by tools/extract_cell.sh (Magic, MIM planes in order)\n" % cell
                      + "\n".join(body) + "\n")
 PY
-echo "extract_core: wrote build/pex/mca_csa_core.spice"
+echo "extract_cell: wrote build/pex/$cell.spice"

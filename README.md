@@ -161,7 +161,7 @@ SIGNOFF PASS):
 | `cinj_unit` | Cinj as drawn, against the kit's unit at the corner | within 1 % | +0.38, +0.32, +0.45 % |
 | `inj_coupling` | coupling from `inj` into `in` and `cfx`, less the kit's unit | at most 0.25 fF | 0.095, 0.095, 0.095 fF |
 
-The core's extraction is the project's (`tools/extract_core.sh`, signoff's `extracted` key):
+The core's extraction is the project's (`tools/extract_cell.sh`, signoff's `extracted` key):
 Magic's, with one change to a run-time copy of the kit's tech. The kit's tech lists the MIM
 plate layers last in the extraction's plane order, so metal 4 over a MIM's top plate is
 extracted as coupling to the bottom plate, though the top plate lies between them (0.49 fF a

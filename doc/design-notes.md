@@ -264,7 +264,7 @@ drawn core it gave 0.74 fF from in to inj (0.25 fF of it wiring) and 2.88 fF fro
 and the injector's agreement came out 3.83 % at tt on signoff's extraction (`signoff sim ...
 injector` with the layout key, scratch configuration). Fix: the top plates take one contact
 column each (ccov 10, the least metal4 over each plate), and the netlist the benches simulate is
-the project's own extraction (tools/extract_core.sh, signoff's `extracted` key): Magic's, run on
+the project's own extraction (tools/extract_cell.sh, signoff's `extracted` key): Magic's, run on
 a copy of the kit's tech in which the MIM plate layers sit between metal3 and metal4 (and metal4
 and metal5) in the plane order; nothing else changes. signoff checks that it matches the
 schematic and holds at least half of Magic's capacitance (218.6 against 222.7 fF of wiring).
