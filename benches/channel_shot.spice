@@ -27,6 +27,9 @@ rgpz gpz 0 1e18
 hgpz gpzo 0 vgpz 1
 fgpz xch.xsh.s1 xch.out vgpz 1
 
+* the thermal voltage kT/q at this corner's temperature
+bwiut wiut 0 v = 8.617333262e-5*(temper + 273.15)
+
 * the detector's shot noise loop, 2qI at 1 nA (rshot set by channel_shot.ngs)
 vnsh nsh 0 0
 rshot nsh 0 51.73meg

@@ -50,7 +50,7 @@ shot() { deck "$@" && figure "$1" ratio; }
 within() { awk -v r="$1" -v t="$2" 'BEGIN { exit !(r != "" && r - 1 < t && 1 - r < t) }'; }
 
 ratio=$(shot known "$root" tests/cases/mf_shot_tb.sp)
-echo "ratio of the bench's total to 2q(I_f + I_r): ${ratio:-none}"
+echo "ratio of the bench's total to 2qI coth(V_SD/2U_T): ${ratio:-none}"
 check shot_noise_known_answer 'within "$ratio" 0.02'
 
 mkdir -p "$work/double" && cp -r benches "$work/double/"
@@ -58,6 +58,12 @@ mkdir -p "$work/double" && cp -r benches "$work/double/"
 ratio=$(shot double_run "$work/double" tests/cases/mf_shot_tb.sp)
 echo "with the generator doubled: ${ratio:-none}"
 check shot_noise_catches_factor_two '[ -n "$ratio" ] && ! within "$ratio" 0.02'
+
+mkdir -p "$work/ten_pct" && cp -r benches "$work/ten_pct/"
+(cd "$work/ten_pct" && patch -s -p1 < "$root/tests/cases/wi_shot_ten_pct.patch")
+ratio=$(shot ten_pct_run "$work/ten_pct" tests/cases/mf_shot_tb.sp)
+echo "with the generator 10 % high: ${ratio:-none}"
+check shot_noise_catches_ten_percent '[ -n "$ratio" ] && ! within "$ratio" 0.02'
 
 sed 's/^set wi_d = d$/set wi_d = nonode/' tests/cases/mf_shot_tb.sp > "$work/no_node.sp"
 ratio=$(shot no_node "$root" "$work/no_node.sp"); rc=$?

@@ -1,9 +1,10 @@
 modchargeamp known answer: Mf alone with its shot noise counted in full (benches/wi_shot.ngs)
 * Mf (pfet_01v8_lvt 1/8) near the channel's typical bias: source and well 0.85 V, V_SD 15.1 mV,
 * gate at the level of a one-unit replica at 2.26 nA. The deck prints the total noise current
-* of Mf plus the added generator, and 2q(I_f + I_r) from Mf's own operating points (I_f with
-* the drain 0.4 V down, I_r = I_f - I).
+* of Mf plus the added generator, and the full shot noise 2qI coth(V_SD/2U_T) from Mf's own
+* current, its V_SD as set here and kT/q at 27 C.
 .param vs=0.85 vsd=0.0151 isat=2.26n
+.csparam vsdv={vsd}
 
 * Mf's gate: a diode-connected unit at I_sat sets the level, then a quiet source holds it
 vsrc s 0 {vs}
@@ -23,6 +24,7 @@ vrmfg rmfg 0 0 ac 0
 vrmfs rmfs 0 0
 vrmfb rmfb 0 0
 hrmf rmfo 0 vrmfd 1
+bwiut wiut 0 v = 8.617333262e-5*(temper + 273.15)
 vgmf gmf 0 0
 rgmf gmf 0 1e18
 hgmf gmfo 0 vgmf 1
@@ -46,31 +48,27 @@ set wi_vg = vrmfg
 set wi_vs = vrmfs
 set wi_vb = vrmfb
 set wi_sense = rmfo
+set wi_ut = wiut
 set wi_units = 1
 set wi_gen = rgmf
 set wi_gsense = gmfo
 source $mca_root/benches/wi_shot.ngs
 
-* Mf's own forward and reverse currents, from its own operating points
+* Mf's own current at its operating point
 op
-let i_mf = abs(i(vdrn))
+let i_mf = i(vdrn)
 set i_mfv = "$&i_mf"
-alter vdrn dc = 0.45
-op
-let if_mf = abs(i(vdrn))
-set if_mfv = "$&if_mf"
-alter vdrn dc = 0.8349
 
 * the total noise current: the kit's model plus the generator
 noise v(sense) vnin dec 1 300k 300k
 let total_psd = onoise_spectrum*onoise_spectrum
-let if_mf = $if_mfv
-let ir_mf = if_mf - $i_mfv
-let full_psd = 2*1.602177e-19*(if_mf + ir_mf)
+let ut = 1.380649e-23*300.15/1.602177e-19
+let x = vsdv/ut
+let full_psd = 2*1.602177e-19*$i_mfv*(exp(x) + 1)/(exp(x) - 1)
 let ratio = total_psd/full_psd
 let i_na = $i_mfv*1e9
-let if_na = if_mf*1e9
-let ir_na = ir_mf*1e9
+let if_na = $wi_if*1e9
+let ir_na = $wi_ir*1e9
 let total_rthz = sqrt(total_psd)
 let full_rthz = sqrt(full_psd)
 echo "i_na = $&i_na"
