@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: curves sim test test-tools blocks layout layout-png signoff pending results plots crossings scan seq clean function-seq-ss-cold rate agreement
+.PHONY: curves sim test test-tools blocks layout layout-png signoff pending results plots crossings scan seq clean function-seq-ss-cold rate agreement noise-rank
 
 sim: layout
 	@set -e; for b in pulse noise injector power function; do \
@@ -89,6 +89,13 @@ curves:
 # the row runs at tt only; this is the one run of the wait against the slowest start-up
 function-seq-ss-cold: layout
 	signoff sim signoff/modchargeamp.toml function_seq --corner ss_cold --samples 0 --out build/function_seq_ss_cold
+
+# the noise bench at tt on every leaf's schematic, so the ranking names each device (a drawn
+# leaf's devices are ranked together under the leaf in the sign-off run)
+noise-rank:
+	signoff sim signoff/modchargeamp.toml noise --corner tt --samples 0 --schematic --out build/noise_rank > build/noise_rank.log 2>&1 \
+	  || { tail -5 build/noise_rank.log; exit 1; }
+	head -25 build/noise_rank/spec/noise/tt/noise_rank.txt
 
 PLOT_PYTHON ?= python3
 plots:

@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-"""Noise contributors of the noise bench, every device and resistor ranked."""
+"""Noise contributors of the noise bench, every device and resistor ranked.
+
+Devices of a drawn leaf come out of its extraction under Magic's numbered names. One that its
+terminal nets match to a schematic device keeps that device's name; the rest of the leaf are
+ranked together under the leaf's instance. The noise bench run on the schematics
+(make noise-rank) ranks every device by name.
+"""
 import math
 import os
 import re
@@ -95,9 +101,16 @@ def schematic_names(root, cell):
     return names
 
 
+def drawn_cells(cells):
+    """Cells whose instances all carry Magic's numbered names, i.e. extractions."""
+    return {name for name, table in cells.items()
+            if table and all(re.fullmatch(r"x\d+", instance) for instance in table)}
+
+
 def device_groups(parts, cells, top, root):
     """Rms output noise of each device in parts, grouped: parallel MOS units, resistor body and heads."""
     groups = {}
+    drawn = drawn_cells(cells)
     resolved = {}
     labels_of_cell = {}
 
@@ -135,11 +148,17 @@ def device_groups(parts, cells, top, root):
             if cell and cell not in labels_of_cell:
                 labels_of_cell[cell] = schematic_names(root, cell)
             label = labels_of_cell.get(cell, {}).get(key)
+            if label is None and cell in drawn:
+                add(("leaf", parent), f"{parent}.leaf", device, value)
+                continue
             add(("mos", parent) + key, label and f"{parent}.{label}".lstrip("."), device, value)
         elif resistor:
             path = resistor.group(1)
             parent, _, device = path.rpartition(".")
             table = cells.get(cell_of(parent), {}) if parent else top
+            if parent and cell_of(parent) in drawn:
+                add(("leaf", parent), f"{parent}.leaf", f"{device}.{resistor.group(2)}", value)
+                continue
             instance = table.get(device)
             key = res_key(*instance) if instance else None
             if key is None:

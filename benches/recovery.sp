@@ -28,10 +28,12 @@ rrng prng rng 1k
 
 xch in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd 0 mca_channel
 
-* replicas of the cascodes for their V_DSAT
-* The drawn core's devices are renumbered in its extraction, so each cascode has a replica
-* here of its size whose terminals copy the real nodes through E sources: at the same V_GS
-* and V_DS it carries the same current and has the same V_DSAT, and it loads no node of the IP.
+* replicas for V_DSAT
+* Devices inside drawn leaves are renumbered in their extractions, so each source and cascode
+* has a replica here of its size whose terminals copy the real nodes through E sources: at the
+* same V_GS and V_DS it carries the same current and has the same V_DSAT, and it loads no node
+* of the IP. The fold sink and the p source are in mca_csa_src, the vref replica's sink MRS in
+* mca_bias (gate rsf, source rsn).
 encd rncd 0 xch.out 0 1
 encg rncg 0 xch.vcn 0 1
 encs rncs 0 xch.xcsa.fold 0 1
@@ -40,11 +42,24 @@ epcd rpcd 0 xch.out 0 1
 epcg rpcg 0 xch.vcp 0 1
 epcs rpcs 0 xch.xcsa.pld 0 1
 xrpc rpcd rpcg rpcs vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018 nrs=0.018
+esnd rsnkd 0 xch.xcsa.fold 0 1
+esng rsnkg 0 xch.xcsa.xsrc.vsnf 0 1
+esns rsnks 0 xch.xcsa.xsrc.ns 0 1
+xrsink rsnkd rsnkg rsnks 0 sky130_fd_pr__nfet_01v8 w=360 l=2 nf=90 ad=52.2 as=53.36 pd=386.1 ps=394.7 nrd=0.0008 nrs=0.0008
+epld rpld 0 xch.xcsa.pld 0 1
+eplg rplg 0 xch.xcsa.xsrc.vbpf 0 1
+xrpl rpld rplg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=15 ad=3.71 as=3.25 pd=28.6 ps=25.0 nrd=0.012 nrs=0.012
+ersd rrsd 0 xch.xbias.xr 0 1
+ersg rrsg 0 xch.xbias.rsf 0 1
+erss rrss 0 xch.xbias.rsn 0 1
+xrrs rrsd rrsg rrss 0 sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.006 nrs=0.006
 
 .control
-save v(xch.out) v(xch.shi) v(xch.xcsa.fold) v(xch.xcsa.ns) v(xch.xcsa.pld) v(vdd)
-save @m.xch.xcsa.xmsink.msky130_fd_pr__nfet_01v8[vdsat] @m.xch.xcsa.xmpl.msky130_fd_pr__pfet_01v8[vdsat]
+save v(xch.out) v(xch.shi) v(xch.xcsa.fold) v(xch.xcsa.xsrc.ns) v(xch.xcsa.pld) v(vdd)
+save v(xch.xbias.xr) v(xch.xbias.rsn)
+save @m.xrsink.msky130_fd_pr__nfet_01v8[vdsat] @m.xrpl.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xrnc.msky130_fd_pr__nfet_01v8[vdsat] @m.xrpc.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xrrs.msky130_fd_pr__nfet_01v8[vdsat]
 tran 5n 320u 0 20n
 meas tran obase avg v(xch.out) from=3u to=4.9u
 meas tran omin min v(xch.out) from=5u to=6u
@@ -92,14 +107,16 @@ echo "train4_mv = $&train4_mv"
 echo "train_error_pct = $&train_error_pct"
 
 * headroom of each source and cascode, least over the run
-let hsink = (v(xch.xcsa.fold) - v(xch.xcsa.ns) - abs(@m.xch.xcsa.xmsink.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
-let hpl = (v(vdd) - v(xch.xcsa.pld) - abs(@m.xch.xcsa.xmpl.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+let hsink = (v(xch.xcsa.fold) - v(xch.xcsa.xsrc.ns) - abs(@m.xrsink.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+let hpl = (v(vdd) - v(xch.xcsa.pld) - abs(@m.xrpl.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+let hrs = (v(xch.xbias.xr) - v(xch.xbias.rsn) - abs(@m.xrrs.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
 let hnc = (v(xch.out) - v(xch.xcsa.fold) - abs(@m.xrnc.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
 let hpc = (v(xch.xcsa.pld) - v(xch.out) - abs(@m.xrpc.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
 meas tran least_msink min hsink from=3u to=320u
 meas tran least_mpl min hpl from=3u to=320u
 meas tran least_mnc min hnc from=3u to=320u
 meas tran least_mpc min hpc from=3u to=320u
+meas tran least_mrs min hrs from=3u to=320u
 let headroom_min_mv = least_msink
 if least_mpl lt headroom_min_mv
   let headroom_min_mv = least_mpl
@@ -110,10 +127,14 @@ end
 if least_mpc lt headroom_min_mv
   let headroom_min_mv = least_mpc
 end
+if least_mrs lt headroom_min_mv
+  let headroom_min_mv = least_mrs
+end
 echo "headroom_msink_mv = $&least_msink"
 echo "headroom_mpl_mv = $&least_mpl"
 echo "headroom_mnc_mv = $&least_mnc"
 echo "headroom_mpc_mv = $&least_mpc"
+echo "headroom_mrs_mv = $&least_mrs"
 echo "headroom_min_mv = $&headroom_min_mv"
 .endc
 .end

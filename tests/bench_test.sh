@@ -26,6 +26,8 @@ noise_top5_xch_xsh_xr1_e = 25" ] && [[ "$out" == *"enc_kit_model_e = 111.47"* ]]
 out=$(rank swapped tests/cases/noise_parts_swapped.txt); rc=$?
 check ranking_other_order '[ $rc -eq 0 ] && [ "$(echo "$out" | head -2)" = "noise_top1_detector_e = 120
 noise_top2_xch_xcsa_xcore_xmf_e = 100" ]'
+out=$(case_dir=tests/cases/noise_parts_leaf rank drawn_leaf tests/cases/noise_parts_leaf/noise_parts.txt); rc=$?
+check ranking_groups_drawn_leaf '[ $rc -eq 0 ] && [[ "$out" == *"_xch_xcsa_xsrc_leaf_e = 50"* ]] && [[ "$out" == *"_xch_xcsa_xsrc_xmsink_e = 30"* ]]'
 out=$(rank garbled $case_dir/noise_parts.txt 's/^\(onoise_total_rshot = \).*/\17.0e-O5/'); rc=$?
 check ranking_refuses_garbled_line '[ $rc -ne 0 ] && grep -q "unparsed line" $work/garbled/stderr'
 out=$(rank missing $case_dir/noise_parts.txt '/xcore.x1.msky130_fd_pr__pfet_01v8 = /d'); rc=$?
