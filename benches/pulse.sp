@@ -1,8 +1,8 @@
 modchargeamp pulse bench: 1 fC from the detector model through the whole channel; gain and peaking time at the shaper peak
 * Whole channel as transistors. Detector: 2 pF, 1 nA, 5 ns charge pulse at 1 us.
 * Tester pins through 1 kOhm (100 pF at the level pins), vth through 10 kOhm, pad 1 pF on
-* shout, 20 fF on hit. Also prints vgf_v, mf_isat_na (from Mf's V_SD at 1 nA) and
-* vref_in_mv (DR4, DR6).
+* shout, 20 fF on hit. Also prints vgf_v, mf_isat_na (from Mf's V_SD at 1 nA), in_dc_v (the
+* detector's bias point) and vref_in_mv (DR4, DR6).
 .include spice/mca_csa.spice
 .include spice/mca_channel.spice
 
@@ -45,6 +45,8 @@ let isat = 1e-9/(1 - exp(-vsd/ut))
 let vgf_v = v(xch.vgf)
 let mf_isat_na = isat*1e9
 let vref_in_mv = (v(vbl) - v(in))*1e3
+let in_dc_v = v(in)
+echo "in_dc_v = $&in_dc_v"
 echo "vgf_v = $&vgf_v"
 echo "mf_isat_na = $&mf_isat_na"
 echo "vref_in_mv = $&vref_in_mv"

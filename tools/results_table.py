@@ -62,6 +62,7 @@ DATASHEET = [
     ("Idle shout (the baseline), 1 nA leakage", "V", "log:function.idle_baseline_v", "one"),
     ("Idle shout - vbl", "mV", "log:function.vbl_offset_mv", "one"),
     ("vref - in", "mV", "log:pulse.vref_in_mv", "one"),
+    ("DC level of in (the detector's bias), 1 nA leakage", "V", "log:pulse.in_dc_v", "one"),
     ("Mf's saturation current, 1 nA flowing", "nA", "row:mf_isat_margin", "one"),
     ("CSA recovery to 5 mV after 20 fC", "us", "row:recovery_20fc", "one"),
     ("Least V_DS - V_DSAT of the CSA's sources and cascodes, 20 fC and strobe edges", "mV", "row:csa_headroom", "one"),

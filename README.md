@@ -223,7 +223,7 @@ These targets run outside CI:
 | `spice/` | the blocks: `mca_bias`, `mca_csa_core`, `mca_shaper`, `mca_disc`, `mca_injector`, `mca_range` (leaf cells) and the parents `mca_csa`, `mca_channel` |
 | `layout/` | `mca_csa_core.tcl`, the drawn core: one Magic script from the kit's generators |
 | `rtl/` | `mca_model.sv` (the channel's real-number model) and `mca_seq.sv` (the test-mode sequencer) |
-| `flow/` | `mca_seq/`: the sequencer's configuration, constraints and timing report for the stock OpenROAD flow |
+| `flow/` | `mca_seq/`: the sequencer's configuration, constraints and the report script (`report.tcl`) for the stock OpenROAD flow |
 | `benches/` | the sign-off benches, one plain ngspice deck each (`pulse`, `noise`, `linearity`, `injector`, `csa_loop`, `shaper_loop`, `startup`, `power`, `function`, `recovery`, `function_seq` with its Icarus wrapper, the range's `range_gain`, `rate`, `range_settle` and `range_function`, and the core's `core_ratio`), their post steps, the noise bench's shot-noise scripts (`channel_shot`, `wi_shot`, `noise_gen`), the command benches `model` (`model.py` with its block decks `model_csa`, `model_shaper`, `model_disc`, the channel deck and the Icarus bench), `seq_bench` and `seq_flow`, and `crossings.toml` |
 | `benches/blocks/` | block design benches: discriminator, injector, the CSA's step and its loop by Tian's method, the baseline's terms |
 | `signoff/` | the two configurations, the locked limits, the core's own limits and `pending` |

@@ -54,9 +54,9 @@ from three 0.42/17 to three 0.42/14.5 um units: ss_cold nominal 1.747 nA, lowest
 ss_cold, three common modes: 4.0-13.6 mV, sigma 2.2-2.4 mV, 17 of 30 seeds outside the 5-10
 mV budget).** Cause: with a latching load (cross-coupled pair at alpha = 1.09) the trip points
 move by the pair's I/gm times the loads' current mismatch, whatever alpha is. Larger loads
-alone (three times the area at the same W/L, scratch, tt seeds 1-10) cut sigma only by sqrt(3),
-to 0.96 mV, and slowed the decision to 251-284 ns against the 200 ns budget (capacitance on the
-regenerating nodes): the window would have needed about twenty times the area. Fix: the load is
+alone cut sigma only as the square root of their area, and three times the area already slowed
+the decision past the 200 ns budget (capacitance on the regenerating nodes; that run is not kept
+in the project): the window would have needed about twenty times the area. Fix: the load is
 cross-coupled at alpha = 2/3, so the first stage gains (about 5) and never latches, and `hit`
 steers a current I_h (five pfet units in series, from the tail's unit) into the load node that
 holds the present decision: H = 2 I_h/gm1, and the loads' mismatch moves both trip points alike
@@ -97,9 +97,9 @@ the five corners and the crossings run (startup bench, 1 us ramp).
 1.314 us against 1.3 (make crossings, pulse bench).** The crossings' peaking spanned 0.705 us
 (ss devices, low RC, 0 C) to 1.314 us, a ratio of 1.86 against the row's 1.3/0.7 = 1.857: no
 centring passed both. At equal resistor and capacitor corners the peaking still grew from ss
-to ff devices (1.211, 1.262, 1.320 us at ss, tt, ff with high RC at 70 C; scratch runs), and
-did so with ideal amplifiers in place of the OTAs and with vgf held, so neither the OTAs nor
-the CSA set it: stage 1's own decay was 7.5 % slower at ff. Cause: the kit narrows a poly
+to ff devices, and did so with ideal amplifiers in place of the OTAs and with vgf held, so
+neither the OTAs nor the CSA set it (those runs, at corners outside the project's, are not
+kept). Cause: the kit narrows a poly
 resistor by the transistors' poly CD (sw_polycd, 5.5 nm a side at ff and ss, in
 models_resistors' weff), 3.4 % of a 0.35 um resistor's width, so R rises at ff devices and
 falls at ss; the plan paired ss with high resistors, where the two partly cancel, but where
@@ -165,21 +165,23 @@ current with R, so bias start-up is 0.5-2 us. CFP at twice its size with 3.7 MOh
 309 us at x_ff_highrc_cold, twice gives 235 us and cuts RFN from 24.2 to 15.7 e-.
 
 **ENC toward the 200 e- stretch: the recorded attempts (noise bench, Mf's and Mpz's shot noise
-counted in full).** Each attempt kept every row at every corner it claims. The figures are ENC at
-tt and at x_ff_highrc_hot. Attempts 1 to 7 were each made on the design before this push, in
-their own worktree, and attempt 8 is the merged design.
+counted with the replica's forward current at the time).** Attempts 1 to 7 were each made on
+the design before this push, on branches that the project does not keep, so their figures are
+not given here: the table keeps what each changed and which way ENC moved at tt and at
+x_ff_highrc_hot. Rows 0 and 8 are sign-off runs of the design before and after (ENC at tt and
+at x_ff_highrc_hot, e- rms).
 
-| # | change | tt | x_ff_highrc_hot | what else moved |
-|---|---|---|---|---|
-| 0 | the design before this push | 247.6 | 281.3 | power 235.2 uW |
-| 1 | fold sink of ninety fingers on fifteen matched degeneration units, RFP 3.7 MOhm, CFN doubled (the fold's headroom, above) | 240.0 | 274.3 | sink 48.7 to 37.8 e-, RFP 34.5 to 19.8 e-, channel start-up up to 240 us |
-| 2 | the shaper's OTA loads on 150 kOhm each | 238.8 | 270.4 | linearity 0.80 % FS at x_ss_lowrc_cold (next note); 100 kOhm kept |
-| 3 | stage 2 at half the impedance, with 2 | 233.6 | 264.1 | stage 2's resistors 59.7 to 41.5 e-, gain 20.19 mV/fC at tt |
-| 4 | 10 % of the gain moved into stage 1, with 3 | 231.6 | 261.7 | R1 45.6 to 43.3 e-; C1 re-centred; the OTA tails at 6 uA gave only 1.1 e- more for 7 uW and were not kept |
-| 5 | the vref replica at 1:5 | 243.4 | 275.0 | vref - in sigma 3.39 to 3.04 mV at ss_cold, MRS 44.5 to 25.7 e- |
-| 6 | the vgf sink of 2 um wide units (I_sat tracking over the corners), I_sat to its floor | 234.2 | 256.1 | I_sat at ss_cold against tt and x_ff_highrc_hot from 1.25 to 1.13 and 1.03 |
-| 7 | the replica at 2:15, its sink fed from vbp through a copy of the CSA's degenerated reference | 233.8 | 256.0 | MRS 25.1 to 8.5 e-; channel start-up 274 us until the power-on pulse was lengthened |
-| 8 | 1, 4 and 7 together, I_sat set for the lowest seed seen, time constants centred again | 215.7 | 234.3 | power 254.3 uW; the sign-off run of the 5 x 5 core, before the high range |
+| # | change | ENC | what else moved |
+|---|---|---|---|
+| 0 | the design before this push | 247.6, 281.3 | |
+| 1 | fold sink of ninety fingers on fifteen matched degeneration units, RFP 3.7 MOhm, CFN doubled (the fold's headroom, above) | lower | the sink's and RFP's shares fell; channel start-up slower |
+| 2 | the shaper's OTA loads on 150 kOhm each | lower | linearity failed at x_ss_lowrc_cold (next note); 100 kOhm kept |
+| 3 | stage 2 at half the impedance, with 2 | lower | stage 2's resistors' share fell |
+| 4 | 10 % of the gain moved into stage 1, with 3 | lower | R1's share fell; C1 re-centred; wider OTA tails helped little for their power and were not kept |
+| 5 | the vref replica at 1:5 | lower | vref - in spread and MRS's share fell |
+| 6 | the vgf sink of 2 um wide units (I_sat tracking over the corners), I_sat to its floor | lower | I_sat tracks better over the corners |
+| 7 | the replica at 2:15, its sink fed from vbp through a copy of the CSA's degenerated reference | lower | MRS's share fell; channel start-up slower until the power-on pulse was lengthened |
+| 8 | 1, 4 and 7 together, I_sat set for the lowest seed seen, time constants centred again | 215.7, 234.3 | the sign-off run of the 5 x 5 core, before the high range |
 
 After attempt 8 the full ranking at tt was Mf 146.6, the detector 78.3, M1 69.1, RSS 44.4, R1
 44.1, MSINK 37.1, Mpz 32.6, MPL 32.0 and R3 31.2 e-. Mf, the detector and M1 alone made 180 e-,
@@ -246,8 +248,8 @@ of the shaper puts both inside 0.7-1.3 us. The same difference costs the normal 
 2 % of ballistic deficit that the high range does not pay, which is why `range_gain_ratio`
 reads 3.894-3.940 rather than 4 (limit 3.88). Not fixed. A capacitor on `out` switched in
 with the high range slows its rise only weakly for its size, and it raises the high range's
-gain, so it moves the ratio further from 4 while it mends the peaking (a scratch run of the
-range_gain bench with a load on `out`, not kept). The high range needs a CSA that rises like
+gain, so it moves the ratio further from 4 while it mends the peaking (the range_gain bench
+on a copy with that load, not kept in the project). The high range needs a CSA that rises like
 the normal range's, or shaper time constants switched with the range. The figure is printed by
 the `range_gain` bench and stands in `signoff/pending`.
 
@@ -261,8 +263,8 @@ model already holds the plate's area and edge. A lone generator unit extracted 1
 its own plates with the generator's full top contact (ccov 100) and 0.54 fF with one contact
 column (ccov 10), a figure that cannot depend on the contact for an equipotential plate. On the
 drawn core it gave 0.74 fF from in to inj (0.25 fF of it wiring) and 2.88 fF from in to out,
-and the injector's agreement came out 3.83 % at tt on signoff's extraction (`signoff sim ...
-injector` with the layout key, scratch configuration). Fix: the top plates take one contact
+and the injector's agreement left its 3 % at tt on signoff's own extraction (a configuration
+not kept in the project). Fix: the top plates take one contact
 column each (ccov 10, the least metal4 over each plate), and the netlist the benches simulate is
 the project's own extraction (tools/extract_cell.sh, signoff's `extracted` key): Magic's, run on
 a copy of the kit's tech in which the MIM plate layers sit between metal3 and metal4 (and metal4
@@ -273,8 +275,8 @@ In to inj is then 0.25 fF, in to out 0.96 fF.
 **Mf's own charge between in and out is not a capacitor (core_ratio bench, schematic).** In weak
 inversion the kit's model gives Mf an intrinsic charge that a step on out puts into in against
 Cf's: -0.5 to -1.1 fF at 330 kHz (-0.2 fF at 100 kHz, -0.7 fF at 1 MHz at tt), 0.35 to 1.1 % of
-the ratio Cinj/Cf, the most at ff_hot; with Mf's drain moved off out (scratch) the schematic's
-ratio is 1/4 to 0.000 %. It is common to the injector's and the detector's charge, so the
+the ratio Cinj/Cf, the most at ff_hot; with Mf's drain moved off out (a copy not kept in the project) the
+schematic's ratio is 1/4. It is common to the injector's and the detector's charge, so the
 injector's agreement does not see it. The core's ratio row is taken with Mf held off (its
 replica's current at 0), the wiring and the units alone: 0.03, 0.00 and 0.31 % at tt, ss_cold
 and ff_hot on the schematic (at ff_hot Mf still conducts at zero Vsg) and 0.06, 0.03 and 0.35 %
@@ -308,12 +310,11 @@ the core's configuration holds Cinj as drawn to the kit's unit within 1 % (row `
 **The 7 x 7 array took Cinj/Cf to -2.68 % (core_ratio, normal range, extracted).** On the first
 draw of the high-range core the normal-range ratio was -2.68, -2.31 and -2.91 % at tt, ss_cold
 and ff_hot, because cfx, which the normal range joins to in, coupled 2.35 fF to out and in
-coupled 0.85 fF to out. Extractions with parts removed (scratch copies) split it up. The four
-Cf plates took 1.13 fF from the Cfx plates beside them, about 0.12 fF for each pair across an
-open gap, and 0.19 fF more on the W unit from cfx's wire in the column gap beside it. The
-cfx-out gate's own source and drain strips, which face each other across the gate over its
-whole width, took 0.84 fF (0.48 fF XMRH2, 0.36 fF XMRH1). The Mf units' out wire on m3 over
-their sources took 0.38 fF of in to out. Fix: a vss wire on m3 stands in every gap between a
+coupled 0.85 fF to out. Extractions of copies with parts removed (not kept in the project)
+split it up: the Cf plates took coupling from the Cfx plates beside them across each open gap,
+the W unit more from cfx's wire in the column gap beside it; the cfx-out gate's own source and
+drain strips, which face each other across the gate over its whole width, took the next share;
+and the Mf units' out wire on m3 over their sources took some of in to out. Fix: a vss wire on m3 stands in every gap between a
 Cf and a Cfx plate, joined to the m4 shields by via3; cfx runs in column gap 0, beside
 dummies; out runs only beside Cinj, the Cf units and dummies, save column gap 3 at row 1; the
 gate's strips carry m1 on opposite halves (viasrc/viadrn) and contacts on 40 % of the width;
@@ -441,7 +442,7 @@ includes `spice/mca_range.spice`; the three ran again at tt.
 ### The sequencer through d_cosim (function_seq)
 
 **An adc_bridge with two thresholds gives x between them, and the sequencer's edge detector
-never counted a slow 0 -> x -> 1 edge of hit** (a scratch bench counted 0 of 3 hits). Fix: one
+never counted a slow 0 -> x -> 1 edge of hit** (a bench not kept in the project). Fix: one
 threshold at vdd/2 for every bridge into the sequencer.
 
 **"time reversal ... in Icarus Shim VPI" voided the run at 4 of the 5 count changes at tt.**
@@ -450,8 +451,8 @@ then cut that step again, leaving SPICE behind Icarus. Fix: d_cosim `delay=60n`,
 ns step cap, so an output never cuts a step; the outputs reach the analog side 60 ns after
 their clock edge, which nothing in the channel depends on.
 
-**A missing .vvp (a failed compile) hangs ngspice with no time-out** (scratch check, killed
-after 60 s). Fix: a failed compile prints "Error: ..." and leaves an empty .vvp, which Icarus
+**A missing .vvp (a failed compile) hangs ngspice with no time-out** (a check not kept in the
+project). Fix: a failed compile prints "Error: ..." and leaves an empty .vvp, which Icarus
 rejects at once, so the run is voided quickly.
 
 **The threshold's step (0.3 V to the measured value) kicks shi by more than 1 mV, so the first
