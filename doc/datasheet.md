@@ -32,8 +32,9 @@ SIGNOFF PASS.
 weak inversion only 52 to 67 % of its shot noise 2q(I_f + I_r), so the noise bench adds the rest
 for Mf and Mpz at each corner's own operating point. The figures count that noise in full and
 are 22 e- above the kit's own count at tt (218.0 against 195.8 e-, table below). The shaper's
-OTA input pairs sit in moderate inversion (gm/Id about 17 at tt), where the kit gives 0.62 of
-2qI in a single-device run, as channel-noise theory expects there. Their noise is the kit's
+OTA input pairs sit in moderate inversion (gm/Id 15 to 17), where the kit gives 0.59 to 0.70
+of 2qI for one such device at its 2 uA (design bench ota_pair_noise_tb at tt, ss_cold and
+ff_hot), as channel-noise theory expects there. Their noise is the kit's
 figure. Open items of the design outside the locked rows (the CSA's rise against the
 architecture's 80 ns budget, the high range's peaking time, the stretch) stand in
 `signoff/pending`.
@@ -588,9 +589,10 @@ CSA output falls, which makes a pole-zero doublet in the CSA's response: a compl
 near 3.0 MHz and a real pole near 1.4 MHz with the 2 pF detector at tt. A 1 fC step reaches 62 %
 of its final value in 50 ns and settles the rest with about 110 ns. Its 10-90 % rise is 246 ns
 at tt with 2 pF and 193 ns with 1 pF (design bench csa_step_tb at tt, every cell from its
-schematic, which adds Mf's drained charge back). Its effect on the channel, from a scratch run
-with Cpz's far end held by an ideal buffer: the gain is 0.6 to 0.7 % lower and the peak 7 to 13
-ns later than without the doublet at tt, ff_hot and ss_cold. Every gain and peaking figure here
+schematic, which adds Mf's drained charge back). Its effect on the channel, from the design bench
+csa_cpz_held_tb (every cell from its schematic), in which the CSA drives Cpz with its far end
+held and the shaper through an ideal buffer: with the 2 pF detector the gain is 2.7 to 3.7 %
+lower and the peak 17 to 19 ns later than without the doublet at tt, ss_cold and ff_hot. Every gain and peaking figure here
 includes it. The same zero lifts the CSA loop's phase margin above 90 degrees (the `csa_loop`
 figure). Tian's double injection at M1's gate agrees within 2.5 degrees at the five corners
 (design bench csa_tian_tb).

@@ -117,17 +117,17 @@ summing node's rising impedance, a complex zero pair near 3.0 MHz with a real po
 (2 pF detector, tt; fitted to the closed-loop transimpedance). The step reaches 62 % of its
 final value in 50 ns and settles the last 38 % with ~110 ns; 10-90 % rise 242 ns against the
 true step at tt with 2 pF (166 ns to the raw output's peak, which Mf's drain holds to 84 % of
-the step). With Cpz moved to a held node (scratch, ideal buffer) the rise at ff_hot 1 pF falls
-from 158 to 109 ns, and the shaper's gain rises 0.6-0.7 % and its peaking shortens 7-13 ns at
-tt, ff_hot and ss_cold; neither the cascodes, the sink and p-source gates, nor vgf and vref
-held by 1 uF in scratch runs moved it. Not fixed: removing it needs OTA1's crossover several
-times above the CSA's (about four times OTA1's bandwidth, more current, C1 re-centred); halving
-OTA1's Cc alone (scratch) gave 209 ns at a phase margin of 71 deg at ff_hot and the typical gain
-at 19.67 mV/fC, 0.07 above its floor. The doublet's effect is in every gain and peaking figure,
+the step). With Cpz's far end held and the shaper fed by an ideal buffer (design bench
+csa_cpz_held_tb, every cell from its schematic) the raw output's 10-90 % rise falls from 182 to
+121 ns at tt with 2 pF (110 to 71 ns at ff_hot with 1 pF), and the shaper's gain rises 2.7-3.7 %
+and its peaking shortens 17-19 ns at tt, ss_cold and ff_hot. Neither the cascodes, the sink and
+p-source gates, nor vgf and vref held by 1 uF moved it (runs not kept in the project). Not
+fixed: removing it needs OTA1's crossover several times above the CSA's (about four times
+OTA1's bandwidth, more current, C1 re-centred). Halving OTA1's Cc alone (a run not kept in the
+project) left the rise far above 80 ns and brought the typical gain down to its floor. The doublet's effect is in every gain and peaking figure,
 since all come from the whole channel. The same zero lifts the CSA loop's phase margin above 90
 deg: Tian's double injection at M1's gate agrees with the csa_loop bench within 2.5 deg at the
-five corners and 1, 2 and 5 pF (csa_tian_tb), and with Cpz's far end held the margin is 91-94
-deg.
+five corners and 1, 2 and 5 pF (csa_tian_tb).
 
 **ENC depended on the shout pin's load (noise bench, tt: 236.7 e- with a 5 pF probe, 245.9
 unloaded, 238.7 with the 1 pF pad).** Cause: OTA2's noise at the shaper output has a floor of
