@@ -136,10 +136,10 @@ agreement: layout
 	  build/agreement/tt/spec/model/tt build/agreement/ss_cold/spec/model/ss_cold build/agreement/ff_hot/spec/model/ff_hot
 	python3 tools/model_table.py agreement build/agreement/agreement_table.md doc/datasheet.md
 
-# the datasheet's picture of the drawn core (a Python with the klayout module)
+# the datasheet's picture of each drawn leaf (a Python with the klayout module)
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout-png: layout
-	$(LAYOUT_PYTHON) tools/layout_png.py
+	@set -e; for c in $(LEAVES); do $(LAYOUT_PYTHON) tools/layout_png.py build/layout/$$c.gds doc/img/$${c}_layout.png; done
 
 clean:
 	rm -rf build

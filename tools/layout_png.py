@@ -1,6 +1,7 @@
-"""layout_png: the datasheet's picture of the drawn CSA core, from the GDS that make layout builds.
+"""layout_png: the datasheet's picture of a drawn leaf, from the GDS that make layout builds.
 
-Usage: python3 tools/layout_png.py [GDS] [PNG]   ($PYTHON_EXE, which has the klayout module)
+Usage: python3 tools/layout_png.py [GDS] [PNG]   ($PYTHON_EXE, which has the klayout module;
+the CSA core's by default)
 """
 import os
 import sys
