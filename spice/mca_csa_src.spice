@@ -8,6 +8,8 @@
 * its own). Ninety fingers keep V_DSAT near 70-80 mV (fifteen gave ~140 mV and left the
 * sink under 20 mV of headroom at the fold). With gm R ~2.2 the sink's noise and any noise
 * on its gate reach the fold node weaker than M1's, and the wide gate has little flicker.
+* Drawn in three rows of 14 and 16 fingers with MSD's two fingers between them; each
+* segment ends in a dummy finger shorted to its outer strip (dropped by LVS).
 XMSINK fold vsnf ns vss sky130_fd_pr__nfet_01v8 w=360 l=2 nf=90 ad=52.2 as=53.36 pd=386.1 ps=394.7 nrd=0.0008 nrs=0.0008
 XRSS1  ns vss vss sky130_fd_pr__res_high_po_0p35 l=25
 XRSS2  ns vss vss sky130_fd_pr__res_high_po_0p35 l=25
@@ -45,16 +47,64 @@ XMPL pld vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=15 ad=3.71 as=3.25 pd=
 * off by more than 5 % for 20-28 us (startup bench, 1 us ramp, ss_cold and x_ff_highrc_cold).
 * CFN stops at twice its former size: three times took the channel's start-up to 309 us at
 * x_ff_highrc_cold.
-XRFN vsn vsnf vss sky130_fd_pr__res_high_po_0p35 l=1000
+* RFN, 1000 um, in ten 100 um segments: the drawn array of 100 um strips joined in series
+* holds RFN and RFP side by side.
+XRFN1 vsn rfn1 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFN2 rfn1 rfn2 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFN3 rfn2 rfn3 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFN4 rfn3 rfn4 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFN5 rfn4 rfn5 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFN6 rfn5 rfn6 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFN7 rfn6 rfn7 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFN8 rfn7 rfn8 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFN9 rfn8 rfn9 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFN10 rfn9 vsnf vss sky130_fd_pr__res_high_po_0p35 l=100
 XCFN1 vss vsnf vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=15 nf=4 ad=11.6 as=17.4 pd=82 ps=123 nrd=0.004 nrs=0.004
 XCFN2 vss vsnf vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=15 nf=4 ad=11.6 as=17.4 pd=82 ps=123 nrd=0.004 nrs=0.004
 XCFN3 vss vsnf vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=15 nf=4 ad=11.6 as=17.4 pd=82 ps=123 nrd=0.004 nrs=0.004
 XCFN4 vss vsnf vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=15 nf=4 ad=11.6 as=17.4 pd=82 ps=123 nrd=0.004 nrs=0.004
-XRFP vbp vbpf vss sky130_fd_pr__res_high_po_0p35 l=4000
-XCFP vdd vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
+* RFP, 4000 um: forty 100 um segments
+XRFP1 vbp rfp1 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP2 rfp1 rfp2 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP3 rfp2 rfp3 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP4 rfp3 rfp4 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP5 rfp4 rfp5 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP6 rfp5 rfp6 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP7 rfp6 rfp7 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP8 rfp7 rfp8 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP9 rfp8 rfp9 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP10 rfp9 rfp10 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP11 rfp10 rfp11 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP12 rfp11 rfp12 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP13 rfp12 rfp13 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP14 rfp13 rfp14 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP15 rfp14 rfp15 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP16 rfp15 rfp16 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP17 rfp16 rfp17 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP18 rfp17 rfp18 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP19 rfp18 rfp19 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP20 rfp19 rfp20 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP21 rfp20 rfp21 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP22 rfp21 rfp22 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP23 rfp22 rfp23 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP24 rfp23 rfp24 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP25 rfp24 rfp25 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP26 rfp25 rfp26 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP27 rfp26 rfp27 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP28 rfp27 rfp28 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP29 rfp28 rfp29 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP30 rfp29 rfp30 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP31 rfp30 rfp31 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP32 rfp31 rfp32 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP33 rfp32 rfp33 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP34 rfp33 rfp34 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP35 rfp34 rfp35 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP36 rfp35 rfp36 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP37 rfp36 rfp37 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP38 rfp37 rfp38 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP39 rfp38 rfp39 vss sky130_fd_pr__res_high_po_0p35 l=100
+XRFP40 rfp39 vbpf vss sky130_fd_pr__res_high_po_0p35 l=100
+* CFP in four 15 um fingers, the width of CFN's column
+XCFP vdd vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74 nrd=0.005 nrs=0.005
 
-* estimated wire loads
-CWFN vsnf vss 2f
-CWSN vsn vss 2f
-CWFP vbpf vss 2f
 .ends mca_csa_src
