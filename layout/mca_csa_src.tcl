@@ -1,8 +1,6 @@
 # mca_csa_src: the CSA's fold sink, p source and bias filters (Magic, batch)
 # Writes mca_csa_src.gds into the working folder; `make layout` runs it in build/layout.
-# Places are in um. Left column from the bottom: MPL and MSR, CFP (one n-well on vdd), then
-# CFN1-4. Right column: RFN and RFP as one array of fifty 100 um segments. Top band: MSINK in
-# three rows with MSD inside each, and the RSS array with RSR.
+# Places are in um.
 
 if {[catch {
 
