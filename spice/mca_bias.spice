@@ -31,9 +31,13 @@ XRFVP pbi vbp vss sky130_fd_pr__res_high_po_0p35 l=1000
 XCFVP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
 
 * ---- start-up -------------------------------------------------------------------------
-* MSP: weak always-on pull-up (W/L = 0.42/20, ~0.1 uA) of node st; MSD pulls st low once
-* vbn has risen (the loop conducts), which turns MST off and lets the loop go.
-XMSP st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* MSP: weak always-on pull-up of node st, two 0.42/10 pfets in series (~0.55 uA at tt, as one
+* 0.42/20 carried); MSD pulls st low once vbn has risen (the loop conducts), which turns MST off
+* and lets the loop go. Keep 0.42 um pfets at 10 um or shorter: the kit's bin above 8 um has a
+* Pclm that falls with length and turns negative near 19 um at ss, where ngspice stops on its
+* model check.
+XMSP1 sp1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMSP2 st vss sp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMSD st nbi vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 * MST: pulls the pfet diode's gate down while st is high, so the pfets conduct and vbn rises.
 XMST pbi st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
@@ -68,20 +72,22 @@ XCFCP vdd vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 
 * and not in, about 1.6 mV rms of vref - in at tt.
 * MR1: four of M1's thirty 13.33 um fingers (M1 60 uA -> 8 uA), gate on vref.
 XMR1 xr vref vdd vdd sky130_fd_pr__pfet_01v8 w=53.333 l=0.5 nf=4 ad=7.73 as=11.6 pd=55.7 ps=83.5 nrd=0.0054 nrs=0.0054
-* local reference of the sink, as the CSA's is made: five 1.6/2 pfet units from vbp (5 uA)
-* into one 4/2 nfet diode on 15 x 2 kOhm. The CSA's own runs its 4/2 fingers at 0.83 uA (six
-* fingers, ninety in the sink); at 5 uA a finger here, vref sits 0.9-1.9 mV above in over
-* the corners (pulse bench), which the vgf sink's length already takes in.
+* local reference of the sink, exactly the CSA's: five 1.6/2 pfet units from vbp (5 uA) into six
+* 4/2 nfet fingers on one 25 um unit, the same density and drop as its MSD.
 XMRSR rsd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=5 ad=1.39 as=1.86 pd=10.1 ps=13.4 nrd=0.036 nrs=0.036
-XMRSD rsd rsd rsr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XRRSR rsr vss vss sky130_fd_pr__res_high_po_0p35 l=28.4
+XMRSD rsd rsd rsr vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.012 nrs=0.012
+XRRSR rsr vss vss sky130_fd_pr__res_high_po_0p35 l=25
 * its filter: 1 MOhm into ~7 pF of lvt gate, so the diode's noise does not reach vref
 * (bypassed while por is high, below)
 XRRF rsd rsf vss sky130_fd_pr__res_high_po_0p35 l=1000
 XCRF vss rsf vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
-* MRS: two nfet units 4/2 at 5 uA on 7.5 x 2 kOhm, 10 uA
-XMRS xr rsf rsn vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036
-XRRS rsn vss vss sky130_fd_pr__res_high_po_0p35 l=13.72
+* MRS: 2/15 of the CSA's sink (twelve of its ninety 4/2 fingers over two of its fifteen 25 um
+* units, 10 uA), so it copies MRSD 2:1 at the sink's own V_DSAT and degeneration. Two 4/2
+* fingers on 7.5 x 2 kOhm sat at triode's edge at ss_cold (1 mV of V_DS - V_DSAT) and carried
+* 7.9 uA against 8.2 uA.
+XMRS xr rsf rsn vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.006 nrs=0.006
+XRRS1 rsn vss vss sky130_fd_pr__res_high_po_0p35 l=25
+XRRS2 rsn vss vss sky130_fd_pr__res_high_po_0p35 l=25
 * MRC: n-cascode copy at 2 uA (8/0.5 at 15 uA -> 1.07/0.5): holds xr at the fold's level,
 * so MR1 sees M1's V_SD.
 XMRC vref vcn xr vss sky130_fd_pr__nfet_01v8 w=1.07 l=0.5 ad=0.31 as=0.31 pd=2.72 ps=2.72 nrd=0.27 nrs=0.27
@@ -96,7 +102,8 @@ XCREF vdd vref sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
 
 * ---- vgf: weak-inversion replica of Mf ----------------------------------------------
 * Ten units of Mf (pfet_01v8_lvt 1/8), sources and wells on vref, gates and drains on
-* vgf, carrying ten times Mf's saturation current (about 2.1 nA at tt, 1.87 nA at ss_cold).
+* vgf, carrying ten times Mf's saturation current (pulse bench: 2.12 nA at tt, 1.87 nA at
+* ss_cold and 1.78 nA at x_ff_highrc_cold, the lowest nominal).
 XMG1  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMG2  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMG3  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
@@ -114,7 +121,7 @@ XMG10 vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2
 * Length set by that floor: over 30 seeds at ss_cold ln(I_sat) spreads ~10 % rms (mostly
 * Mf's own lvt mismatch and the CSA's sink reference), and the lowest seed fell between
 * 0.71 and 0.80 x nominal as unrelated netlist changes reordered the draws; 1.87 nA
-* nominal keeps 0.71 x above 1.3 nA (pulse bench, ss_cold).
+* nominal at ss_cold keeps 0.71 x above 1.3 nA.
 * No single device this long: a 0.42/20 nfet has no operating point at ss, 0 C in the
 * kit's model.
 XMGS1 vgf vbn gs1 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
@@ -137,17 +144,23 @@ XMGS16 gs15 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.
 XCGF vref vgf sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ---- power-on pulse: vgf low for about 0.1 ms ----------------------------------------
-* CPON (~7 pF of lvt nfet gate) charges from MPON (0.42/20 on pbi, ~50 nA once the
-* reference runs); while it is below the inverter's threshold, por is high and MPD pulls
-* vgf to vss (Mf fully on). The pulse outlasts the CSA's own bias filters (1 MOhm into
-* 20 pF at the sink's gate), so in and out follow them through Mf; released earlier, in
-* was left tens of mV off and crept back at (I_sat - I_leak)/C_in, ~0.3 mV/us, for up to
-* 290 us. MPON is one device: a series stack of them floats at DC and made the operating
-* point need true gmin stepping. Its gate is on pbi, not on the filtered vbp: vbp's bypass
-* switch is closed by por itself, and with MPON on vbp the operating point failed at
-* ss_hot and fell back to a transient one with por still high (vgf 0.015 V).
-XMPON pon pbi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XCPON vss pon vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
+* CPON (~14 pF of lvt nfet gate, two units) charges from MPON (0.42/10 on pbi, ~0.1 uA once
+* the reference runs); while it is below the inverter's threshold, por is high and MPD pulls
+* vgf to vss (Mf fully on). The pulse outlasts the CSA's own bias filters (1 MOhm into 20 pF
+* at the sink's gate), so in and out follow them through Mf; released earlier, in was left
+* tens of mV off and crept back at (I_sat - I_leak)/C_in, ~0.3 mV/us, for up to 290 us.
+* MPON is one device. A 0.42/20 (~50 nA into one CPON unit) sits where the kit's Pclm turns
+* negative at ss, and a series stack of shorter ones leaves its middle node defined only by
+* subthreshold leakage while pbi is high: two 0.42/10 in series made the channel's operating
+* point fail gmin stepping at ff_cold and x_ff_highrc_cold (source stepping found it), and
+* four 0.42/5 failed at tt and left por high (vgf 0.011 V, pulse bench). So the device is
+* half as long and CPON twice as large, for the same pulse.
+* Its gate is on pbi, not on the filtered vbp: vbp's bypass switch is closed by por itself,
+* and with MPON on vbp the operating point failed at ss_hot and fell back to a transient one
+* with por still high (vgf 0.015 V).
+XMPON pon pbi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCPON1 vss pon vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
+XCPON2 vss pon vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
 XMPI1 por pon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMNI1 por pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMPD vgf por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
