@@ -164,6 +164,25 @@ loop_deck "$work/loop_noout.spice" 40meg "$work/loop_noout.sp"
 deck loop_noout "$root" "$work/loop_noout.sp"; rc=$?
 check csa_loop_refuses_missing_output '[ $rc -ne 0 ] || [ -z "$(figure loop_noout pm_deg)" ]'
 
+echo "== model bins: the channel's operating point with the kit's parameter checks on (tests/cases/modcheck_tb.sp)"
+# the deck at a corner against a project tree, without ng_nomodcheck; prints vgf_v unless ngspice stopped
+modcheck() { local d=$work/$1 tree=$2 corner=$3
+  mkdir -p "$d"; tools/kit_header.sh "$corner" > "$d/kit.spice" || return 1
+  printf 'set num_threads=1\nset ngbehavior=hsa\n' > "$d/.spiceinit"
+  { head -n 1 tests/cases/modcheck_tb.sp; echo ".include kit.spice"
+    tail -n +2 tests/cases/modcheck_tb.sp | sed "s|^\.include spice/|.include $tree/spice/|"; } > "$d/run.sp"
+  (cd "$d" && ngspice -b run.sp > run.log 2>&1)
+  ! grep -qiE 'fatal|^error' "$d/run.log" && [ -n "$(figure "$1" vgf_v)" ]; }
+for c in tt ss_cold ss_hot ff_cold ff_hot; do
+  modcheck bins_$c "$root" $c; rc=$?
+  echo "$c: $(grep -ciE 'fatal' "$work/bins_$c/run.log") fatal lines, vgf_v $(figure bins_$c vgf_v)"
+  check model_bins_physical_$c '[ $rc -eq 0 ]'
+done
+mkdir -p "$work/bad_bin" && cp -r spice "$work/bad_bin/"
+sed -i 's/^XMPON pon pbi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=[0-9.]*/XMPON pon pbi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20/' "$work/bad_bin/spice/mca_bias.spice"
+modcheck bad_bin_ss "$work/bad_bin" ss_cold; rc=$?
+check model_bins_catch_negative_pclm '[ $rc -ne 0 ] && grep -q "Pclm" "$work/bad_bin_ss/run.log"'
+
 echo "== the model bench's measurements (tests/model_test.py, Icarus)"
 python3 tests/model_test.py "$work/model"; rc=$?
 check model_measurements '[ $rc -eq 0 ]'
