@@ -203,7 +203,7 @@ These targets run outside CI:
 
 | target | what it does |
 |---|---|
-| `make layout` | builds the core's GDS and its extraction |
+| `make layout` | builds every drawn leaf's GDS, and the extraction of the core and the bias |
 | `make blocks` | runs the block design benches (`benches/blocks/`) at the five corners through `tools/run_block.sh` |
 | `make crossings` | runs every bench once at each crossing of the specification's ranges and writes the datasheet's table of them (`tools/crossings_table.py`) |
 | `make results` | rewrites the table above and the datasheet's table by corner from the last `make signoff` run (`tools/results_table.py`) |
@@ -214,19 +214,20 @@ These targets run outside CI:
 | `make agreement` | runs the model against the transistor channel's peaks and peaking times away from the judged point (tt, ss_cold, ff_hot) and puts the table in the datasheet |
 | `make seq` | runs the sequencer's bench and flow alone |
 | `make function-seq-ss-cold` | runs the d_cosim bench at ss_cold, the sequencer's wait against the slowest start-up |
-| `make layout-png` | redraws the core's picture (a Python with the klayout module, `$PYTHON_EXE` here) |
+| `make layout-png` | redraws each drawn leaf's picture (a Python with the klayout module, `$PYTHON_EXE` here) |
+| `make noise-rank` | runs the noise bench at tt on every leaf's schematic, so that the ranking names each device (the sign-off run ranks a drawn leaf's unnamed devices together) |
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
-| `spice/` | the blocks: `mca_bias`, `mca_csa_core`, `mca_shaper`, `mca_disc`, `mca_injector`, `mca_range` (leaf cells) and the parents `mca_csa`, `mca_channel` |
-| `layout/` | `mca_csa_core.tcl`, the drawn core: one Magic script from the kit's generators |
+| `spice/` | the blocks: `mca_bias`, `mca_csa_core`, `mca_csa_src`, `mca_shaper`, `mca_disc`, `mca_injector`, `mca_range` (leaf cells) and the parents `mca_csa`, `mca_channel` |
+| `layout/` | one Magic script a drawn leaf from the kit's generators (`mca_csa_core.tcl`, `mca_csa_src.tcl`, `mca_bias.tcl`, `mca_injector.tcl`, `mca_disc.tcl`, `mca_range.tcl`) and the painting helpers they share (`paint.tcl`) |
 | `rtl/` | `mca_model.sv` (the channel's real-number model) and `mca_seq.sv` (the test-mode sequencer) |
 | `flow/` | `mca_seq/`: the sequencer's configuration, constraints and the report script (`report.tcl`) for the stock OpenROAD flow |
 | `benches/` | the sign-off benches, one plain ngspice deck each (`pulse`, `noise`, `linearity`, `injector`, `csa_loop`, `shaper_loop`, `startup`, `power`, `function`, `recovery`, `function_seq` with its Icarus wrapper, the range's `range_gain`, `rate`, `range_settle` and `range_function`, and the core's `core_ratio`), their post steps, the noise bench's shot-noise scripts (`channel_shot`, `wi_shot`, `noise_gen`), the command benches `model` (`model.py` with its block decks `model_csa`, `model_shaper`, `model_disc`, the channel deck and the Icarus bench), `seq_bench` and `seq_flow`, and `crossings.toml` |
-| `benches/blocks/` | block design benches: discriminator, injector, the CSA's step and its loop by Tian's method, the baseline's terms |
-| `signoff/` | the two configurations, the locked limits, the core's own limits and `pending` |
-| `tools/` | the capacitor helper `capcalc.tcl`, the kit header and block-bench runner, the core's extraction, the generators of the results tables, the crossings table, the scan table, the plots, the S-curve plot and the layout picture, the tabulators of seed runs |
-| `tests/` | the capacitor helper's test, the tools' test, the benches' own measurements (`bench_test.sh`: full shot noise, the noise ranking, the cascode replicas, Cinj as drawn, the CSA loop's phase margin, the model's measurements) with their cases (`tests/cases/`), planted faults (`tests/faults/`) |
+| `benches/blocks/` | block design benches: discriminator, injector, the CSA's step, its loop by Tian's method and its step with Cpz's load held, the baseline's terms, one OTA input device's noise |
+| `signoff/` | the channel's configuration on the locked limits, each drawn leaf's own configuration with its limits, and `pending` |
+| `tools/` | the capacitor helper `capcalc.tcl`, the kit header and block-bench runner, the extraction of leaves with a MIM, the generators of the results tables, the crossings table, the scan table, the plots, the S-curve plot and the layout picture, the tabulators of seed runs |
+| `tests/` | the capacitor helper's test, the tools' test, the benches' own measurements (`bench_test.sh`: full shot noise, the noise ranking with a drawn leaf, the cascode replicas, Cinj as drawn, the CSA loop's phase margin, the model bins' parameter checks, the model's measurements) with their cases (`tests/cases/`), planted faults (`tests/faults/`) |
 | `doc/` | `datasheet.md`, `design-notes.md` (each design failure, cause and fix), `design_review.rst` (the one review table: each case, its severity, its fix and the run that covers it), `img/` |
