@@ -18,8 +18,6 @@ XMNB y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 * break-before-make dead time; y's fall ("break") stays fast through the nfets
 XMPA m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 nf=1
 XMPB y b m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 nf=1
-* estimated wire load on the internal series node (estimate until drawn)
-CWm m vss 1f
 .ends mca_injector_nor2
 
 .subckt mca_injector strobe vlo vhi inj vdd vss
@@ -49,16 +47,6 @@ XMPH vhi en_hi_b inj vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 * switches' charge injection alike so the glitches at both edges are alike)
 XMNL vlo en_lo inj vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 nf=1
 XMPL vlo en_lo_b inj vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 nf=1
-* estimated wire loads to vss (estimates until the block is drawn)
-* In layout, shield the rail-to-rail nets (strobe sb s phi_hi phi_lo en_hi en_hi_b en_lo
-* en_lo_b) from the CSA input.
-CWsb sb vss 2f
-CWs s vss 2f
-CWph phi_hi vss 2f
-CWpl phi_lo vss 2f
-CWhb en_hi_b vss 2f
-CWh en_hi vss 2f
-CWlb en_lo_b vss 2f
-CWl en_lo vss 2f
-CWinj inj vss 3f
+* The channel macro must shield the rail-to-rail nets (strobe sb s phi_hi phi_lo en_hi en_hi_b
+* en_lo en_lo_b) from the CSA input.
 .ends mca_injector
