@@ -19,9 +19,4 @@ XMGN vgfx rngp vgf vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd
 * vgfx to vdd (normal range): turns the three extra Mf units off. A pfet passes vdd; long
 * and plain Vt for the same reason, since in the high range it sits off between vdd and vgf.
 XMGP vgfx rngp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-
-* estimated wire loads until the block is drawn
-CWRP rngp vss 2f
-CWRN rngn vss 2f
-CWGX vgfx vss 2f
 .ends mca_range
