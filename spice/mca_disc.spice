@@ -23,9 +23,11 @@ XMT7 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 * (pfet_01v8's ~1.0 V does not); WL = 56 um2 each -> 10.9 mV*um / sqrt(56) = 1.46 mV per
 * device, 2.1 mV for the pair, the largest share of the offset; W/L = 28.6 for gm/I ~16 at tt
 * (gm sets H for a given I_h, the speed, and divides the loads' mismatch); WL kept so the
-* input capacitance stays near 90 fF; two fingers halve the drain junction on a and b
-XM1 a inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.4 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 nf=2
-XM2 b inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.4 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 nf=2
+* input capacitance stays near 90 fF. Four fingers of 10 a side, drawn as two halves of two
+* fingers in A B B A between dummies (common centroid); each half shares its drain strip, so
+* a and b carry the junction of two 10 um strips
+XM1 a inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.4 ad=5.8 as=11.6 pd=41.16 ps=82.32 nrd=0.00725 nrs=0.00725 nf=4
+XM2 b inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.4 ad=5.8 as=11.6 pd=41.16 ps=82.32 nrd=0.00725 nrs=0.00725 nf=4
 * load unit W/L = 1.5/3: W/L as the former 1.1/2 so V_GS (~0.67 V at tt) leaves the pair its
 * V_SD at cm 0.30 V, ss_hot; 4.5 um2 -> 1.8 mV sigma V_T a unit; larger units load a and b
 * (W=2 L=4: delay 160 ns at ss_hot)
@@ -73,15 +75,5 @@ XM10 o2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 * minimum L for speed; W 1 / 2 (p twice n for mobility): sub-ns edges into 20 fF, light load on o2
 XMN hit o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 nf=1
 XMP hit o2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 nf=1
-
-* --- estimated wire loads (until drawn) ------------------------------------------------------
-CWPB pb vss 2f   $ estimate: bias wire to fourteen pfet gates
-CWT tail vss 3f  $ estimate: tail node between the two 40 um input devices
-CWA a vss 3f     $ estimate: load node a, six gates, four drains and a switch
-CWB b vss 3f     $ estimate: load node b, the same
-CWH h vss 1f     $ estimate: the I_h stack to the two switches
-CWP2 p2 vss 1f   $ estimate: pfet mirror gate wire
-CWO2 o2 vss 1f   $ estimate: second-stage output to the inverter and switch MSA
-CWH2 hit vss 2f  $ estimate: output wire inside the block, and switch MSB's gate
 
 .ends mca_disc
