@@ -23,12 +23,13 @@ set PU 3.43        ;# pfet 4/2 pitch, abutted
 set PC 4.52        ;# input-pair pitch, abutted
 set PL 4.43        ;# load pitch, abutted
 
-# tracks of each gap (m3), and the column (m4) of every net that spans gaps
+# tracks of each gap (m3), and the column (m4) of every net that spans gaps. a and b are
+# kept a track apart everywhere: side by side they took 8.5 fF from each other.
 set trackY [dict create \
     AB {pb 26.4 tail 27.2 p2 28.0 h1 28.8 h2 28.8 hit 28.8 h3 29.6 o2 29.6 h4 30.4 h 30.4} \
-    CD {b 4.4 a 5.2 hit 6.0 tail 6.8 inn 7.6 o2 7.6 inp 8.4 h 8.4} \
-    EF {a -1.7 pb -1.7 b -2.5 o2 -3.3 p2 -4.1 hit -4.9 vbn -4.9}]
-set colX [dict create tail 27.8 a 28.6 b 29.4 h 30.2 o2 31.0 hit 31.8 p2 32.6 pb 33.4]
+    CD {b 4.4 hit 5.2 a 6.0 tail 6.8 inn 7.6 o2 7.6 inp 8.4 h 8.4} \
+    EF {a -1.7 pb -1.7 p2 -2.5 b -3.3 o2 -4.1 hit -4.9 vbn -4.9}]
+set colX [dict create tail 27.8 a 28.6 o2 29.4 b 30.2 h 31.0 hit 31.8 p2 32.6 pb 33.4]
 
 # a pin: via1 at (x, y), m2 to its net's track in the gap, via2 there
 proc pin {gap net x y} {
