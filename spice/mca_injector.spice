@@ -2,7 +2,7 @@
 
 * Static CMOS inverter, plain Vt: logic only, no accuracy role.
 .subckt mca_injector_inv a y vdd vss wn=0.42 wp=0.84
-* minimum nfet; speed is not critical (gate delays of ~0.1 ns against a 100 ns budget)
+* minimum nfet; speed is not critical (gate delays of ~0.1 ns against a 50 ns budget)
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn} nf=1
 * pfet twice the nfet width for rise ~ fall; L=0.25, not 0.15: an off pfet_01v8 0.84/0.15 leaks
 * 18 nA at ff 1.9 V 70 C (54 nA for the cell), at L=0.25 about 1 pA; the rise is slower, harmless
@@ -38,7 +38,7 @@ XIL2 en_lo_b en_lo vdd vss mca_injector_inv wn=0.42 wp=0.84
 * a dead band near 0.9-1.05 V at ss 1.7 V 0 C (DR10); the lvt pair conducts over the whole
 * window at ss_cold (block bench mca_injector_tb).
 * TG_hi: vhi -> inj. W=1: peak Ron 16 kOhm (at 0.95 V, ss 1.7 V 0 C), tau ~0.6 ns on ~37 fF,
-* far inside the 100 ns settling budget, while keeping the gate-to-inj overlap near 0.3 fF.
+* far inside the 50 ns settling budget, while keeping the gate-to-inj overlap near 0.3 fF.
 * nfet lvt at minimum L (0.15) for the most conductance per gate area.
 XMNH vhi en_hi inj vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 nf=1
 * pfet lvt at its minimum L (0.35, the model's smallest bin); W=1 carries the upper window (>0.9 V)
