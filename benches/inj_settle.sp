@@ -46,7 +46,6 @@ xdut strobe vlo vhi inj vdd 0 mca_injector
 save v(inj) v(strobe) i(vhold)
 let half = vddc/2
 let worst = 0
-set cases = ( 0:0.15 0:0.95 0:1.1 0.1:0.15 0.1:0.95 0.1:1.1 )
 
 * settling at each end of the window, both edges
 foreach case 0 1 2 3 4 5
