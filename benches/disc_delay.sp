@@ -3,7 +3,8 @@ modchargeamp disc_delay bench: the discriminator's delay for a 10 mV overdrive, 
 * inp moves, each through the shaper's 10 kOhm output filter, and hit drives 20 fF. At each
 * common mode (vdd - 0.9 V and vdd - 1.4 V, the threshold's span below the idle baseline) a
 * slow triangle finds both trip points, then inp steps from 20 mV short of each trip point
-* to 10 mV beyond it. delay_ns is the worse time from the step to hit crossing vdd/2.
+* to 10 mV beyond it. delay_ns is the worse time from the step to hit crossing vdd/2;
+* delay_2mv_ns is the same for 2 mV beyond it, printed for the datasheet.
 .csparam vddc={vdd}
 
 vdd vdd 0 {vdd}
@@ -23,6 +24,7 @@ chit hit 0 20f
 save v(inp) v(hit)
 let half = vddc/2
 let worst = 0
+let worst2 = 0
 foreach k 0 1
   if $k = 0
     let cm = vddc - 0.9
@@ -50,28 +52,43 @@ foreach k 0 1
   echo "trip_dn_mv_$k = $&trip_dn"
   echo "hyst_mv_$k = $&hyst"
 
-  * steps to 10 mV beyond each trip point
-  let s0 = vup - 0.020
-  let s1 = vup + 0.010
-  let s2 = vdn + 0.020
-  let s3 = vdn - 0.010
-  alter @vinp[pwl] = [ 0 $&s0 1u $&s0 1.001u $&s1 3u $&s1 3.001u $&s2 4u $&s2 4.001u $&s3 6u $&s3 ]
-  tran 0.1n 6u 0 0.5n
-  let dup = 1
-  let ddn = 1
-  meas tran dup trig at=1.0005u targ v(hit) val=$&half rise=1
-  meas tran ddn trig at=4.0005u targ v(hit) val=$&half fall=1
-  let delay_up = dup*1e9
-  let delay_dn = ddn*1e9
-  echo "delay_up_ns_$k = $&delay_up"
-  echo "delay_dn_ns_$k = $&delay_dn"
-  if delay_up > worst
-    let worst = delay_up
-  end
-  if delay_dn > worst
-    let worst = delay_dn
+  * steps to 10 mV, then 2 mV, beyond each trip point (the trip points carried as variables,
+  * since each tran makes a new plot)
+  set vupv = "$&vup"
+  set vdnv = "$&vdn"
+  foreach od 10 2
+    let s0 = $vupv - 0.020
+    let s1 = $vupv + $od*1e-3
+    let s2 = $vdnv + 0.020
+    let s3 = $vdnv - $od*1e-3
+    alter @vinp[pwl] = [ 0 $&s0 1u $&s0 1.001u $&s1 3u $&s1 3.001u $&s2 4u $&s2 4.001u $&s3 6u $&s3 ]
+    tran 0.1n 6u 0 0.5n
+    let dup = 1
+    let ddn = 1
+    meas tran dup trig at=1.0005u targ v(hit) val=$&half rise=1
+    meas tran ddn trig at=4.0005u targ v(hit) val=$&half fall=1
+    let delay_up = dup*1e9
+    let delay_dn = ddn*1e9
+    echo "delay_up_ns_{$od}mv_$k = $&delay_up"
+    echo "delay_dn_ns_{$od}mv_$k = $&delay_dn"
+    if $od = 10
+      if delay_up > worst
+        let worst = delay_up
+      end
+      if delay_dn > worst
+        let worst = delay_dn
+      end
+    else
+      if delay_up > worst2
+        let worst2 = delay_up
+      end
+      if delay_dn > worst2
+        let worst2 = delay_dn
+      end
+    end
   end
 end
 echo "delay_ns = $&worst"
+echo "delay_2mv_ns = $&worst2"
 .endc
 .end
