@@ -10,10 +10,12 @@
 * MN1: the nfet diode of the reference (W/L = 4/2), whose gate voltage vbn carries out
 * (filtered below): long for mirror accuracy and output resistance.
 XMN1 nbi nbi vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-* MN2: 4 x MN1 (K = 4) with Rs in its source; K = 4 gives (1 - 1/sqrt(K))^2 = 1/4.
-XMN2 pbi nbi ns vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018 nrs=0.018
-* Rs: res_high_po 0.35 um, sets I_ref = 5 uA at tt.
-XRS ns vss vss sky130_fd_pr__res_high_po_0p35 l=14
+* MN2: 4 x MN1 (K = 4) with Rs in its source; K = 4 gives (1 - 1/sqrt(K))^2 = 1/4. Four
+* fingers of MN1's 4 um, two on either side of it, for a common centroid.
+XMN2 pbi nbi ns vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=4.64 pd=17.16 ps=34.32 nrd=0.018 nrs=0.018
+* Rs: res_high_po 0.35 um, sets I_ref = 5 uA at tt (12.9 um since MN2 is drawn in MN1's
+* 4 um fingers: the 14 um it had with 8 um fingers then gave 4.47 uA).
+XRS ns vss vss sky130_fd_pr__res_high_po_0p35 l=12.9
 * pfet mirror: MP2 is the pfet diode behind vbp (W/L = 8/2 as five 1.6 um fingers, the pfet unit of
 * 1 uA that the CSA's p source and the vref replica are counted in); MP1 copies it into MN1.
 XMP1 nbi pbi vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=5 ad=1.39 as=1.86 pd=10.1 ps=13.4 nrd=0.036 nrs=0.036
@@ -24,11 +26,13 @@ XMP2 pbi pbi vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=5 ad=1.39 as=1.86 pd=10.
 * in the CSA): vbn and vbp leave through 1 MOhm (res_high_po 0.35 um) into ~7 pF of lvt
 * MOS gate capacitance (inverted at these levels; eight times the MIM's density), a
 * corner near 20 kHz, below the shaper's band. The beta multiplier's own loop and its
-* start-up detector use the unfiltered nodes nbi and pbi.
+* start-up detector use the unfiltered nodes nbi and pbi. Every such capacitor is two
+* 28/16.07 fingers: with wider fingers the middle of the diffusion lies 15 um or more from
+* the tap ring, which the latch-up rule forbids.
 XRFVN nbi vbn vss sky130_fd_pr__res_high_po_0p35 l=1000
-XCFVN vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
+XCFVN vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=56 l=16.07 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16 nrd=0.005 nrs=0.005
 XRFVP pbi vbp vss sky130_fd_pr__res_high_po_0p35 l=1000
-XCFVP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
+XCFVP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=16.07 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16 nrd=0.005 nrs=0.005
 
 * ---- start-up -------------------------------------------------------------------------
 * MSP: weak always-on pull-up of node st, two 0.42/10 pfets in series (~0.55 uA at tt, as one
@@ -60,9 +64,9 @@ XMVCPS vcpd vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 * cascode gate filters: 1 MOhm into ~7 pF of lvt MOS gate (the diodes' noise on a
 * cascode gate reaches the fold node: ~65 e- each unfiltered)
 XRFCN vcnd vcn vss sky130_fd_pr__res_high_po_0p35 l=1000
-XCFCN vss vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
+XCFCN vss vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=56 l=16.07 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16 nrd=0.005 nrs=0.005
 XRFCP vcpd vcp vss sky130_fd_pr__res_high_po_0p35 l=1000
-XCFCP vdd vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
+XCFCP vdd vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=16.07 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16 nrd=0.005 nrs=0.005
 
 * ---- vref: the CSA input branch at 2/15 of its currents, closed on itself -------------
 * M1's and the output branch's devices are the CSA's own at 2/15, counted in the same units
@@ -80,7 +84,7 @@ XRRSR rsr vss vss sky130_fd_pr__res_high_po_0p35 l=25
 * its filter: 1 MOhm into ~7 pF of lvt gate, so the diode's noise does not reach vref
 * (bypassed while por is high, below)
 XRRF rsd rsf vss sky130_fd_pr__res_high_po_0p35 l=1000
-XCRF vss rsf vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
+XCRF vss rsf vss vss sky130_fd_pr__nfet_01v8_lvt w=56 l=16.07 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16 nrd=0.005 nrs=0.005
 * MRS: 2/15 of the CSA's sink (twelve of its ninety 4/2 fingers over two of its fifteen 25 um
 * units, 10 uA), so it copies MRSD 2:1 at the sink's own V_DSAT and degeneration. Two 4/2
 * fingers on 7.5 x 2 kOhm sat at triode's edge at ss_cold (1 mV of V_DS - V_DSAT) and carried
@@ -159,8 +163,8 @@ XCGF vref vgf sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * and with MPON on vbp the operating point failed at ss_hot and fell back to a transient one
 * with por still high (vgf 0.015 V).
 XMPON pon pbi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XCPON1 vss pon vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
-XCPON2 vss pon vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=15 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2 nrd=0.005 nrs=0.005
+XCPON1 vss pon vss vss sky130_fd_pr__nfet_01v8_lvt w=56 l=16.07 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16 nrd=0.005 nrs=0.005
+XCPON2 vss pon vss vss sky130_fd_pr__nfet_01v8_lvt w=56 l=16.07 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16 nrd=0.005 nrs=0.005
 XMPI1 por pon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMNI1 por pon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMPD vgf por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
@@ -175,18 +179,4 @@ XMBCN vcnd por vcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 XMBCP vcpd por vcp vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMBRS rsd por rsf vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 
-* estimated wire loads on the bias nets
-CWBN vbn vss 5f
-CWBP vbp vss 5f
-CWCN vcn vss 5f
-CWCP vcp vss 5f
-CWGF vgf vss 5f
-CWRF vref vss 5f
-CWST st vss 1f
-CWNS ns vss 1f
-CWNBI nbi vss 2f
-CWPBI pbi vss 2f
-CWXR xr vss 3f
-CWRSD rsd vss 1f
-CWRSF rsf vss 2f
 .ends mca_bias
