@@ -347,6 +347,28 @@ um), against 2,599 um2 for the 5 x 5 core and the plan's estimate of about 3,400
 array alone grows by two columns and two rows of 7.26 x 6.6 um pitch, and the gates, the
 second in trunk and out's trunk add a column at the right.
 
+## Layout (the other leaves)
+
+**mca_csa_src, LVS: MSR's drains off vsn.** The m4 run to MSR lay 0.4 um below the via stack
+it was meant to meet, so the two never touched. Fix: the m4 run at the stack's height.
+
+**mca_injector, KLayout nsdm.1 (0.38 um), nine markers.** At a 2.6 um column pitch the n-tap
+rings of a 0.84/0.25 and a 0.84/0.5 pfet came 0.375 um apart. Fix: a 2.8 um column pitch.
+
+**mca_disc, m3.2 (six KLayout and sixteen Magic markers).** Via2 pads 0.45 um tall on 0.3 um
+tracks left notches between neighbouring pins. Fix: the tracks drawn as tall as the pads.
+
+**mca_disc, 87.5 ns to a 10 mV overdrive at tt against 49.2 ns on the schematic
+(disc_delay).** The first track order ran the first stage's outputs a and b side by side in
+both routing gaps and in neighbouring m4 columns: 8.5 fF between them, on nodes that carry
+the decision. Fix: a track between a and b everywhere, 5.5 fF and 81.0 ns. Each still carries
+about 28 fF of wiring, so the drawn disc stays slower than its schematic, well inside the
+row's 250 ns.
+
+**range_leak read 0.5 pA at every corner, in proportion to vgf.** That was ngspice's gmin of
+1 pS across the held node, not the switch. Fix: the deck sets gmin to 1 fS; the devices' own
+leakage is 72 fA at 70 C.
+
 ## Benches
 
 **`.noise` printed nothing to integrate.** The noise spectra are only kept when saved
