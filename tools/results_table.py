@@ -169,28 +169,41 @@ def corner_value(vals, src, corner, how):
     return [min(got)] if how == "min" else [max(got)] if how == "max" else got[:1]
 
 
-def drawn_cells():
-    """Cells that the channel's configuration simulates from a layout's extraction."""
+def channel_cells():
+    """(drawn, schematic): the channel's leaf cells simulated from a layout's extraction, and the rest."""
     with open(os.path.join(ROOT, "signoff", "modchargeamp.toml"), "rb") as fh:
         cfg = tomllib.load(fh)
-    return sorted(c["name"] for c in cfg.get("cell", []) if c.get("layout"))
+    drawn = sorted(c["name"] for c in cfg.get("cell", []) if c.get("layout"))
+    listed = cfg.get("library", {}).get("cells", [])
+    return drawn, sorted(c for c in listed if c not in drawn)
 
 
 def netlist_label():
-    drawn = drawn_cells()
-    return "%s extracted, rest schematic" % ", ".join(drawn) if drawn else "schematic"
+    drawn, schematic = channel_cells()
+    if not drawn:
+        return "schematic"
+    if not schematic:
+        return "extracted"
+    if len(drawn) > len(schematic):
+        return "%s schematic, rest extracted" % ", ".join(schematic)
+    return "%s extracted, rest schematic" % ", ".join(drawn)
 
 
 def netlist_words(vals):
     """What the run simulated: the configuration's drawn cells from their extraction."""
-    drawn = drawn_cells()
+    drawn, schematic = channel_cells()
     if not drawn:
         return ("Every figure is from the leaf cells' hand-written SPICE with "
                 "estimated wire and bottom-plate loads, and none is from extraction")
-    return ("%s is simulated from its extraction (the drawn layout), the other leaf cells from "
-            "their hand-written schematics with estimated wire loads. While any cell is still a "
-            "schematic, signoff calls a row's status \"on the schematic\""
-            % ", ".join(drawn))
+    words = "%s %s simulated from %s extraction%s (the drawn layout%s)" % (
+        ", ".join(drawn), "are" if len(drawn) > 1 else "is", "their" if len(drawn) > 1 else "its",
+        "s" if len(drawn) > 1 else "", "s" if len(drawn) > 1 else "")
+    if schematic:
+        words += (", %s from %s hand-written schematic%s with estimated wire loads. While any cell "
+                  "is still a schematic, signoff calls a row's status \"on the schematic\"" % (
+                      ", ".join(schematic), "their" if len(schematic) > 1 else "its",
+                      "s" if len(schematic) > 1 else ""))
+    return words
 
 
 def span(by_corner):

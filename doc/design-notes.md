@@ -253,6 +253,26 @@ on a copy with that load, not kept in the project). The high range needs a CSA t
 the normal range's, or shaper time constants switched with the range. The figure is printed by
 the `range_gain` bench and stands in `signoff/pending`.
 
+**The vref replica's sink sat at triode's edge (1.0 mV of V_DS - V_DSAT at ss_cold, recovery
+bench's replica; 7.91 uA against the 8.21 uA its reference set).** Two 4/2 fingers on 7.5 x 2
+kOhm ran at six times the CSA sink's current density, so vref moved three to four times as
+much as in for the same disturbance (+-10 nA into vcn: -453/+589 uV at vref against
+-130/+140 uV at in). Fix: MRS is a true 2/15 copy of the CSA's sink, twelve of its 4/2 fingers
+over two of its 25 um units, fed from a copy of MSD (six fingers on one unit at 5 uA). MRS
+keeps 72.1 mV at ss_cold in the bias alone, vref moves -144/+161 uV for the same +-10 nA, and
+the headroom row reads MRS through a bench-side replica. vref now tracks in more closely, so
+Mf's I_sat at tt rose from 2.06 to 2.13 nA and ENC by about 2.6 e- (noise bench, tt).
+
+**ngspice stopped at ss with "Fatal: Pclm = -0.00102272 is not positive" on MPON and MSP
+(pfet_01v8 0.42/20).** The kit's bin for 0.42 um pfets above 8 um has a Pclm that falls with
+length and turns negative near 19 um at ss; the sign-off runs set ng_nomodcheck and hid it.
+Fix: MSP is two 0.42/10 in series (0.548 uA at tt against 0.544 uA before). A stack for MPON
+left its middle node defined only by leakage while pbi is high: four 0.42/5 made the
+channel's operating point fail at tt and left por high (vgf 0.011 V), and two 0.42/10 needed
+source stepping at ff_cold and x_ff_highrc_cold. MPON is one 0.42/10 at about 0.1 uA, and
+CPON is two units, so the pulse keeps its length. A test runs the channel's operating point
+without ng_nomodcheck at the five corners and must stop on a planted 0.42/20.
+
 ## Layout (the CSA core)
 
 **Magic's kit tech extracts metal4 over a MIM top plate as coupling to the bottom plate.** The
@@ -368,6 +388,21 @@ row's 250 ns.
 **range_leak read 0.5 pA at every corner, in proportion to vgf.** That was ngspice's gmin of
 1 pS across the held node, not the switch. Fix: the deck sets gmin to 1 fS; the devices' own
 leakage is 72 fA at 70 C.
+
+**mca_bias, Magic's latch-up rules (LU.2, LU.3) on the lvt MOS capacitors.** Their 30 um
+fingers put diffusion 15 um or more from the tap ring. Fix: 28 um fingers, 16.07 um long, the
+same gate area.
+
+**mca_bias, I_ref 4.47 uA at tt once MN2 was drawn in MN1's fingers.** The 1:4 pair drawn as
+dummy, MN2, MN1, MN2, dummy in 4 um fingers runs MN2 at another width bin than its former two
+8 um fingers. Fix: Rs 12.9 um (was 14), I_ref 4.95 uA at tt.
+
+**mca_bias, the startup bench read 755 mV across Rs.** The `ns` label sat on a track that
+joined nothing. Fix: the label on the band that carries ns.
+
+**mca_bias, LVS: the capacitors' source and drain strips and the end strip of the vgf sink
+reached vss and vdd only through substrate and well.** Fix: m2 straps across each row and a vss
+stub.
 
 ## Benches
 
