@@ -71,8 +71,10 @@ let vpe_pad = (base_pad - vpk_pad)*1.602177e-4
 let vpe_probe = $vpep
 let enc_pad_e = $pad_total/vpe_pad
 let enc_probe_e = $probe_total/vpe_probe
+let shi_noise_mv = $pad_total*1e3
 echo "enc_pad_e = $&enc_pad_e"
 echo "enc_probe_e = $&enc_probe_e"
+echo "shi_noise_mv = $&shi_noise_mv"
 
 * the worse load's ENC, peak per electron and contributors (for the post step)
 if enc_pad_e >= enc_probe_e

@@ -473,7 +473,7 @@ foreach n $B1 { track $T1($n) 0.4 132.0 }
 
 # ---- ports and probed nets, on their tracks
 foreach n {vdd vss vbn vbp vcn vcp vgf vref nbi pbi por xr} { lab $n m4 136.5 $T2($n) 0.3 0.3 }
-lab ns m4 131.5 $T1(ns) 0.3 0.3
+foreach n {ns rsf rsn} { lab $n m4 131.5 $T1($n) 0.3 0.3 }
 
 foreach n $B2 { track $T2($n) 0.4 137.4 }
 

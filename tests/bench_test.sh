@@ -67,6 +67,12 @@ ratio=$(shot ten_pct_run "$work/ten_pct" tests/cases/mf_shot_tb.sp)
 echo "with the generator 10 % high: ${ratio:-none}"
 check shot_noise_catches_ten_percent '[ -n "$ratio" ] && ! within "$ratio" 0.02'
 
+sed 's/^\.param vs=0.85 vsd=0.0151 /.param vs=0.85 vsd=0.0002 /' tests/cases/mf_shot_tb.sp > "$work/near_zero.sp"
+deck near_zero "$root" "$work/near_zero.sp"
+ratio=$(figure near_zero ratio_thermal)
+echo "V_SD 0.2 mV, the bench's total against 4kT g_ds: ${ratio:-none}"
+check shot_noise_near_zero_vsd 'grep -q "vsd=0.0002 " "$work/near_zero.sp" && within "$ratio" 0.02'
+
 sed 's/^set wi_d = d$/set wi_d = nonode/' tests/cases/mf_shot_tb.sp > "$work/no_node.sp"
 ratio=$(shot no_node "$root" "$work/no_node.sp"); rc=$?
 check shot_noise_refuses_missing_node '[ $rc -ne 0 ] || [ -z "$ratio" ]'

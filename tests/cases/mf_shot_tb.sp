@@ -2,7 +2,8 @@ modchargeamp known answer: Mf alone with its shot noise counted in full (benches
 * Mf (pfet_01v8_lvt 1/8) near the channel's typical bias: source and well 0.85 V, V_SD 15.1 mV,
 * gate at the level of a one-unit replica at 2.26 nA. The deck prints the total noise current
 * of Mf plus the added generator, and the full shot noise 2qI coth(V_SD/2U_T) from Mf's own
-* current, its V_SD as set here and kT/q at 27 C.
+* current, its V_SD as set here and kT/q at 27 C; and the total against 4kT g_ds, the same
+* noise at V_SD = 0 (the test runs a copy with V_SD 0.2 mV).
 .param vs=0.85 vsd=0.0151 isat=2.26n
 .csparam vsdv={vsd}
 
@@ -54,10 +55,12 @@ set wi_gen = rgmf
 set wi_gsense = gmfo
 source $mca_root/benches/wi_shot.ngs
 
-* Mf's own current at its operating point
+* Mf's own current and output conductance at its operating point
 op
 let i_mf = i(vdrn)
 set i_mfv = "$&i_mf"
+let gds_mf = @m.xmf.msky130_fd_pr__pfet_01v8_lvt[gds]
+set gds_mfv = "$&gds_mf"
 
 * the total noise current: the kit's model plus the generator
 noise v(sense) vnin dec 1 300k 300k
@@ -66,6 +69,8 @@ let ut = 1.380649e-23*300.15/1.602177e-19
 let x = vsdv/ut
 let full_psd = 2*1.602177e-19*$i_mfv*(exp(x) + 1)/(exp(x) - 1)
 let ratio = total_psd/full_psd
+* near V_SD = 0 the full shot noise is the channel's thermal noise, 4kT g_ds
+let ratio_thermal = total_psd/(4*1.380649e-23*300.15*$gds_mfv)
 let i_na = $i_mfv*1e9
 let if_na = $wi_if*1e9
 let ir_na = $wi_ir*1e9
@@ -79,5 +84,6 @@ echo "added_psd = $wi_added"
 echo "total_rthz = $&total_rthz"
 echo "full_rthz = $&full_rthz"
 echo "ratio = $&ratio"
+echo "ratio_thermal = $&ratio_thermal"
 .endc
 .end
