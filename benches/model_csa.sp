@@ -122,9 +122,19 @@ let csa_start_ns = (t10 - taur*ln(10/9) - 1.003u)*1e9
 echo "csa_rise_ns = $&csa_rise_ns"
 echo "csa_start_ns = $&csa_start_ns"
 
-* swing: out where in has left its level by 5 mV under the overload (the loop has let go)
+* swing: out where in has left its level by 5 mV under the overload (the loop has let go).
+* Where in never leaves by 5 mV (an Mf that carries most of the overload), out's lowest level
+* under the overload is taken, and csa_swing_at_floor says so.
 let inlim = $invs + 5m
-meas tran vfloor find v(out) when v(in)=$&inlim rise=1 td=8u
+let late = time gt 8u
+let left = late*(v(in) gt inlim)
+if vecmax(left) gt 0.5
+  meas tran vfloor find v(out) when v(in)=$&inlim rise=1 td=8u
+  echo "csa_swing_at_floor = 0"
+else
+  let vfloor = vecmin(v(out) + 10*(1 - late))
+  echo "csa_swing_at_floor = 1"
+end
 let csa_swing_mv = ($outvs - vfloor)*1e3
 echo "csa_swing_mv = $&csa_swing_mv"
 .endc
