@@ -66,10 +66,14 @@ add offset through gm_load/gm_in, and H follows the pair's I/gm, which rises wit
 the pair became 40/1.4 (same area, higher gm/I), the load units 1.5/3, the stack five 4/2
 units. Now H is 6.17-7.05 mV at tt and 5.35-6.25 mV at ss_cold over seeds 1-30 and the three
 common modes (sigma 0.11-0.14 mV), offset sigma 2.7 mV, worst decision 127.8 ns. The window the
-function needs is 4.5-8.85 mV: at least six sigma of the noise at the discriminator's input
-(0.664-0.754 mV rms from the noise bench at tt, ss_cold and ss_hot, plus ~65 uV of the
-comparator's own), so baseline noise does not re-trigger after a fall; at most 2 x 0.25 fC at
-the lowest gain (17.7 mV/fC), since the rising trip lies H/2 beyond the threshold.
+function needs was 4.5-8.85 mV when this was designed: at least six sigma of the noise at the
+discriminator's input (0.664-0.754 mV rms from the noise bench at tt, ss_cold and ss_hot at the
+time, plus ~65 uV of the comparator's own), so baseline noise does not re-trigger after a fall;
+at most 2 x 0.25 fC at the lowest gain (17.7 mV/fC then), since the rising trip lies H/2 beyond
+the threshold. In the sign-off run of 2026-12-25 the noise at that input is 0.619-0.778 mV rms
+over the eight corners and the lowest gain 17.83 mV/fC (x_ff_highrc_cold), so the window is
+4.7-8.9 mV, and the drawn discriminator's H is 5.87-7.96 mV over the five corners and both ends
+of the threshold's common-mode range (disc_delay, its own configuration).
 
 **The injector's plain-Vt transmission gates had a dead band at ss_cold (mca_injector_tb).**
 As in the design review's DR10: the gates' on-resistance near 0.95 V at ss 1.7 V 0 C was in
@@ -115,7 +119,8 @@ output drives Cpz (2 pF) into OTA1's summing node, which OTA1 holds only up to i
 crossover (3.1 MHz at tt): the load on `out` turns from 2 pF into Cpz in series with the
 summing node's rising impedance, a complex zero pair near 3.0 MHz with a real pole at 1.4 MHz
 (2 pF detector, tt; fitted to the closed-loop transimpedance). The step reaches 62 % of its
-final value in 50 ns and settles the last 38 % with ~110 ns; 10-90 % rise 242 ns against the
+final value in 50 ns and settles the last 38 % with ~110 ns; 10-90 % rise 242 ns (on the 5 x 5
+core at the time; 246 ns now) against the
 true step at tt with 2 pF (166 ns to the raw output's peak, which Mf's drain holds to 84 % of
 the step). With Cpz's far end held and the shaper fed by an ideal buffer (design bench
 csa_cpz_held_tb, every cell from its schematic) the raw output's 10-90 % rise falls from 182 to
@@ -152,15 +157,17 @@ and MPL kept 34-43 mV at the slow cold corners, so the fold node was set by the 
 resistance rather than M1's. Fix: MSINK is ninety fingers (V_DSAT 70-85 mV) with its reference
 MSD widened to match, its degeneration is fifteen units of the reference's own resistor in
 parallel (1.6 kOhm, 0.12 V), vcn is about 20 mV lower and vcp about 50 mV lower. Every source
-and cascode of the CSA now keeps at least 58 mV (MNC at x_ss_lowrc_cold), held by the row
-`csa_headroom`, and ENC fell because the wider, more degenerated sink is quieter (tt 226.1 to
+and cascode of the CSA then kept at least 58 mV (MNC at x_ss_lowrc_cold), held by the row
+`csa_headroom` (at least 61.8 mV in the sign-off run of 2026-12-25, the vref replica's sink MRS
+at ss_cold, with every device read through a bench-side replica), and ENC fell because the wider, more degenerated sink is quieter (tt 226.1 to
 219.1 e- on the kit's count).
 
 **A three times larger CFP held the bias reference off for 20-28 us (startup bench, 1 us ramp,
 ss_cold and x_ff_highrc_cold).** CFP's charge after power-up flows back through vbp into the
 beta multiplier's pfet diode. Fix: CFP is kept and RFP is lengthened from 1 to 3.7 MOhm. The
 gate's noise falls with the square root of R (RFP 34.5 to 19.8 e- at tt) and the disturbance
-current with R, so bias start-up is 0.5-2 us. CFP at twice its size with 3.7 MOhm failed
+current with R, so bias start-up was 0.5-2 us then (the beta multiplier alone; 6.4-8.6 us with
+the power-on pulse and the drawn bias in the sign-off run of 2026-12-25). CFP at twice its size with 3.7 MOhm failed
 `channel_startup` (416 us at x_ff_highrc_cold). CFN stops at twice its size: three times gave
 309 us at x_ff_highrc_cold, twice gives 235 us and cuts RFN from 24.2 to 15.7 e-.
 
