@@ -263,11 +263,11 @@ the `range_gain` bench and stands in `signoff/pending`.
 **The vref replica's sink sat at triode's edge (1.0 mV of V_DS - V_DSAT at ss_cold, recovery
 bench's replica; 7.91 uA against the 8.21 uA its reference set).** Two 4/2 fingers on 7.5 x 2
 kOhm ran at six times the CSA sink's current density, so vref moved three to four times as
-much as in for the same disturbance (+-10 nA into vcn: -453/+589 uV at vref against
--130/+140 uV at in). Fix: MRS is a true 2/15 copy of the CSA's sink, twelve of its 4/2 fingers
-over two of its 25 um units, fed from a copy of MSD (six fingers on one unit at 5 uA). MRS
-keeps 72.1 mV at ss_cold in the bias alone, vref moves -144/+161 uV for the same +-10 nA, and
-the headroom row reads MRS through a bench-side replica. vref now tracks in more closely, so
+much as in for the same disturbance on vcn. Fix: MRS is a true 2/15 copy of the CSA's sink, twelve of its 4/2 fingers
+over two of its 25 um units, fed from a copy of MSD (six fingers on one unit at 5 uA). The
+headroom row reads MRS through a bench-side replica: at least 61.8 mV (ss_cold), and vref - in
+is -0.10 to +0.08 mV over the eight corners (recovery and pulse benches, sign-off run of
+2026-12-25). vref now tracks in more closely, so
 Mf's I_sat at tt rose from 2.06 to 2.13 nA and ENC by about 2.6 e- (noise bench, tt).
 
 **ngspice stopped at ss with "Fatal: Pclm = -0.00102272 is not positive" on MPON and MSP
