@@ -273,10 +273,11 @@ Mf's I_sat at tt rose from 2.06 to 2.13 nA and ENC by about 2.6 e- (noise bench,
 **ngspice stopped at ss with "Fatal: Pclm = -0.00102272 is not positive" on MPON and MSP
 (pfet_01v8 0.42/20).** The kit's bin for 0.42 um pfets above 8 um has a Pclm that falls with
 length and turns negative near 19 um at ss; the sign-off runs set ng_nomodcheck and hid it.
-Fix: MSP is two 0.42/10 in series (0.548 uA at tt against 0.544 uA before). A stack for MPON
+Fix: MSP is two 0.42/10 in series, which carry the same current as the one 0.42/20. A stack for MPON
 left its middle node defined only by leakage while pbi is high: four 0.42/5 made the
 channel's operating point fail at tt and left por high (vgf 0.011 V), and two 0.42/10 needed
-source stepping at ff_cold and x_ff_highrc_cold. MPON is one 0.42/10 at about 0.1 uA, and
+source stepping at ff_cold and x_ff_highrc_cold (runs of the pulse and startup benches on
+those variants, not kept). MPON is one 0.42/10 at about 0.1 uA, and
 CPON is two units, so the pulse keeps its length. A test runs the channel's operating point
 without ng_nomodcheck at the five corners and must stop on a planted 0.42/20.
 
