@@ -9,8 +9,10 @@ the run that covers it with what that run printed.
 
 "Sign-off run" is ``signoff run signoff/modchargeamp.toml`` of 2026-12-25 (verdict SIGNOFF
 PASS, 42 rows of which 40 gate and two are stretch rows, and six ``[[fault]]`` entries for
-the five planted faults, every one caught), with the CSA core, a 7 x 7 MIM array, simulated from its extraction and the other cells from
-their schematics, ENC counting Mf's and Mpz's shot noise in full; "core sign-off" is
+the five planted faults, every one caught), with six drawn leaves simulated from their
+extractions (mca_csa_core with its 7 x 7 MIM array, mca_csa_src, mca_bias, mca_injector,
+mca_disc and mca_range) and mca_shaper from its schematic, ENC counting Mf's and Mpz's shot
+noise in full as 2qI coth(V_SD/2U_T) at each device's operating point; "core sign-off" is
 ``signoff run signoff/mca_csa_core.toml`` of the same day (SIGNOFF PASS). Block benches run through
 ``tools/run_block.sh BENCH CORNER [SEED]``. Corners named ``x_`` are crossings of the
 specification's ranges (the datasheet, Crossings).
@@ -29,27 +31,27 @@ would not see a fault; *low*, a figure or a statement.
    * - DR1 gain spread at ff
      - high
      - C1 one large plate: the gain follows C1 alone.
-     - Sign-off run, ``pulse`` at every corner (row ``charge_gain``): 17.81 (x_ff_highrc_cold)
-       to 22.56 mV/fC (ff_hot) against 16.32-23.52.
+     - Sign-off run, ``pulse`` at every corner (row ``charge_gain``): 17.83 (x_ff_highrc_cold)
+       to 22.58 mV/fC (x_ss_lowrc_cold) against 16.32-23.52.
    * - DR2 peaking-time spread
      - high
      - C1 and stage 2's capacitors large plates; the shaper's time-constant resistors 1.41 um
        wide (A1), the peaking centred between the crossings' ends.
-     - Sign-off run, ``pulse`` (row ``peaking_time``): 0.715 (x_ss_lowrc_cold) to 1.276 us
+     - Sign-off run, ``pulse`` (row ``peaking_time``): 0.719 (x_ss_lowrc_cold) to 1.273 us
        (x_ff_highrc_hot) against 0.7-1.3.
    * - DR3 noise budget, R1 and Mpz
      - medium
      - Cpz = 80 units, R1 as in the review. The stretch (200 e- at tt) is not met and stands
        pending (D-B below).
-     - Sign-off run, ``noise`` (row ``enc``): 202.2 (x_ss_lowrc_cold) to 236.7 e-
-       (x_ff_highrc_hot), 218.0 at tt; at tt R1 makes 43.8 and Mpz 32.3 e- of the full
+     - Sign-off run, ``noise`` (row ``enc``): 196.4 (x_ss_lowrc_cold) to 235.6 e-
+       (x_ff_highrc_hot), 214.2 at tt; at tt R1 makes 43.8 and Mpz 30.7 e- of the full
        ranking (D-A2).
    * - DR4 Mf's gate bias
      - high
      - Mf, Mpz and the vgf replica pfet_01v8_lvt, n-wells on vref.
-     - Sign-off run, ``pulse`` at ss_cold: vgf 0.197 V, I_sat 1.822 nA (rows
-       ``mf_isat_margin``, ``mf_isat_margin_mismatch``: at least 1.598 nA over 30 seeds at
-       ss_cold and ss_hot).
+     - Sign-off run, ``pulse`` at ss_cold: vgf 0.198 V, I_sat 1.836 nA (rows
+       ``mf_isat_margin``, ``mf_isat_margin_mismatch``: at least 1.429 nA over 30 seeds at
+       ss_cold, ss_hot and x_ff_highrc_cold).
    * - DR5 threshold against a moving baseline
      - high
      - vth set from idle shout, read at the pin in the same deck.
@@ -58,13 +60,14 @@ would not see a fault; *low*, a figure or a statement.
    * - DR6 pole-zero accuracy against vref - in
      - medium
      - Mf and Mpz share gate and n-well; the vref replica copies M1's V_SD.
-     - Sign-off run, ``linearity`` (row ``linearity``): 0.007-0.187 % FS; ``pulse`` prints
-       vref - in: 1.51 mV at tt, 1.36 mV at ss_cold.
+     - Sign-off run, ``linearity`` (row ``linearity``): 0.005-0.185 % FS; ``pulse`` prints
+       vref - in: -0.02 mV at tt, +0.07 mV at ss_cold, -0.10 to +0.08 mV over the eight
+       corners.
    * - DR7 swing window
      - high
      - in at 0.85 V at tt (M1 400/0.5).
-     - Sign-off run, ``linearity`` at ss_cold 0.007 % FS and ff_hot 0.031 % FS; over 30 seeds
-       at ss_cold 0.006-0.133 % FS (row ``linearity_mismatch``).
+     - Sign-off run, ``linearity`` at ss_cold 0.022 % FS and ff_hot 0.019 % FS; over 30 seeds
+       at ss_cold 0.014-0.122 % FS (row ``linearity_mismatch``).
    * - DR8 planted fault 1 catchable
      - medium
      - One Cf unit's bottom plate on inj, in the netlist and the drawn core alike
@@ -75,11 +78,11 @@ would not see a fault; *low*, a figure or a statement.
      - medium
      - Start-up pulls vgf low; pulses spaced by 100 us; the datasheet gives the rate limit;
        the sequencer waits 4096 clocks after reset's release.
-     - Sign-off run, ``startup`` (row ``channel_startup``): at most 175.2 us
-       (x_ff_highrc_cold, 1 us ramp) against 400; ``recovery`` (row ``recovery_20fc``):
-       14.5-27.7 us against 100.
+     - Sign-off run, ``startup`` (row ``channel_startup``): at most 188.9 us
+       (x_ff_highrc_hot, 1 us ramp) against 400; ``recovery`` (row ``recovery_20fc``):
+       13.0-26.0 us against 100.
        Sign-off run, ``function_seq`` at tt (the sequencer in Icarus through d_cosim, from a
-       supply ramp): first strobe 409.9 us after the ramp, baseline within 1 mV from 158.0 us,
+       supply ramp): first strobe 409.9 us after the ramp, baseline within 1 mV from 184.7 us,
        0 hit errors; ``seq_bench``: 4098 clocks from reset's release to the first strobe.
        Recorded once at ss_cold, ``make function-seq-ss-cold`` (2026-12-25, this design):
        baseline within 1 mV at 184.3 us, 0.023 mV off at the first strobe, 0 hit errors.
@@ -95,15 +98,17 @@ would not see a fault; *low*, a figure or a statement.
        the locked rows take the worse; row ``injector_low_charge``. Inside the drawn core inj
        couples 0.095 fF into in and cfx, which the normal range joins to in (0.38 % of a unit,
        D-D).
-     - Sign-off run, ``injector``: 1.17-1.40 % at 1 fC over the eight corners; 1.03-1.58 % over
+     - Sign-off run, ``injector``: 1.17-1.40 % at 1 fC over the eight corners; 1.00-1.54 % over
        30 seeds at tt (row ``injector_mismatch``).
    * - Second review 2: threshold from vbl
      - high
      - shout brought to a pin through 20 kOhm; vth set from idle shout; the datasheet gives the
        offset and the procedure.
-     - Sign-off run, ``function``: idle shout - vbl -23.5 to -32.7 mV over the eight corners; a
-       threshold 20 mV under vbl leaves hit high with no charge at all eight
-       (``hit_idle_vbl_vth_v``, ``vbl_offset_mv``).
+     - Sign-off run, ``function``: idle shout - vbl -20.4 to -29.8 mV over the eight corners; a
+       threshold 20 mV under vbl leaves hit high with no charge at tt, ss_cold, ss_hot,
+       x_ff_highrc_cold and x_ff_highrc_hot, and low at ff_cold, ff_hot and x_ss_lowrc_cold,
+       where idle shout lies at most 1.3 mV under that threshold (``hit_idle_vbl_vth_v``,
+       ``vbl_offset_mv``).
    * - Second review 3: Cinj from density alone
      - medium
      - The capacitor helper takes the edge term from the density; the injector's post step
@@ -119,8 +124,9 @@ would not see a fault; *low*, a figure or a statement.
      - high
      - The vgf replica's sink shortened; later made of 2 um wide units, so I_sat tracks over
        the corners, and set for the lowest seed seen (D-B).
-     - Sign-off run, ``pulse`` over 30 seeds at ss_cold and ss_hot (row
-       ``mf_isat_margin_mismatch``): at least 1.598 nA (ss_cold sample 21) against 1.3.
+     - Sign-off run, ``pulse`` over 30 seeds at ss_cold, ss_hot and x_ff_highrc_cold (row
+       ``mf_isat_margin_mismatch``): at least 1.429 nA (x_ff_highrc_cold sample 24) against
+       1.3.
    * - Second review 6: sequencer restart
      - medium
      - The run rule in ``rtl/mca_seq.sv``: a rising en clears hits and done and starts one run;
@@ -134,53 +140,54 @@ would not see a fault; *low*, a figure or a statement.
      - Cause: the kit narrows a poly resistor by the transistors' poly CD, 3.4 % of a 0.35 um
        resistor. The shaper's time-constant resistors 1.41 um wide, scaled to centre the
        peaking; the crossing is a corner of the sign-off run.
-     - Sign-off run at x_ff_highrc_hot and x_ss_lowrc_cold: 1.276 and 0.715 us;
+     - Sign-off run at x_ff_highrc_hot and x_ss_lowrc_cold: 1.273 and 0.719 us;
        ``make crossings``: every judged row met at all eight crossings (the datasheet's table).
    * - A1 crossings: bias start-up 21.7 us, ff devices, high resistors, 0 C
      - high
      - Cause: the output filters' charging current dragged the reference. Filters bypassed
        while the power-on pulse is high; the crossing is a corner of the sign-off run.
-     - Sign-off run, ``startup`` (row ``bias_startup``): at most 7.5 us (ss_cold, 1 us ramp)
+     - Sign-off run, ``startup`` (row ``bias_startup``): at most 8.6 us (ss_cold, 1 us ramp)
        against 20.
    * - A2 baseline spread over mismatch (37 mV sigma at ss_cold)
      - medium
      - Rows over 30 seeds at ss_cold: ``linearity_mismatch``,
        ``function_high_threshold_mismatch``. Cause: the OTAs' 10 um2 input pairs (OTA1's
        offset reaches the baseline x5.6, OTA2's x4.8); the pairs made 80 um2.
-     - Block bench ``mca_baseline_tb`` with ``tools/baseline_terms.py``, seeds 1-30, and
-       ``pulse`` over 30 seeds: sigma 37.1 -> 14.5 mV at ss_cold (0.624-0.695 V). Sign-off
-       run: the two rows met (0.006-0.133 % FS; 0 errors).
+     - Block bench ``mca_baseline_tb`` with ``tools/baseline_terms.py``, seeds 1-30 at
+       ss_cold: sigma 37.1 -> 14.2 mV (0.620-0.687 V) on the schematics. Sign-off run,
+       ``pulse`` over 30 seeds at ss_cold: sigma 11.6 mV (0.643-0.691 V); the two rows met
+       (0.014-0.122 % FS; 0 errors).
    * - A3 the shout pin's load
      - medium
      - A 10 kOhm, 2 pF filter outside stage 2's loop band-limits OTA2's wideband noise; the
        noise bench runs the 1 pF pad and the 5 pF probe and keeps the worse (the pad).
      - ``noise`` at tt (pad): 238.7 -> 222.9 e- on the schematic, on the kit's count; sign-off
-       run 218.0 e- at tt on the extracted core, on the full count.
+       run 214.2 e- at tt on the extracted leaves, on the full count.
    * - A4 CSA stability figure above 90 deg
      - medium
      - No change: Tian's double injection at M1's gate agrees with the csa_loop bench within
-       2.5 deg on the 5 x 5 core and within 3.6 deg on the 7 x 7 core; the margin above 90 deg
+       2.5 deg on the 5 x 5 core and within 3.4 deg on the 7 x 7 core; the margin above 90 deg
        comes from Cpz's load through OTA1's summing node.
      - Block bench ``csa_tian_tb`` at tt and ff_hot, 1, 2 and 5 pF on the 5 x 5 core
        (114.7/126.3/103.7 and 115.9/117.7/100.6 deg against 113.5/126.6/103.4 and
        113.4/117.8/99.9). On the 7 x 7 core at tt, ``csa_tian_tb`` (schematic) printed
-       100.8/113.1/103.9 deg and the sign-off run's ``csa_loop`` (extracted) 102.3/116.7/103.2;
-       sign-off run ``csa_loop``: at least 99.6 deg.
+       101.0/113.4/103.8 deg and the sign-off run's ``csa_loop`` (extracted) 102.0/116.8/103.0;
+       sign-off run ``csa_loop``: at least 99.5 deg.
    * - A5 the CSA's slow tail
      - low
      - Not fixed: a doublet from Cpz's load through OTA1's summing node (zeros near 3 MHz,
        pole near 1.4 MHz); removing it needs about four times OTA1's bandwidth. Stated in the
        datasheet with its effect (gain -0.6 to -0.7 %, peaking +7 to +13 ns); ``csa_rise``
        pending.
-     - Block bench ``csa_step_tb``: 10-90 % rise 242 ns at tt with 2 pF against the true step.
+     - Block bench ``csa_step_tb``: 10-90 % rise 245.6 ns at tt with 2 pF against the true step.
    * - A6 discriminator hysteresis over mismatch
      - medium
      - Cause: a latching load spreads the trip points by the loads' mismatch. Hysteresis from
        a current steered by hit into a non-latching load (H = 2 I_h/gm); window 4.5-8.85 mV
        from the noise at the input and 0.25 fC at the lowest gain.
-     - Block bench ``mca_disc_tb`` over seeds 1-30 (``tools/disc_seeds.py``): 6.17-7.05 mV at
-       tt, 5.35-6.25 mV at ss_cold (before: 4.0-13.6 mV); offset sigma 2.7 mV; at most
-       127.8 ns.
+     - Block bench ``mca_disc_tb`` over seeds 1-30 (``tools/disc_seeds.py``): 6.10-6.95 mV at
+       tt, 5.30-6.19 mV at ss_cold (before: 4.0-13.6 mV); offset sigma 2.7 mV; at most
+       120.7 ns.
    * - B the kit's extraction of MIM top-plate wiring
      - high
      - Magic's kit tech extracts metal4 over a MIM top plate as coupling to the bottom plate
@@ -205,9 +212,9 @@ would not see a fault; *low*, a figure or a statement.
      - medium
      - The model is written as the channel's equations and takes every parameter from
        transistor runs at the same corner in its own run folder (``benches/model.py``).
-     - Sign-off run, ``model`` at tt (row ``model_agreement``): 5 fC peak -0.107 % against the
-       transistors; scan gain 19.97 mV/fC, scan noise 216.2 e- (row ``scan_enc``) against
-       218.0 e- from .noise.
+     - Sign-off run, ``model`` at tt (row ``model_agreement``): 5 fC peak -0.131 % against the
+       transistors; scan gain 19.99 mV/fC, scan noise 212.4 e- (row ``scan_enc``) against
+       214.2 e- from .noise.
    * - C planted fault 2: Mf's gate replica for ten times its current
      - medium
      - ``tests/faults/mf_replica_10x.patch`` (the replica cut from ten units to one); two
@@ -232,19 +239,19 @@ would not see a fault; *low*, a figure or a statement.
        5 strobes each, 0 hit errors.
    * - D-A1 Mf's and Mpz's shot noise under-stated by the kit's model
      - high
-     - The kit's pfet model gives a weak-inversion channel 52-67 % of its shot noise
+     - The kit's pfet model gives a weak-inversion channel 60-73 % of its shot noise
        2q(I_f + I_r) over the corners. The noise bench adds the rest for Mf and for Mpz from a
        replica set to each device's operating point at the corner (``benches/wi_shot.ngs``), a
        generator that carries no DC and loads no node; the model bench counts the same.
      - ``tests/bench_test.sh`` (``make test``): Mf alone at a set bias, the bench's total
        1.000 of 2q(I_f + I_r), a doubled generator 2.000 (fails the 2 % check), a missing
-       node fails. Sign-off run, ``noise``: 218.0 e- at tt (195.8 on the kit's count), 236.7
-       at x_ff_highrc_hot (216.5).
+       node fails. Sign-off run, ``noise``: 214.2 e- at tt (197.3 on the kit's count), 235.6
+       at x_ff_highrc_hot (218.2).
    * - D-A1 the detector's generator 9 % high in power
      - low
      - ngspice 45 takes a resistor's ``temp=27`` as 327 K in noise. Every generator's resistor
        is scaled from its own noise measured at 1 MOhm (``benches/noise_gen.ngs``).
-     - Sign-off run, ``noise`` at tt: detector 77.3 e-; the known
+     - Sign-off run, ``noise`` at tt: detector 77.4 e-; the known
        answer of ``tests/bench_test.sh`` holds within 0.0001 %.
    * - D-A2 contributor ranking incomplete
      - medium
@@ -253,9 +260,10 @@ would not see a fault; *low*, a figure or a statement.
        schematic by their nets) and each added generator with its device; it fails unless the
        parts add up in quadrature to the total within 0.1 %.
      - ``tests/bench_test.sh``: two known cases in both orders, and a garbled line, a missing
-       device, a missing generator and a missing peak each fail. Sign-off run at tt: Mf 144.8,
-       detector 77.3, M1 73.2, RSS 47.3, R1 43.8, MSINK 39.2, MPL 33.9, R3 32.6, Mpz 32.3 e-
-       (``noise_rank.txt``), the sum within 1e-10 % of the total.
+       device, a missing generator and a missing peak each fail. Sign-off run at tt: Mf 139.4,
+       detector 77.4, M1 73.1, mca_csa_src's resistors (ranked together as the rest of that
+       leaf) 54.1, R1 43.8, MSINK 39.1, MPL 33.9, R3 32.6, Mpz 30.7 e- (``noise_rank.txt``),
+       the sum within 1.2e-10 % of the total.
    * - D-B ENC toward the 200 e- stretch
      - medium
      - Recorded attempts (design notes, Circuits): the fold sink widened and degenerated, the
@@ -263,16 +271,16 @@ would not see a fault; *low*, a figure or a statement.
        10 % of the gain in stage 1; the vref replica at 2:15 fed as the CSA's sink is, the vgf
        sink of 2 um units and I_sat set for the lowest seed. The stretch is not met and stands
        pending with its analysis.
-     - Sign-off run, ``noise`` on the full count: 218.0 e- at tt (247.6 before this work) and
-       at most 236.7 e- at x_ff_highrc_hot (281.3 before), 21 % under the 300 e- limit; power
-       254.3 uW at tt.
+     - Sign-off run, ``noise`` on the full count: 214.2 e- at tt (247.6 before this work) and
+       at most 235.6 e- at x_ff_highrc_hot (281.3 before), 21 % under the 300 e- limit; power
+       255.0 uW at tt.
    * - D-C the fold sink and the p source at the edge of saturation
      - high
      - MSINK ninety fingers on fifteen matched degeneration units, vcn 20 mV and vcp 50 mV
        lower; row ``csa_headroom`` (at least 50 mV of V_DS - V_DSAT for MSINK, MPL, MNC and
        MPC over two 20 fC charges and four strobe periods, the cascodes through bench-side
        replicas of the extracted core's devices).
-     - Sign-off run, ``recovery`` (row ``csa_headroom``): 59.0 (x_ss_lowrc_cold) to 83.2 mV
+     - Sign-off run, ``recovery`` (row ``csa_headroom``): 61.8 (ss_cold) to 79.0 mV
        over the eight corners (before: -0.6 mV at x_ff_1v7_hot); ``tests/bench_test.sh``: each
        replica's V_DSAT and current equal the device's own, and a replica with drain and source
        swapped fails. At the other five crossings
@@ -301,15 +309,15 @@ would not see a fault; *low*, a figure or a statement.
      - The power-on pulse's source MPON biased from pbi, not from the filtered vbp whose bypass
        por itself closes: with vbp the operating point failed and fell back to a transient one
        with por still high (vgf 0.015 V, I_sat negative).
-     - Sign-off run, ``pulse`` at ss_hot: vgf 0.47 V, I_sat 2.00 nA; no operating point of the
+     - Sign-off run, ``pulse`` at ss_hot: vgf 0.47 V, I_sat 2.06 nA; no operating point of the
        run fell back to a transient one (the run logs).
    * - HR1 the high range's noise budget counted only Mf's growth
      - medium
      - Budget rewritten: noise made after the CSA counts four times in electrons. Row
        ``enc_high`` (at most 850 e-, 0.17 % of 80 fC) on the noise bench at ``rng = 1``, whose
        generator counts the four Mf units' shot noise in full.
-     - Sign-off run, ``noise`` at ``rng = 1`` (row ``enc_high``): 466.1 (x_ss_lowrc_cold) to
-       574.1 e- (x_ff_highrc_hot), 515.2 at tt.
+     - Sign-off run, ``noise`` at ``rng = 1`` (row ``enc_high``): 452.9 (x_ss_lowrc_cold) to
+       563.2 e- (x_ff_highrc_hot), 499.4 at tt.
    * - HR2 ``inj`` beside Cfx plates in the 7 x 7 array
      - high
      - Cfx at the diagonals and at (+-1, +-2), (+-2, +-1); ``inj`` leaves Cinj on metal 2 under
@@ -317,32 +325,32 @@ would not see a fault; *low*, a figure or a statement.
        vss above it. Core row ``inj_coupling`` (C(inj, in + cfx) at most 0.25 fF).
      - Core sign-off (row ``inj_coupling``): 0.095 fF at tt, ss_cold and ff_hot (0.069 fF to
        in, 0.026 fF to cfx); sign-off run, ``injector`` (row ``injector_agreement``): +1.17 to
-       +1.40 %, and at ``rng = 1`` (row ``injector_agreement_high``) +0.45 to +0.55 %.
+       +1.40 %, and at ``rng = 1`` (row ``injector_agreement_high``) +0.45 to +0.96 %.
    * - HR3 the high range peaks earlier than the normal range
      - medium
      - None yet. The high range's CSA rises about four times faster than the normal range's
        246 ns, around which the shaper is centred; together the ranges span more than the
        0.7-1.3 us window allows, so no centring fixes it. Stands in ``signoff/pending``
-       (``range_peaking``); the same cause puts ``range_gain_ratio`` at 3.89-3.94.
-     - Sign-off run, ``range_gain``: high-range peaking 0.661 (x_ss_lowrc_cold) to 1.192 us
-       (x_ff_highrc_hot), 0.681 at ff_cold; row ``range_gain_ratio`` 3.894 (ff_cold) to 3.940
-       against 3.88-4.12.
+       (``range_peaking``); the same cause puts ``range_gain_ratio`` at 3.90-3.95.
+     - Sign-off run, ``range_gain``: high-range peaking 0.663 (x_ss_lowrc_cold) to 1.190 us
+       (x_ff_highrc_hot), 0.681 at ff_cold; row ``range_gain_ratio`` 3.900 (ff_hot) to 3.953
+       (ss_hot) against 3.88-4.12.
    * - HR the range's own rows
      - high
      - Cfx of twelve units on ``cfx``, range gates cfx-out and cfx-in, three more Mf units on
        ``vgfx``, the ``mca_range`` leaf; rows ``charge_gain_high``, ``linearity_high``,
        ``csa_phase_margin_high``, ``rate_current_high``, ``range_settle``,
        ``function_high_range``.
-     - Sign-off run: high-range gain 4.537-5.784 mV/fC (5.102 at tt); INL 0.036-0.179 % FS
-       over 2-80 fC; phase margin at least 77.2 deg (ss_cold, 1 pF); range settling 4.8-10.9
+     - Sign-off run: high-range gain 4.526-5.787 mV/fC (5.095 at tt); INL 0.026-0.157 % FS
+       over 2-80 fC; phase margin at least 76.1 deg (ss_cold, 1 pF); range settling 7.0-13.3
        us; 0 missed or false hits at every corner; core sign-off ``cinj_cf_ratio_high``
        -0.43 to -0.59 %.
    * - HR the CSA loop's phase read past a whole turn
      - high
      - ``csa_loop`` printed 437 deg in the high range at 1 pF, which a lower limit passes: the
        crossover's phase is now wrapped into (-180, 180] before the margin is taken.
-     - Sign-off run, ``csa_loop`` at ``rng = 1``: 77.2-95.7 deg; at ``rng = 0`` unchanged
-       (99.6-122.8 deg).
+     - Sign-off run, ``csa_loop`` at ``rng = 1``: 76.1-94.4 deg; at ``rng = 0`` unchanged
+       (99.5-122.5 deg).
    * - HR planted fault 5: the extra Mf units' gate on vdd in the high range
      - medium
      - ``tests/faults/range_mf_gate_off.patch``: both ``vgfx`` switches on ``rngn``. The rate
