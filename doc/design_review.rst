@@ -177,8 +177,8 @@ would not see a fault; *low*, a figure or a statement.
      - low
      - Not fixed: a doublet from Cpz's load through OTA1's summing node (zeros near 3 MHz,
        pole near 1.4 MHz); removing it needs about four times OTA1's bandwidth. Stated in the
-       datasheet with its effect (gain -0.6 to -0.7 %, peaking +7 to +13 ns); ``csa_rise``
-       pending.
+       datasheet with its effect (gain -2.7 to -3.7 %, peaking +17 to +19 ns, design bench
+       ``csa_cpz_held_tb``); ``csa_rise`` pending.
      - Block bench ``csa_step_tb``: 10-90 % rise 245.6 ns at tt with 2 pF against the true step.
    * - A6 discriminator hysteresis over mismatch
      - medium
@@ -240,12 +240,12 @@ would not see a fault; *low*, a figure or a statement.
    * - D-A1 Mf's and Mpz's shot noise under-stated by the kit's model
      - high
      - The kit's pfet model gives a weak-inversion channel 60-73 % of its shot noise
-       2q(I_f + I_r) over the corners. The noise bench adds the rest for Mf and for Mpz from a
+       2q(I_f + I_r) = 2qI coth(V_SD/2U_T) over the corners. The noise bench adds the rest for Mf and for Mpz from a
        replica set to each device's operating point at the corner (``benches/wi_shot.ngs``), a
        generator that carries no DC and loads no node; the model bench counts the same.
      - ``tests/bench_test.sh`` (``make test``): Mf alone at a set bias, the bench's total
-       1.000 of 2q(I_f + I_r), a doubled generator 2.000 (fails the 2 % check), a missing
-       node fails. Sign-off run, ``noise``: 214.2 e- at tt (197.3 on the kit's count), 235.6
+       1.000 of 2qI coth(V_SD/2U_T), a doubled generator 2.000 and one 10 % high 1.100 (both
+       fail the 2 % check), 0.996 of 4kT g_ds at V_SD = 0.2 mV, a missing node fails. Sign-off run, ``noise``: 214.2 e- at tt (197.3 on the kit's count), 235.6
        at x_ff_highrc_hot (218.2).
    * - D-A1 the detector's generator 9 % high in power
      - low
