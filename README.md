@@ -11,11 +11,14 @@ range for high dose rates: Cf and Mf grow four times together, so the full scale
 pole-zero stay as they are.
 
 Every block is a hand-written SPICE subcircuit of sky130_fd_pr devices (`spice/`, one block a
-file). The CSA's core (M1, its cascodes, Mf's four units, the range gates and the 7 x 7 MIM
-array) is drawn in Magic from
-the kit's device generators (`layout/mca_csa_core.tcl`). It passes DRC in KLayout and Magic and
-LVS with netgen, and every row of the channel simulates its extraction. The other blocks are
-simulated from their schematics with estimated wire loads. A real-number SystemVerilog model
+file). Six of the seven leaf cells are drawn in Magic from the kit's device generators
+(`layout/`, one script a leaf): the CSA's core (M1, its cascodes, Mf's four units, the range
+gates and the 7 x 7 MIM array), the CSA's current sources and their bias filters, the bias, the
+injector, the discriminator and the range switch. Each passes DRC in KLayout and Magic and LVS
+with netgen on its own configuration with one row on the block alone, and every row of the
+channel simulates their extractions. The shaper is still simulated from its schematic with
+estimated wire loads; it is drawn with the channel macro.
+A real-number SystemVerilog model
 of the channel (`rtl/mca_model.sv`), its parameters from transistor runs at the same corner,
 serves threshold scans of hundreds of pulses. A test-mode sequencer (`rtl/mca_seq.sv`, on
 sky130_fd_sc_hd through the kit's stock OpenROAD flow) fires a programmed number of
@@ -38,7 +41,8 @@ figures by corner, curves and application notes.
                        |  vgfx, Cf 4 u, Cfx 12 u on    |       | 20 ns out filter |   |   | steered by |
                        |  cfx, Cinj 1 u, 32 dummies,   |       +------------------+   |   | hit        |
                        |  range gates cfx-out, cfx-in  |                              |   +------------+
-                       |  + fold sink, p source        |                              |
+                       |  mca_csa_src (drawn): fold    |                              |
+                       |  sink, p source, filters      |                              |
                        +-------------------------------+                  20 kOhm ----+--> shout (tester pin)
                           ^ rngp rngn vgfx
   rng ---> +--------------+-------------------------------------------+
@@ -52,6 +56,8 @@ figures by corner, curves and application notes.
 
   mca_seq (logic, sky130_fd_sc_hd, 10 MHz): clk rst_n en n_inj[7:0] hit -> strobe, hits[7:0], done
 ```
+
+Every leaf cell but `mca_shaper` is drawn and simulated from its extraction.
 
 Channel pins (`mca_channel`): `in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd vss`.
 Positive charge into `in` moves the CSA output down, the shaper's first stage up and `shout`
@@ -118,15 +124,15 @@ From `signoff run signoff/modchargeamp.toml` of 2026-12-25, verdict **SIGNOFF PA
 
 ![Shaper output for 1 fC at the five corners](doc/img/pulse_corners.png)
 
-*Shaper output for 1 fC from the detector model at the five corners, with the CSA core from
-its extraction and the other cells from their schematics. The `pulse` decks of the sign-off
+*Shaper output for 1 fC from the detector model at the five corners, with six leaves from
+their extractions and the shaper from its schematic. The `pulse` decks of the sign-off
 run above were re-run by `tools/plots.py` to write the waveforms.*
 
 ![CSA and shaper outputs at ss_cold, two 20 fC charges then four strobe periods](doc/img/recovery_ss_cold.png)
 
 *CSA output and shaper output at ss_cold: 20 fC from the detector at 5 and 105 us, then
 four strobe periods of the sequencer's pattern (16 us high, 16 us low) at about 20 fC
-through the injector: extracted core, the `recovery` deck of the sign-off run above, re-run
+through the injector: six leaves extracted, the `recovery` deck of the sign-off run above, re-run
 by `tools/plots.py`.*
 
 ![The drawn CSA core](doc/img/mca_csa_core_layout.png)
@@ -141,12 +147,13 @@ metal 5 ground plate, with a vss line between each unit's top-plate contact and 
 bottom-plate strip. Drawn by `tools/layout_png.py` from the GDS that `make layout` builds (the
 GDS is not committed).*
 
-ENC is an estimate from .noise. The kit's pfet model gives a channel in weak inversion only 52
-to 67 % of its shot noise 2q(I_f + I_r), so the noise bench adds the rest for Mf and Mpz at each
-corner's own operating point (`benches/wi_shot.ngs`, checked on a known answer by
-`tests/bench_test.sh`). Counted in full, ENC is 218.0 e- at tt in the sign-off run above
-(extracted core), where the kit's model alone gives 195.8 e-. The bench's post step ranks
-every device and resistor (`noise_rank.txt` beside each run).
+ENC is an estimate from .noise. The kit's pfet model gives a channel in weak inversion only 60
+to 73 % of its shot noise 2qI coth(V_SD/2U_T) = 2q(I_f + I_r), so the noise bench adds the rest
+for Mf and Mpz at each device's own operating point (`benches/wi_shot.ngs`, checked on known
+answers by `tests/bench_test.sh`). Counted in full, ENC is 214.2 e- at tt in the sign-off run
+above, where the kit's model alone gives 197.3 e-. The bench's post step ranks every device
+and resistor (`noise_rank.txt` beside each run), a drawn leaf's unnamed devices together under
+the leaf; `make noise-rank` ranks every device on the schematics.
 
 The rows that stand open are in `signoff/pending`, with their reasons, and CI prints that list.
 The drawn core has its own configuration, `signoff/mca_csa_core.toml`: DRC in KLayout and Magic,
@@ -161,8 +168,25 @@ SIGNOFF PASS):
 | `cinj_unit` | Cinj as drawn, against the kit's unit at the corner | within 1 % | +0.38, +0.32, +0.45 % |
 | `inj_coupling` | coupling from `inj` into `in` and `cfx`, less the kit's unit | at most 0.25 fF | 0.095, 0.095, 0.095 fF |
 
-The core's extraction is the project's (`tools/extract_cell.sh`, signoff's `extracted` key):
-Magic's, with one change to a run-time copy of the kit's tech. The kit's tech lists the MIM
+The other five drawn leaves have their own configurations too, each with DRC in KLayout and
+Magic, LVS, extraction and one row on the block alone, run on its extraction at every corner
+of the configuration. In their sign-off runs of 2026-12-25 (`signoff run signoff/CELL.toml`,
+SIGNOFF PASS each):
+
+| Leaf | Area, budget (µm²) | Row | Holds | Limit | Figures |
+|---|---|---|---|---|---|
+| `mca_bias` | 18 224, 20 000 | `bias_startup_block` | the bias alone from a 1 µs supply ramp: time to its reference current within 5 % | at most 20 µs | 3.03 (tt), 3.42 (ss_cold), 2.85 (ff_hot), 2.23 µs (ff, high RC, 0 °C) |
+| `mca_csa_src` | 15 223, 18 000 | `fold_cap` | capacitance of the sources at `fold` at 20 MHz | at most 1120 fF, which keeps the CSA's phase margin above 70° at 1 pF and ff_hot | 659.7 (tt), 712.3 (ss_cold), 629.6 fF (ff_hot) |
+| `mca_injector` | 312.4, 600 | `inj_settle` | `inj` within 0.1 % of its step after the strobe's edge, loaded with the core's extracted Cinj | at most 50 ns | 1.89 to 6.35 ns over the five corners |
+| `mca_disc` | 1 457.4, 2 000 | `disc_delay` | `hit` after a 10 mV overdrive past the trip point, both ends of the threshold's range | at most 250 ns | 75.6 to 87.6 ns over the five corners |
+| `mca_range` | 71.6, 600 | `range_leak` | leakage into `vgf` in the normal range | at most 200 pA | 0.0005 to 0.072 pA, the most at 70 °C |
+
+The bias's start-up moves by a few tenths of a microsecond between runs of the same design.
+Pictures of every drawn leaf are in `doc/img/` (`CELL_layout.png`, `make layout-png`).
+
+The core's and the bias's extractions, which hold MIMs, are the project's
+(`tools/extract_cell.sh`, signoff's `extracted` key): Magic's, with one change to a run-time
+copy of the kit's tech. The kit's tech lists the MIM
 plate layers last in the extraction's plane order, so metal 4 over a MIM's top plate is
 extracted as coupling to the bottom plate, though the top plate lies between them (0.49 fF a
 unit, 2 % of the injector's charge). The copy puts those layers in their place. signoff checks
@@ -176,7 +200,7 @@ Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, the sky130A kit under 
 and the `signoff` command. On a fresh machine of this kind, run:
 
     make sim     # the whole channel at typical: pulse, noise, injector, power, function
-    make test    # the tests: tool tests, block benches, the core's layout, then signoff run, whole
+    make test    # the tests: tool tests, block benches, the leaves' layouts, then signoff run, whole
 
 `.ci/run` is the CI. It installs the Debian packages the project uses, prints
 `signoff/pending` and runs `make test`. Its last whole run was on a clean clone of commit
@@ -194,9 +218,9 @@ not applicable.
 
 `signoff` is the project's sign-off and a tool this project needs. `make test` ends with
 `signoff run` on each configuration in `signoff/`. The channel is `signoff/modchargeamp.toml`,
-on the locked limits `signoff/modchargeamp.limits.toml`, and the drawn core is
-`signoff/mca_csa_core.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means every row that failed stands on the pending list, and it is not a
+on the locked limits `signoff/modchargeamp.limits.toml`, and each drawn leaf has its own,
+`signoff/CELL.toml` with `signoff/CELL.limits.toml`. The last line of each run is its verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every row that failed stands on the pending list, and it is not a
 sign-off.
 
 These targets run outside CI:
