@@ -16,15 +16,6 @@ set YP 6.4
 set YPS [expr {$YP + 0.18}]    ;# pfet strips' centre
 set YNS [expr {$YN - 0.155}]   ;# nfet strips' centre
 
-# pfet: gate contact at the bottom only, ring joined to vdd along its top
-proc pdev {name dev w l x} {
-    gen $dev $name $x $::YP w $w l $l topc 0 viagt 100
-}
-# nfet: gate contact at the top only, ring joined to vss along its bottom
-proc ndev {name dev w l x} {
-    gen $dev $name $x $::YN w $w l $l botc 0 viagb 100
-}
-
 # a strip's source tied to its rail
 proc ptie {x} { R m1 [expr {$x - 0.115}] $::YPS [expr {$x + 0.115}] [expr {$::YP + 1.0}] }
 proc ntie {x} { R m1 [expr {$x - 0.115}] [expr {$::YN - 1.0}] [expr {$x + 0.115}] $::YNS }

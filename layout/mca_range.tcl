@@ -15,9 +15,6 @@ set YP 4.0
 set YPS [expr {$YP + 0.18}]    ;# pfet strips' centre (w 0.84 and 0.42 alike)
 set YNS [expr {$YN - 0.155}]   ;# nfet strips' centre (w 0.42)
 
-proc pdev {name dev w l x} { gen $dev $name $x $::YP w $w l $l topc 0 viagt 100 }
-proc ndev {name dev w l x} { gen $dev $name $x $::YN w $w l $l botc 0 viagb 100 }
-
 # a strip tied to its rail
 proc ptie {x y} { R m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$::YP + 0.8}] }
 proc ntie {x} { R m1 [expr {$x - 0.115}] [expr {$::YN - 0.8}] [expr {$x + 0.115}] $::YNS }

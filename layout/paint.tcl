@@ -56,3 +56,8 @@ proc lab {name layer x y {w 0.3} {h 0.3}} {
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
 }
+
+# a logic-row device on the rows ::YP (pfets) and ::YN (nfets) that the script sets: the pfet's
+# gate contact at its bottom and its ring joined along its top, the nfet's the other way up
+proc pdev {name dev w l x} { gen $dev $name $x $::YP w $w l $l topc 0 viagt 100 }
+proc ndev {name dev w l x} { gen $dev $name $x $::YN w $w l $l botc 0 viagb 100 }
