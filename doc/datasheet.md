@@ -13,31 +13,36 @@ A test-mode sequencer (sky130_fd_sc_hd logic) fires a programmed number of injec
 counts the hits. A real-number SystemVerilog model of the channel, its parameters taken from
 transistor runs at the same corner, serves threshold scans of hundreds of pulses.
 
-**Status.** The CSA's core (M1, its cascodes, the four Mf units, the range gates and the 7 x 7
-MIM array) is drawn, and every figure of the channel below simulates its extraction. That
-extraction is the project's own, Magic's with the MIM plate layers in their place in the plane
-order (the README describes it). The other blocks are simulated from their schematics with
-estimated wire loads, since the channel outside the core is not drawn. Each table names the run
-that made it. The sign-off run of the channel (`signoff run signoff/modchargeamp.toml`,
-2026-12-25) ended in SIGNOFF PASS. It met all 40 rows that gate, and every one of its six
-planted-fault entries passed. The two stretch rows are printed as missed and gate nothing. ENC
-at tt misses its 200 e- stretch (218.0 e-), and `power_corners` prints the supply power at every
-corner (197.6 to 349.3 µW) against the 270 µW that the specification states at typical. The
-drawn core's own sign-off (`signoff run signoff/mca_csa_core.toml`, 2026-12-25: DRC, LVS,
-extraction, Cinj/Cf within 1 % of 1/4 in the normal range and of 1/16 in the high range, Cinj as
-drawn within 1 % of the kit's unit, and the coupling from `inj` at most 0.25 fF) ended in
-SIGNOFF PASS.
+**Status.** Six of the channel's seven leaves are drawn: the CSA's core (M1, its cascodes, the
+four Mf units, the range gates and the 7 x 7 MIM array), the CSA's current sources
+(`mca_csa_src`), the bias, the injector, the discriminator and the range switch. Every figure of
+the channel below simulates these six from their extractions. The core and the bias hold MIMs
+and are simulated from the project's own extraction, Magic's with the MIM plate layers in their
+place in the plane order (the README describes it), and the other four from the extraction that
+their sign-off makes. The shaper is simulated from its schematic, and the wires between the
+leaves are estimated loads, since the shaper is drawn with the channel as a whole later (Layout).
+Each table names the run that made it. The sign-off run of the channel (`signoff run
+signoff/modchargeamp.toml`, 2026-12-25) met all 40 rows that gate. Five of its six
+planted-fault entries were caught. The sixth, planted fault 2 through the threshold scan
+(`scan_enc`), gave no value, because under that fault the model bench stopped on an ngspice
+measure error (`vfloor` out of interval), so the run's verdict is FAIL and the channel is not
+signed off. The two stretch rows are printed as missed and gate nothing. ENC at tt misses its
+200 e- stretch (214.2 e-), and `power_corners` prints the supply power at every corner (192.6
+to 361.4 µW) against the 270 µW that the specification states at typical. Each drawn leaf
+passed its own sign-off (`signoff run signoff/CELL.toml`: DRC in KLayout and Magic, LVS,
+extraction and the leaf's own row), whose figures are in Layout.
 
 **Noise.** Every ENC figure is an estimate from .noise. The kit's pfet model gives a channel in
-weak inversion only 52 to 67 % of its shot noise 2q(I_f + I_r), so the noise bench adds the rest
-for Mf and Mpz at each corner's own operating point. The figures count that noise in full and
-are 22 e- above the kit's own count at tt (218.0 against 195.8 e-, table below). The shaper's
-OTA input pairs sit in moderate inversion (gm/Id 15 to 17), where the kit gives 0.59 to 0.70
-of 2qI for one such device at its 2 uA (design bench ota_pair_noise_tb at tt, ss_cold and
-ff_hot), as channel-noise theory expects there. Their noise is the kit's
+weak inversion only 60 to 72 % of its shot noise, which is 2qI coth(V_SD/2U_T) = 2q(I_f + I_r),
+so the noise bench adds the rest for Mf and Mpz at each device's own operating point. Near
+V_SD = 0 it takes I_f from the replica's conductance. The figures count that noise in full and
+are 16.9 e- above the kit's own count at tt (214.2 against 197.3 e-, noise bench of the sign-off
+run). The shaper's OTA input pairs sit in moderate inversion (gm/Id 15 to 17), where the kit
+gives 0.59 to 0.70 of 2qI for one such device at its 2 uA (design bench ota_pair_noise_tb at
+tt, ss_cold and ff_hot), as channel-noise theory expects there. Their noise is the kit's
 figure. Open items of the design outside the locked rows (the CSA's rise against the
-architecture's 80 ns budget, the high range's peaking time, the stretch) stand in
-`signoff/pending`.
+architecture's 80 ns budget, the high range's peaking time, the stretch, the shaper's layout)
+stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -54,7 +59,8 @@ architecture's 80 ns budget, the high range's peaking time, the stretch) stand i
                        |  vgfx, Cf 4 u, Cfx 12 u on    |       | 20 ns out filter |   |   | steered by |
                        |  cfx, Cinj 1 u, 32 dummies,   |       +------------------+   |   | hit        |
                        |  range gates cfx-out, cfx-in  |                              |   +------------+
-                       |  + fold sink, p source        |                              |
+                       |  mca_csa_src (drawn): fold    |                              |
+                       |  sink, p source, filters      |                              |
                        +-------------------------------+                  20 kOhm ----+--> shout (tester pin)
                           ^ rngp rngn vgfx
   rng ---> +--------------+-------------------------------------------+
@@ -73,12 +79,12 @@ architecture's 80 ns budget, the high range's peaking time, the stretch) stand i
 
 | pin | direction | function |
 |---|---|---|
-| `in` | input | detector anode. Positive charge and the leakage flow into `in`. DC level ~0.85 V at tt |
+| `in` | input | detector anode. Positive charge and the leakage flow into `in`. DC level 0.855 V at tt, 0.67 to 1.07 V over the corners (Operating conditions) |
 | `vinj_lo`, `vinj_hi` | analog inputs | injector levels from the tester: `vinj_lo` 0 to 0.1 V, `vinj_hi` up to 1.1 V |
 | `strobe` | logic input | injector strobe: rising edge injects +Cinj x (vinj_hi - vinj_lo) into `in`, falling edge the opposite charge |
 | `vth` | analog input | discriminator threshold, set from the idle `shout` (below) |
 | `vbl` | analog output | the shaper's baseline reference (the bias's `vref`): **not the baseline** |
-| `shout` | analog output | shaper output (after its 20 ns output filter) through 20 kOhm, where your tester reads the idle baseline. The figures take a pad of ~1 pF (the application) and, where the tester reads the pin, its 5 pF probe. The noise bench runs both and keeps the worse (the pad) |
+| `shout` | analog output | shaper output (after its 20 ns output filter) through 20 kOhm, where your tester reads the idle baseline. The figures take a pad of ~1 pF (the application) and, where the tester reads the pin, its 5 pF probe. The noise bench runs both and keeps the worse of the two |
 | `hit` | logic output | high while the shaper output is below `vth` (positive charge moves `shout` down) |
 | `rng` | logic input | gain range: low for the normal range (20 fC full scale), high for the high range (80 fC). Static: change it between runs (Gain ranges) |
 | `vdd`, `vss` | supply | 1.7 to 1.9 V |
@@ -88,17 +94,20 @@ The sequencer's pins (logic, sky130_fd_sc_hd, 1.8 V) are listed under The test-m
 ## Blocks and ports
 
 Each block is one hand-written subcircuit under `spice/`, and the channel wires them together.
+The cells marked drawn have their own layout and sign-off (Layout). `mca_csa` holds no devices
+of its own, and `mca_shaper` is drawn with the channel later.
 
 | cell | ports | what it holds |
 |---|---|---|
 | `mca_channel` | in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd vss | the blocks, the 20 kOhm `shout` pin resistor, estimated wire loads |
-| `mca_bias` | vdd vss vbn vbp vcn vcp vgf vref | beta multiplier (5 µA), start-up and power-on pulse on `vgf`. `vbn`, `vbp`: nfet 4/2 and pfet 8/2 diodes at 5 µA. `vcn`, `vcp`: cascode gates (fold node and p-load ~0.3 V from the rails). `vgf`: gate of Mf and Mpz (weak-inversion replica). `vref`: replica of the CSA input's DC level, n-well of Mf and Mpz, the shaper's baseline reference |
-| `mca_csa` | in out inj vdd vss vbn vbp vcn vcp vgf vref vgfx rngp rngn | the drawn core and the folded cascode's current sources (fold sink 75 µA, p source 15 µA) |
+| `mca_bias` (drawn) | vdd vss vbn vbp vcn vcp vgf vref | beta multiplier (5 µA), start-up and power-on pulse on `vgf`. `vbn`, `vbp`: nfet 4/2 and pfet 8/2 diodes at 5 µA. `vcn`, `vcp`: cascode gates (fold node and p-load ~0.3 V from the rails). `vgf`: gate of Mf and Mpz (weak-inversion replica). `vref`: the CSA's input branch copied at 2/15 of its currents (its sink a true 2/15 copy of the fold sink), so `vref` follows `in` within 0.1 mV. It is the n-well of Mf and Mpz and the shaper's baseline reference |
+| `mca_csa` | in out inj vdd vss vbn vbp vcn vcp vgf vref vgfx rngp rngn | hierarchy only: `mca_csa_core`, `mca_csa_src` and the estimated wires between them (`fold`, `pld`) |
 | `mca_csa_core` (drawn) | in out inj fold pld vdd vss vcn vcp vgf vref vgfx rngp rngn | M1 (pfet 400/0.5, 60 µA), n- and p-cascodes, Mf (lvt 1/8) and three more units on `vgfx`, Cf = 4 units (`in` to `out`), Cfx = 12 units (`in` to `cfx`), Cinj = 1 unit (`in` to `inj`), 32 dummy units, and the range gates (`cfx` to `out` in the high range, to `in` in the normal range). `fold` is M1's drain and `pld` the p-cascode's source |
-| `mca_shaper` | csa vref vgf vbn vbp shout vdd vss | Cpz (80 units) with Mpz (20 x Mf), stage 1 CR, stage 2 RC², 20 ns output filter |
-| `mca_disc` | inp inn vbn hit vdd vss | two-stage comparator with hysteresis, `hit` high when `inp` > `inn` (the channel wires `vth` to `inp`, the shaper to `inn`) |
-| `mca_injector` | strobe vlo vhi inj vdd vss | strobe buffer, break-before-make controls, two lvt transmission gates |
-| `mca_range` | rng vgf rngp rngn vgfx vdd vss | `rng` buffered to `rngp` and `rngn`, and `vgfx` switched to `vgf` (high range) or `vdd` (normal range) by long plain-Vt switches |
+| `mca_csa_src` (drawn) | fold pld vdd vss vbp | the folded cascode's current sources: the fold sink (75 µA, ninety 4/2 fingers over a res_high_po degeneration, biased by its own 1:15 local reference), the p source (15 µA, fifteen 1.6/2 pfet units), and the RC filters on both gates |
+| `mca_shaper` (schematic) | csa vref vgf vbn vbp shout vdd vss | Cpz (80 units) with Mpz (20 x Mf), stage 1 CR, stage 2 RC², 20 ns output filter |
+| `mca_disc` (drawn) | inp inn vbn hit vdd vss | two-stage comparator with hysteresis, `hit` high when `inp` > `inn` (the channel wires `vth` to `inp`, the shaper to `inn`) |
+| `mca_injector` (drawn) | strobe vlo vhi inj vdd vss | strobe buffer, break-before-make controls, two lvt transmission gates |
+| `mca_range` (drawn) | rng vgf rngp rngn vgfx vdd vss | `rng` buffered to `rngp` and `rngn`, and `vgfx` switched to `vgf` (high range) or `vdd` (normal range) by long plain-Vt switches |
 | `mca_seq` (logic) | clk rst_n en n_inj[7:0] hit strobe hits[7:0] done | `rtl/mca_seq.sv` |
 | `mca_model` (model) | in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd vss | `rtl/mca_model.sv`: `in` is the charge that has flowed into `in`, in fC |
 
@@ -109,16 +118,38 @@ Each block is one hand-written subcircuit under `spice/`, and the channel wires 
 | supply `vdd` | 1.7 | 1.8 | 1.9 | V | |
 | temperature | 0 | 27 | 70 | °C | |
 | detector capacitance | 1 | 2 | 5 | pF | ENC is specified at 2 pF. Stability holds 1 to 5 pF (`csa_loop`). ENC against capacitance is in the curves below |
-| detector leakage | | 1 | | nA | Mf carries it. Mf's saturation current is 1.60 nA at least over 30 seeds at ss_cold and ss_hot (`mf_isat_margin_mismatch`, sign-off run, extracted core) |
+| detector leakage | | 1 | 1.1 | nA | Mf carries it, up to its saturation current (below) |
+| `in` DC level, the detector's bias point | 0.67 | 0.855 | 1.07 | V | set by the CSA, not by you (below) |
 | input charge, normal range (`rng` low) | 0.5 | | 20 | fC | linearity within 1 % of full scale |
 | input charge, high range (`rng` high) | 2 | | 80 | fC | linearity within 1 % of full scale |
 | charge rate, 20 fC | | | 10 | kHz | pulses 100 µs apart at least (Rate and recovery) |
 | `vinj_lo` | 0 | 0.05 | 0.1 | V | |
 | `vinj_hi` | `vinj_lo` | | 1.1 | V | 20 fC is 0.79 V above `vinj_lo` at tt and 0.94 V at the lowest MIM density |
-| `vth` | | idle `shout` - Q_th x G | | V | set from the idle `shout` (Setting the threshold) |
+| `vth` | `vdd` - 1.4 | idle `shout` - Q_th x G | idle `shout` | V | set from the idle `shout` (Setting the threshold) |
 | load on `shout` | | 1 | 5 | pF | the pad (1 pF) in use, a tester's probe (5 pF) in production test |
 | load on `hit` | | 20 | | fF | one logic input |
 | sequencer clock `clk` | | 10 | | MHz | strobe timing scales with it |
+
+The CSA holds `in` at its own DC level, 0.855 V at tt and 0.673 V (x_ss_lowrc_cold) to
+1.065 V (x_ff_highrc_hot) over the eight corners (`in_dc_v`, pulse bench of the sign-off run).
+Bias the detector's other terminal against that level, so the reverse bias you apply is your
+bias voltage less `in`'s level.
+
+The detector's leakage flows through Mf, which can carry it only up to its saturation current.
+With 1 nA flowing, Mf's saturation current is 1.784 nA (x_ff_highrc_cold) to 2.568 nA (ff_hot)
+over the eight corners and 2.123 nA at tt (`mf_isat_margin`). Over 30 seeds at ss_cold, ss_hot
+and x_ff_highrc_cold, the corners of least nominal current, the least is 1.429 nA
+(x_ff_highrc_cold, sample 24, `mf_isat_margin_mismatch`), both from the pulse bench of the
+sign-off run. Keep the leakage at or below 1.1 nA, which leaves the specification's margin of
+1.3 on that least current. A leakage above 1.43 nA can exceed Mf's saturation current on such
+a die, and the CSA output then runs to its rail.
+
+Keep `vth` between `vdd` - 1.4 V and the idle `shout`. The drawn discriminator's delay and
+hysteresis are checked at common modes `vdd` - 0.9 V and `vdd` - 1.4 V at the five corners by
+its own row (`disc_delay`). The design bench mca_disc_tb, run on the discriminator's schematic,
+covers 0.30 to 0.75 V at 1.7 V, 0.45 to 0.95 V at 1.8 V and 0.65 to 1.15 V at 1.9 V. Together
+they reach the idle `shout` of every corner (0.653 to 1.036 V, function bench of the sign-off
+run).
 
 ## Figures by corner
 
@@ -184,8 +215,8 @@ From the sign-off run of 2026-12-25 (verdict SIGNOFF PASS). mca_csa_core is simu
 The limits each figure is judged against are in the README's table of results. The
 specification limits supply power at typical only (270 µW, row `power`). The row
 `power_corners` prints it at every corner for your supply budget and gates nothing. Power
-rises with the supply and the bias current, from 197.6 µW at ss_cold to 349.3 µW at ff_hot
-(the `power` bench of the sign-off run, extracted core).
+rises with the supply and the bias current, from 192.6 µW at ss_cold to 361.4 µW at ff_hot,
+with 255.0 µW at tt (the `power` bench of the sign-off run).
 
 ### Crossings
 
@@ -284,6 +315,30 @@ threshold's distance from the 50 % point in electrons (left), and the 50 % point
 charge (right). From the model, its parameters from the transistor runs of that scan's model
 bench (extracted core).
 
+## Layout
+
+Six leaves are drawn, each by one short Magic script (`layout/CELL.tcl`) from the kit's device
+generators, and `make layout` builds their GDS. Each leaf is signed off by its own
+configuration (`signoff run signoff/CELL.toml`), which runs DRC in KLayout and Magic, LVS
+against its schematic, extraction, and one row on the leaf alone at each of its corners. All six
+ended in SIGNOFF PASS in their runs of 2026-12-25. The areas are those that each leaf's sign-off
+reports, against the architecture's budgets (Every block drawn, Step 1). The shaper is not drawn yet. It is drawn
+with the channel as one macro, which also replaces the estimated wires between the leaves.
+
+| leaf | area (µm²) | budget (µm²) | own row | limit | figures | configuration |
+|---|---|---|---|---|---|---|
+| `mca_csa_core` | 4,526 | none of its own | `cinj_cf_ratio` and `cinj_cf_ratio_high`: Cinj/Cf against 1/4 and 1/16 (Mf held off). `cinj_unit`: Cinj as drawn against the kit's unit. `inj_coupling`: from `inj` into `in` and `cfx` | within 1 %, within 1 %, at most 0.25 fF | -0.63 to -0.48 % and -0.59 to -0.43 %, +0.32 to +0.45 %, 0.095 fF (tt, ss_cold, ff_hot) | `signoff/mca_csa_core.toml` |
+| `mca_csa_src` | 15,223 | 18,000 | `fold_cap`: capacitance of the sources at `fold` at 20 MHz | at most 1120 fF, which keeps the CSA's phase margin above 70 degrees at 1 pF and ff_hot | 659.7 (tt), 712.3 (ss_cold), 629.6 fF (ff_hot) | `signoff/mca_csa_src.toml` |
+| `mca_bias` | 18,224 | 20,000 | `bias_startup_block`: reference current within 5 % of its final value after a 1 µs supply ramp | at most 20 µs | 3.03 (tt), 3.42 (ss_cold), 2.85 (ff_hot), 2.23 µs (ff_highrc_cold) | `signoff/mca_bias.toml` |
+| `mca_injector` | 312.4 | 600 | `inj_settle`: `inj` within 0.1 % of its step after the strobe's edge, loaded with the core's extracted Cinj | at most 50 ns | 3.58 (tt), 6.35 (ss_cold), 5.68 (ss_hot), 1.90 (ff_cold), 1.89 ns (ff_hot) | `signoff/mca_injector.toml` |
+| `mca_disc` | 1,457.4 | 2,000 | `disc_delay`: `hit` after a 10 mV overdrive | at most 250 ns | 81.0 (tt), 87.6 (ss_cold), 86.0 (ss_hot), 75.6 (ff_cold), 76.4 ns (ff_hot) | `signoff/mca_disc.toml` |
+| `mca_range` | 71.6 | 600 | `range_leak`: leakage into `vgf` in the normal range | at most 200 pA | 0.0005 to 0.072 pA over the five corners, the most at 70 °C | `signoff/mca_range.toml` |
+
+The core and the bias hold MIMs whose top plates are reached from metal 4, so their netlists
+in every bench are the project's own extraction (`tools/extract_cell.sh`). The other four are
+simulated from the extraction that their sign-off makes. The pictures below come from the GDS
+that `make layout` builds (`make layout-png`).
+
 ![The drawn CSA core](img/mca_csa_core_layout.png)
 
 The drawn CSA core, 66.5 x 68.1 µm (4,526 µm², the area in the core's sign-off), from the GDS
@@ -292,21 +347,62 @@ units in one n-well, the range gates, and the 7 x 7 MIM unit array. Cinj is at i
 four units beside it, the twelve Cfx units at the diagonals and at (±1, ±2) and (±2, ±1), and
 dummies fill the rest.
 
+![The drawn CSA sources](img/mca_csa_src_layout.png)
+
+The CSA's sources (`mca_csa_src`). The fold sink's ninety 4/2 fingers lie in three rows at the
+top, with its local reference MSD between them near their centroid, and the degeneration's
+sixteen 25 µm units (RSR, the reference's own, among them) at the top right. The gate filters'
+capacitors are stacked on the left (CFN1-4 for the sink, then CFP), with the p source MPL and
+MSR under CFP, and their resistors RFN and RFP form one array of 100 µm segments on the right.
+
+![The drawn bias](img/mca_bias_layout.png)
+
+The bias (`mca_bias`). The filters' MOS capacitors and their 1000 µm resistors fill a grid of
+tiles, with the MIMs CREF and CGF over the power-on capacitors. Below them are the rows of the
+beta multiplier (its nfet pair in common centroid with dummies, its pfet mirror
+interdigitated), MR1 (four of M1's fingers, upright as M1), the vref replica's sink, the vgf
+sink and the vgf replica (ten Mf units with a dummy at each end).
+
+![The drawn injector](img/mca_injector_layout.png)
+
+The injector (`mca_injector`): pfets in one row and nfets in the other, each in its own tap
+ring. The two transmission gates sit at the centre, one the mirror of the other about `inj`,
+and the strobe buffer, the break-before-make NORs and the control chains fill the columns on
+either side.
+
+![The drawn discriminator](img/mca_disc_layout.png)
+
+The discriminator (`mca_disc`). The pfet units of the tail, the hysteresis stack and the diode
+are interdigitated in common centroid in the two upper rows, the input pair (dummy, A, B, B, A,
+dummy) lies in the middle row, and the nfet loads are placed in a checkerboard in the two lower
+rows, with the steering switches and the output stage at the right.
+
+![The drawn range control](img/mca_range_layout.png)
+
+The range control (`mca_range`): the two inverters that buffer `rng` on the left, and the two
+long switches on `vgfx`, drawn alike in one column with their gate (`rngp`) shared, on the
+right.
+
 ## Setting the threshold
 
 The shaper's idle output sits below `vbl`, because the detector's leakage flows through Mf and
-the pole-zero network, and `vref - in` adds about 2.8 mV at `shout` per mV (design review, DR6).
-The table gives idle `shout - vbl` at 1 nA, -23.5 to -32.7 mV over the eight corners or about
-1.0 to 1.8 fC, and it spreads over mismatch. A threshold set from `vbl` would sit inside the
-baseline for small charges. With `vth` = `vbl` - 20 mV (1 fC) and no charge, `hit` stays high at
-all eight corners, because the baseline sits 3.5 to 12.7 mV beyond that threshold (the function
-bench's `hit_idle_vbl_vth_v` and `vbl_offset_mv`, sign-off run, extracted core).
+the pole-zero network. Any `vref - in` adds about 2.8 mV at `shout` per mV (design review, DR6),
+but the bias's replica now holds `vref - in` to -0.10 to +0.08 mV over the eight corners (pulse
+bench of the sign-off run). Idle `shout - vbl` at 1 nA is -20.4 to -29.8 mV over the eight
+corners (-25.0 mV at tt), about 0.9 to 1.7 fC at each corner's gain, and it spreads over
+mismatch (-11.9 to -57.6 mV over 30 seeds at ss_cold). These are the function bench's
+`vbl_offset_mv` in the sign-off run. A threshold set from `vbl` is therefore about a
+femtocoulomb off, and by how much depends on the corner. With `vth` = `vbl` - 20 mV (1 fC) and
+no charge, `hit` is high at tt, ss_cold, ss_hot, x_ff_highrc_cold and x_ff_highrc_hot, where the
+baseline sits 5.0 to 9.8 mV beyond that threshold. At ff_cold, ff_hot and x_ss_lowrc_cold the
+baseline sits only 0.4 to 1.2 mV beyond it, short of the discriminator's rising trip point, and
+`hit` stays low (the function bench's `hit_idle_vbl_vth_v`, same run).
 
 Set the threshold this way, at the working leakage:
 
 1. With the detector biased and no charge arriving, read idle `shout` at the pin.
 2. Set `vth` = idle `shout` - Q_th x G, with G the channel's gain (about 20 mV/fC at tt and
-   17.8 to 22.6 mV/fC over the corners and the crossings in the tables above), or the gain you
+   17.8 to 22.6 mV/fC over the eight corners of the sign-off run), or the gain you
    measured through the injector as below.
 
 The function bench does exactly this at every corner with thresholds of 1 fC (0.5 fC gives
@@ -342,27 +438,35 @@ use (0.5 to 20 fC in the normal range).
 
 The transmission gates are lvt pairs and conduct over the whole window at every corner. Their
 on-resistance is highest near 0.95 V at ss_cold (about 16 kOhm). The block bench
-mca_injector_tb runs five level pairs: the widest step (0 to 1.1 V), the window's top corner
-(0.1 to 1.1 V), 1 fC at 0.05 V and two pairs near the highest on-resistance. In its runs at
-the five corners (`make blocks`, every cell from its schematic), `inj` settled to 0.1 % of the
-step within 5.34 ns of the strobe's edge at ss_cold and 1.49 ns at ff_hot. At the top corner it
-took 4.99 ns (rising) and 2.43 ns (falling) at ss_cold, and 1.49 ns and 1.40 ns at ff_hot. The
-charge delivered into the CSA's virtual ground matched Cinj (vinj_hi - vinj_lo) within
-0.0009 % at ss_cold and 0.00004 % at ff_hot over every pair, and the two gates never conducted
-together (a gap of 0.50 ns at ss_cold and 0.23 ns at ff_hot).
+mca_injector_tb runs five level pairs on the injector's schematic: the widest step (0 to
+1.1 V), the window's top corner (0.1 to 1.1 V), 1 fC at 0.05 V and two pairs near the highest
+on-resistance. In its runs at the five corners (`tools/run_block.sh mca_injector_tb CORNER`),
+`inj` settled to 0.1 % of the step within 4.48 ns of the strobe's edge at ss_cold and 1.14 ns
+at ff_hot. At the top corner it took 4.16 ns (rising) and 1.90 ns (falling) at ss_cold, and
+1.12 ns and 1.11 ns at ff_hot. The charge delivered into the CSA's virtual ground matched
+Cinj (vinj_hi - vinj_lo) within 0.0015 % at ss_cold and 0.00004 % at ff_hot over every pair,
+and the two gates never conducted together (a gap of 0.34 ns at ss_cold and 0.16 ns at ff_hot).
+
+The drawn injector's own row (`inj_settle`, extracted, loaded with the core's extracted Cinj
+and `inj` wiring) runs the window's ends and both edges. There `inj` settles to 0.1 % within
+6.35 ns at ss_cold and 1.89 ns at ff_hot (3.58 ns at tt), against the row's 50 ns. With `inj`
+held by a source and both levels equal, the strobe and the gate controls push -0.075 to
++0.220 fC into `inj` at an edge, -0.044 to +0.116 fF against a `vdd` swing. That row prints
+this and gates nothing. The channel's injector bench runs the drawn injector, so any part of
+that charge which reaches `in` is counted in the figures below.
 
 ### Systematic error
 
-The strobe and the injector's controls couple into `in` through at most 5 aF in the channel's
-estimate (0.009 fC for a 1.8 V edge, 0.9 % of 1 fC). They lie outside the drawn core, and the
-channel's wiring is not drawn yet. Inside the core, `inj` couples 0.069 fF into `in` and
+Between the leaves, the strobe and the injector's controls couple into `in` through 5 aF in
+the channel's estimate (0.009 fC for a 1.8 V edge, 0.9 % of 1 fC), since the wiring between
+the leaves is not drawn yet. Inside the core, `inj` couples 0.069 fF into `in` and
 0.026 fF into `cfx`, which the normal range joins to `in` (extraction). The core's row
 `inj_coupling` reads 0.095 fF at tt, ss_cold and ff_hot, 0.38 % of a unit at tt. A charge
 through the injector therefore reads high against the same charge from the detector. The
 table by corner gives this error at each corner for 1 fC and 20 fC (rows Injector against
-detector). In the injector bench of the sign-off run at the eight corners (extracted core, the
-other cells from their schematics) it was +1.17 to +1.40 % at 1 fC and +0.31 to +0.47 % at
-20 fC. Most of the 1 fC figure is the strobe's coupling estimate.
+detector). In the injector bench of the sign-off run at the eight corners (six leaves
+extracted, the shaper from its schematic) it was +1.17 to +1.40 % at 1 fC and +0.32 to +0.51 %
+at 20 fC. Most of the 1 fC figure is the strobe's coupling estimate.
 
 The detector's charge and the injector's see the same feedback, so Mf's own charge does not
 enter the error. In weak inversion the kit's model gives Mf an intrinsic charge between `in`
@@ -401,18 +505,19 @@ and the injector's coupling besides Q x G, and both weigh most at small charges.
 model's long scan at tt (`make scan` of 2026-12-25, the model with its parameters from the
 extracted core's transistor runs), the 50 % point of 1 fC lies 17.16 mV below the baseline,
 which would give 17.16 mV/fC and fail the typical band. The slope of the 50 % points over 0.5
-to 20 fC gives 19.994 mV/fC in the same scan, against 19.994 mV/fC from the transistor pulse
-at tt (row `charge_gain_typ`, sign-off run).
+to 20 fC gives 19.994 mV/fC in the same scan, against the 19.99 mV/fC from the transistor
+pulse at tt that the scan's model was given.
 
 ## Rate and recovery
 
 After a charge, Mf drains Cf at its saturation current less the leakage, so the CSA output
-comes back slowly after a large charge. After 20 fC it takes the recovery time in the table
-(longest at the slow corners) to come back within 5 mV. Space charges of up to 20 fC by at
-least 100 µs (at most 10 kHz). At that spacing the second peak matches the first within the
-table's figure. The injector's rising and falling edges 16 µs apart (the sequencer's strobe)
-give opposite charges, and the shaper peaks of four such periods at about 20 fC agree within
-the table's figure.
+comes back slowly after a large charge. After 20 fC it takes 13.0 to 26.0 µs (18.5 µs at tt)
+to come back within 5 mV, the longest at x_ff_highrc_cold and ss_cold, where Mf's saturation
+current is least. Space charges of up to 20 fC by at least 100 µs (at most 10 kHz). At that
+spacing the second peak matches the first within 0.0003 %. The injector's rising and falling
+edges 16 µs apart (the sequencer's strobe) give opposite charges, and the shaper peaks of four
+such periods at about 20 fC agree within 0.023 %. These are the `recovery` bench's figures in
+the sign-off run, over the eight corners.
 
 ## Gain ranges
 
@@ -426,43 +531,43 @@ mean current the CSA can carry grow four times.
 |---|---|---|
 | Cf | 4 units, 100.8 fF at tt | 16 units, 403 fF at tt |
 | Mf | 1 unit | 4 units |
-| gain at the shaper peak (tt) | 19.99 mV/fC (1 fC) | 5.102 mV/fC (4 fC) |
-| gain over the corners | 17.81 to 22.57 mV/fC | 4.537 to 5.784 mV/fC |
+| gain at the shaper peak (tt) | 20.01 mV/fC (1 fC) | 5.095 mV/fC (4 fC) |
+| gain over the corners | 17.83 to 22.58 mV/fC | 4.526 to 5.787 mV/fC |
 | full scale | 20 fC | 80 fC |
-| ENC, 2 pF detector, from .noise (an estimate) | 202.2 to 236.7 e- rms | 466.1 to 574.1 e- rms |
-| integral non-linearity | 0.0066 to 0.187 % FS (0.5-20 fC) | 0.036 to 0.179 % FS (2-80 fC) |
-| injector against detector | +1.17 to +1.40 % (1 and 20 fC) | +0.45 to +0.55 % (4 and 20 fC) |
-| peaking time | 0.715 to 1.276 µs (1 fC) | 0.661 to 1.192 µs (4 fC) |
-| CSA phase margin, 1 to 5 pF | 99.6 deg at least | 77.2 deg at least |
-| mean current held above the leakage (tt) | 1.23 nA | 7.91 nA |
+| ENC, 2 pF detector, from .noise (an estimate) | 196.4 to 235.6 e- rms | 452.9 to 563.2 e- rms |
+| integral non-linearity | 0.0053 to 0.185 % FS (0.5-20 fC) | 0.026 to 0.157 % FS (2-80 fC) |
+| injector against detector | +1.17 to +1.40 % (1 and 20 fC) | +0.45 to +0.96 % (4 and 20 fC) |
+| peaking time | 0.719 to 1.273 µs (1 fC) | 0.663 to 1.190 µs (4 fC) |
+| CSA phase margin, 1 to 5 pF | 99.5 deg at least | 76.1 deg at least |
+| mean current held above the leakage (tt) | 1.32 nA | 8.26 nA |
 
-The figures span the eight corners of the sign-off run (`signoff run
-signoff/modchargeamp.toml`, 2026-12-25) with the CSA core from its extraction and the other
-cells from their schematics. The table by corner gives each corner's value, and the table of
-crossings (`make crossings`) the rows at eight crossings. There the integral non-linearity
-reaches 0.34 % FS in the normal range and 0.63 % FS in the high range at x_ff_1v7_hot, and
-every other span of the table above holds there. The gain ratio
-between the ranges, normal (1 fC) over high (4 fC), is 3.894 to 3.940 (row
-`range_gain_ratio`, 4 within 3 %). It sits below 4 because the normal range's CSA rises in
-about 246 ns and the high range's about four times faster, which costs the normal range about
-2 % of its peak. The same difference makes the high range peak earlier, below the
-specification's 0.7 µs at ff_cold (0.681 µs) and x_ss_lowrc_cold (0.661 µs). That figure is
-not met and stands in `signoff/pending`.
+The figures span the eight corners of the sign-off run (`signoff run signoff/modchargeamp.toml`,
+2026-12-25) with the six drawn leaves from their extractions and the shaper from its schematic.
+The table of crossings gives the rows at eight more crossings from its own run (`make
+crossings`), which simulated only the core from its extraction. There the integral non-linearity
+reaches 0.34 % FS in the normal range and 0.63 % FS in the high range at x_ff_1v7_hot. The gain
+ratio between the ranges, normal (1 fC) over high (4 fC), is 3.900 to 3.953 (row
+`range_gain_ratio`, 4 within 3 %). It sits below 4 because the normal range's CSA rises in about
+246 ns and the high range's about four times faster, which costs the normal range about 2 % of
+its peak. The same difference makes the high range peak earlier, below the specification's
+0.7 µs at ff_cold (0.681 µs) and x_ss_lowrc_cold (0.663 µs). That figure is not met and stands in
+`signoff/pending`.
 
 Noise made after the CSA is fixed in volts at `shout`, so in electrons it grows four times in
 the high range, and the four Mf units carry four times Mf's current. ENC at the worst corner
-is 574.1 e-, 0.11 % of the 80 fC full scale, and a threshold five times that above the
-baseline is 0.46 fC.
+is 563.2 e- (x_ff_highrc_hot), 0.11 % of the 80 fC full scale, and a threshold five times that
+above the baseline is 0.45 fC.
 
 ### Changing the range
 
 A change joins Cfx to `out` or to `in` and dumps the three Mf units' gate charge onto `vgf`,
-which cuts Mf and Mpz until the `vgf` replica's sink restores it. `vgf` jumps about 158 mV at
-tt. The range settling figure in the table by corner is the time from the change to `shout`
-staying within 1 mV of its idle level in the new range, the longer of the two directions: 4.8 to
-10.9 µs over the corners (row `range_settle`). Wait at least 20 µs after a change before you
-read the baseline. The idle `shout` differs between the ranges (0.8285 V normal and 0.8495 V
-high at tt in the `range_settle` bench of the sign-off run), because the leakage's share through
+which cuts Mf and Mpz until the `vgf` replica's sink restores it. `vgf` jumps about 134 mV at
+tt (92 to 177 mV over the corners). The range settling figure is the time from the change to
+`shout` staying within 1 mV of its idle level in the new range, the longer of the two
+directions: 6.96 to 13.3 µs over the corners, 9.80 µs at tt (row `range_settle`). Wait at least
+20 µs after a change before you read the baseline. The idle `shout` differs between the ranges
+(0.8299 V normal and 0.8510 V high at tt in the `range_settle` bench of the sign-off run),
+because the leakage's share through
 Mpz falls four times in the high range. Read the baseline and set `vth` again after every
 change.
 
@@ -479,22 +584,23 @@ tests the high range's gain at 4 to 20 fC (Cinj/Cf = 1/16), not at its full scal
 The mean current held is the current above the 1 nA leakage that moves `out` by one full-scale
 swing (200 mV in either range) at DC, from the `rate` bench. It follows the Mf units'
 saturation current less the leakage, so the high range holds about six times the normal
-range's (7.91 against 1.23 nA at tt in the sign-off run). The model's rate table (The model
+range's (8.26 against 1.32 nA at tt in the sign-off run). The model's rate table (The model
 and threshold scans, Rate) shows where each range's hit count falls short with Poisson pulses.
 In `make rate` of 2026-12-25 both ranges count 10 % short at 50 to 52 kHz, where pulses pile
 up in the shaper.
 
 ## Power-up
 
-The bias starts within 7.6 µs of the supply ramp's end (the bias start-up figure, 6.2 µs at tt).
-The CSA's operating point, set through Mf's nA, takes up to 175.2 µs (the channel start-up
-figure, 139.4 µs at tt). Both are the longest over a 1 µs and a 1 ms ramp, and the 1 µs ramp
-is the slower at every corner. The CSA is slowest with fast devices and high resistors
-(x_ff_highrc_cold, 175.2 µs, and x_ff_highrc_hot, 170.4 µs). Both figures are counted from the
-end of the supply's ramp, in the `startup` bench of the sign-off run (extracted core). A figure
-of 0 (the bias with the 1 ms ramp) means the reference had settled within 5 % before the ramp
-ended. Wait 410 µs after power-up before your first measurement (the sequencer's 4096 clocks
-at 10 MHz).
+The bias starts within 8.63 µs of the supply ramp's end (the bias start-up figure, 7.38 µs at
+tt, the longest at ss_cold). The CSA's operating point, set through Mf's nA, takes up to
+188.9 µs (the channel start-up figure, 151.9 µs at tt). Both are the longest over a 1 µs and a
+1 ms ramp, and the 1 µs ramp is the slower at every corner. The CSA is slowest with fast devices
+and high resistors (x_ff_highrc_hot, 188.9 µs, and x_ff_highrc_cold, 186.1 µs). Both figures
+are counted from the end of the supply's ramp, in the `startup` bench of the sign-off run. A
+figure of 0 (the bias with the 1 ms ramp) means the reference had settled within 5 % before
+the ramp ended. The drawn bias alone starts within 2.23 to 3.42 µs of a 1 µs ramp (its own
+row, Layout). Wait 410 µs after power-up before your first measurement (the sequencer's 4096
+clocks at 10 MHz).
 
 ## The test-mode sequencer
 
@@ -525,7 +631,7 @@ Timing:
 ```
 
 - After reset the sequencer waits 4096 clocks (409.6 µs) once, longer than the channel's
-  start-up (175.2 µs at most in the table above). A rising `en` during the wait starts its
+  start-up (188.9 µs at most in the sign-off run). A rising `en` during the wait starts its
   run when the wait ends.
 - Each rising `en` clears `hits` and `done` and starts one run of `n_inj` strobe periods, 16 µs
   high and 16 µs low (160 clocks each). `n_inj` = 0 raises `done` at once.
@@ -552,9 +658,10 @@ Figures from the sign-off run (the table of figures above):
   synchroniser, then the 4096-clock wait): 409.8 µs at 10 MHz (`seq_bench`). With the supply
   ramping from 0 and `rst_n` released at the ramp's end, the first strobe reached the
   transistor channel 409.9 µs after the ramp, when its baseline had been within 1 mV of its
-  final value since 158.0 µs (`function_seq` at tt). The same bench at ss_cold
-  (`make function-seq-ss-cold`, 2026-12-25, outside CI): baseline within 1 mV at 184.3 µs,
-  0.023 mV from its final value at the first strobe, 0 hit errors.
+  final value since 184.7 µs and was 0.010 mV from it (`function_seq` at tt). The same bench
+  at ss_cold (`make function-seq-ss-cold`, 2026-12-25, outside CI, a run made when only the
+  core was drawn): baseline within 1 mV at 184.3 µs, 0.023 mV from its final value at the
+  first strobe, 0 hit errors.
 - `hit` passes two flip-flops, so a hit is counted 2 to 3 clocks (200 to 300 ns) after it
   rises. A hit shorter than a clock period may be missed.
 - Routed on sky130_fd_sc_hd by the kit's stock OpenROAD flow (`seq_flow`): 266 cells after
@@ -572,30 +679,58 @@ Figures from the sign-off run (the table of figures above):
 `hit` rises when the shaper output falls below `vth` by the rising trip point, and falls when it
 comes back above `vth` less the falling trip point. The two lie H/2 either side of the
 comparator's offset. The hysteresis H is a current that `hit` steers into the first stage's
-load, H = 2 I_h/gm of the input pair: 5.6 to 7.7 mV over the five corners, 5.35 to 7.05 mV over
-30 seeds at tt and ss_cold (block bench mca_disc_tb, three common modes each). The window the
-function needs is 4.5 to 8.9 mV. Its floor is six sigma of the noise at the comparator's input
-(0.63 to 0.70 mV rms, from the noise bench at tt, ss_cold and ss_hot), and its ceiling a quarter
-of a femtocoulomb of threshold shift (H/2) at the lowest gain (17.8 mV/fC at x_ff_highrc_cold in
-the sign-off run). The offset is 2.7 mV sigma (0.15 fC at 17.8 mV/fC). It moves both trip points
+load, H = 2 I_h/gm of the input pair.
+
+The drawn discriminator's own row (`disc_delay`, `signoff run signoff/mca_disc.toml`, on its
+extraction) runs it at the five corners and at common modes `vdd` - 0.9 V and `vdd` - 1.4 V,
+each input through the shaper's 10 kOhm output filter and `hit` loaded with 20 fF:
+
+| corner | trip points at `vdd` - 0.9 V, rising / falling (mV) | H at `vdd` - 0.9 V / `vdd` - 1.4 V (mV) | delay, 10 mV overdrive (ns) | delay, 2 mV overdrive (ns) |
+|---|---|---|---|---|
+| tt | 2.97 / -3.99 | 6.96 / 6.64 | 81.0 | 190.4 |
+| ss_cold | 2.38 / -3.88 | 6.26 / 5.87 | 87.6 | 199.9 |
+| ss_hot | 3.22 / -4.30 | 7.52 / 7.06 | 86.0 | 204.7 |
+| ff_cold | 2.93 / -3.72 | 6.65 / 6.32 | 75.6 | 176.3 |
+| ff_hot | 3.75 / -4.21 | 7.96 / 7.58 | 76.4 | 184.4 |
+
+Each delay is the slower edge at the worse common mode, from the input's step beyond the trip
+point to `hit` crossing `vdd`/2. The row's limit is 250 ns at 10 mV. The architecture budgets
+200 ns for a decision at 2 mV (architecture, Budgets), which ss_hot exceeds by 4.7 ns.
+
+Mismatch is not simulated on the drawn cell. The design bench mca_disc_tb runs the
+discriminator's schematic over seeds 1-30 at three common modes (`tools/run_block.sh
+mca_disc_tb CORNER SEED`, summarised by `tools/disc_seeds.py`). There H is 6.10 to 6.95 mV at
+tt, 5.30 to 6.19 mV at ss_cold and 7.07 to 8.00 mV at ff_hot (sigma 0.11 to 0.13 mV), and the
+offset is 2.7 mV sigma (0.15 fC at 17.8 mV/fC). On the schematic the decision at 2 mV takes at
+most 121 ns over those seeds. The drawn cell's inner nodes carry their extracted capacitance,
+so use its delays above.
+
+The window the function needs is 4.7 to 8.9 mV, and the drawn cell's corners and the
+schematic's seeds lie inside it. Its floor is six sigma of the noise at the comparator's input,
+so that baseline noise does not trip `hit` again after a fall: 0.619 to 0.778 mV rms over the
+eight corners and 0.687 mV at tt (`shi_noise_mv`, noise bench of the sign-off run, with the
+1 pF pad). Its ceiling is a quarter of a femtocoulomb of threshold shift (H/2) at the lowest
+gain, 17.83 mV/fC at x_ff_highrc_cold in the sign-off run. The offset moves both trip points
 alike and is part of the threshold's error, which setting `vth` from the idle `shout` does not
-remove. The decision takes at most 128 ns after a 2 mV overdrive (30 seeds at tt and ss_cold).
+remove.
 
 ## The CSA's settling
 
 The CSA output drives Cpz (2 pF) into the first shaper amplifier's summing node, which that
 amplifier holds only up to its loop's crossover (about 3 MHz at tt). Above it the load on the
 CSA output falls, which makes a pole-zero doublet in the CSA's response: a complex zero pair
-near 3.0 MHz and a real pole near 1.4 MHz with the 2 pF detector at tt. A 1 fC step reaches 62 %
-of its final value in 50 ns and settles the rest with about 110 ns. Its 10-90 % rise is 246 ns
-at tt with 2 pF and 193 ns with 1 pF (design bench csa_step_tb at tt, every cell from its
-schematic, which adds Mf's drained charge back). Its effect on the channel, from the design bench
-csa_cpz_held_tb (every cell from its schematic), in which the CSA drives Cpz with its far end
-held and the shaper through an ideal buffer: with the 2 pF detector the gain is 2.7 to 3.7 %
-lower and the peak 17 to 19 ns later than without the doublet at tt, ss_cold and ff_hot. Every gain and peaking figure here
-includes it. The same zero lifts the CSA loop's phase margin above 90 degrees (the `csa_loop`
-figure). Tian's double injection at M1's gate agrees within 2.5 degrees at the five corners
-(design bench csa_tian_tb).
+near 3.0 MHz and a real pole near 1.4 MHz with the 2 pF detector at tt. With 2 pF a 1 fC step
+reaches 85 % of its final value 205 ns after the charge, 95 % after 319 ns and 99 % after
+450 ns. Its 10-90 % rise is 245.6 ns at tt with 2 pF and 192.7 ns with 1 pF (design bench
+csa_step_tb at tt, every cell from its schematic, which adds Mf's drained charge back). Its
+effect on the channel, from the design bench csa_cpz_held_tb (every cell from its schematic), in
+which the CSA drives Cpz with its far end held and the shaper through an ideal buffer: with the
+2 pF detector the gain is 2.7 to 3.7 % lower and the peak 17 to 19 ns later than without the
+doublet at tt, ss_cold and ff_hot. Every gain and peaking figure here includes it. The same zero
+lifts the CSA loop's phase margin above 90 degrees (the `csa_loop` figure). Tian's double
+injection at M1's gate (design bench csa_tian_tb, every cell from its schematic) agrees with the
+sign-off run's `csa_loop` within 1.3 degrees at 1 and 5 pF and within 4.7 degrees at 2 pF, at
+the five corners.
 
 ## The model and threshold scans
 
@@ -681,7 +816,7 @@ The model leaves out the discriminator's delay and the CSA's own rise and settli
 folded into the shaper's time constant. Its pulse has the channel's peak and peaking time, not
 exactly its width. A charge cut at the end of out's swing is lost, where the channel holds it
 on `in` and passes it on once Mf has caught up. It uses the kit's Cinj, where the transistor
-injector gives 1.2 % more at tt (the injector's agreement above).
+injector gives 1.3 % more at tt (the injector's agreement above).
 
 ### Agreement with the transistors
 
@@ -698,13 +833,15 @@ schematic:
 | high (`--at rng=1`) | -0.013 % (25.746 against 25.750 mV) | 5.146 mV/fC | 476.3 ± 16.1 e- | 476.8 e- |
 
 The high range's scan width is above the row's 300 e-, as its ENC is. Sign-off runs the normal
-range. In the sign-off run, with the extracted core, the model's 5 fC peak was -0.107 % from the
-channel's (99.97 against 100.07 mV), and the scan gave 19.97 mV/fC and a width of 216.2 ± 7.3 e-
-against 218.0 e- from .noise (rows `model_agreement` and `scan_enc`). Under planted fault 2
-(Mf's gate replica sized for ten times its current, applied to a copy, the `model` bench at tt
-with the CSA core from its schematic), ENC from .noise became 569.5 e- and the scan's width
-566.7 e-, so `scan_enc` fails through the model's noise, while the model still agreed with the
-transistors (+0.22 %).
+range. In the sign-off run, with the six drawn leaves extracted, the model's 5 fC peak was
+-0.131 % from the channel's (100.06 against 100.19 mV), and the scan gave 19.99 mV/fC and a
+width of 212.4 ± 7.2 e- against 214.2 e- from .noise (rows `model_agreement` and `scan_enc`).
+Under planted fault 2 (Mf's gate replica sized for ten times its current, applied to a copy,
+the `model` bench at tt with the CSA core from its schematic), ENC from .noise became 569.5 e-
+and the scan's width 566.7 e-, so `scan_enc` fails through the model's noise, while the model
+still agreed with the transistors (+0.22 %). In the sign-off run's own entry for that fault,
+the model bench stopped on an ngspice measure error (`vfloor` out of interval) and gave no
+value (Status).
 
 The model's peaks and peaking times away from the judged point (`make agreement`):
 
