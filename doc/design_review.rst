@@ -72,7 +72,7 @@ would not see a fault; *low*, a figure or a statement.
      - medium
      - One Cf unit's bottom plate on inj, in the netlist and the drawn core alike
        (``tests/faults/cf_unit_on_inj.patch``, rebuilt by ``make layout``).
-     - Sign-off run, ``[[fault]]`` against ``spec:injector_agreement``: caught, 102.3-103.0 %
+     - Sign-off run, ``[[fault]]`` against ``spec:injector_agreement``: caught, 102.4-103.0 %
        at all eight corners.
    * - DR9 recovery and start-up through Mf
      - medium
@@ -206,7 +206,7 @@ would not see a fault; *low*, a figure or a statement.
    * - B planted fault 3: inj beside in
      - medium
      - ``tests/faults/inj_beside_in.patch``: inj taken out 17 um along the in strap on metal3.
-     - Sign-off run, ``[[fault]]`` against ``spec:injector_agreement``: caught, 5.17-6.98 % at
+     - Sign-off run, ``[[fault]]`` against ``spec:injector_agreement``: caught, 5.17-6.99 % at
        all eight corners.
    * - C model agreement
      - medium
@@ -217,10 +217,11 @@ would not see a fault; *low*, a figure or a statement.
        214.2 e- from .noise.
    * - C planted fault 2: Mf's gate replica for ten times its current
      - medium
-     - ``tests/faults/mf_replica_10x.patch`` (the replica cut from ten units to one); two
-       ``[[fault]]`` entries, so the fault must move a figure of the model too.
-     - Sign-off run: caught by ``spec:enc``, 426.5-628.4 e- at all eight corners; caught by
-       ``spec:scan_enc``, 576.0 e- at tt.
+     - ``tests/faults/mf_replica_10x.patch`` (the replica left with one working unit of ten, in
+       the drawn bias, its schematic changed to match); two ``[[fault]]`` entries, so the fault
+       must move a figure of the model too.
+     - Sign-off run: caught by ``spec:enc``, 334.0-476.1 e- at all eight corners; caught by
+       ``spec:scan_enc``, 416.0 e- at tt.
    * - C planted fault 4: n_inj + 1 strobes
      - medium
      - ``tests/faults/seq_extra_strobe.patch`` (a run ends when the periods left reach 0, not 1).
@@ -353,7 +354,104 @@ would not see a fault; *low*, a figure or a statement.
        (99.5-122.5 deg).
    * - HR planted fault 5: the extra Mf units' gate on vdd in the high range
      - medium
-     - ``tests/faults/range_mf_gate_off.patch``: both ``vgfx`` switches on ``rngn``. The rate
-       bench sweeps both ranges to 20 nA, so the fault fails the row instead of voiding the run.
+     - ``tests/faults/range_mf_gate_off.patch``: both ``vgfx`` switches on ``rngn``, routed so
+       in the drawn range cell. The rate bench sweeps both ranges to 20 nA, so the fault fails
+       the row instead of voiding the run.
      - Sign-off run, the ``[[fault]]`` entry against ``spec:rate_current_high``: caught,
-       0.89 (x_ff_highrc_cold) to 1.69 nA at all eight corners against at least 4.
+       0.95 (ss_cold) to 1.88 nA at all eight corners against at least 4.
+   * - A1 Mf's margin over seeds at its lowest corner
+     - medium
+     - ``mf_isat_margin_mismatch`` ran at ss_cold and ss_hot only, "the slow corners", while the
+       least nominal I_sat is at x_ff_highrc_cold. The row now runs 30 seeds there too, with its
+       reason restated, and the bias's comments give the pulse bench's nominal figures.
+     - Sign-off run, ``pulse`` over 30 seeds at ss_cold, ss_hot and x_ff_highrc_cold (row
+       ``mf_isat_margin_mismatch``): at least 1.429 nA (x_ff_highrc_cold sample 24) against 1.3; nominal (row
+       ``mf_isat_margin``) 1.784 nA at x_ff_highrc_cold and 1.836 at ss_cold.
+   * - A2 the vref replica's sink at triode's edge
+     - medium
+     - MRS (two 4/2 fingers on 7.5 x 2 kOhm) kept 1.0 mV of V_DS - V_DSAT at ss_cold and moved
+       vref three to four times as much as in for the same disturbance. It is now a true 2/15
+       copy of the CSA's sink (twelve of its 4/2 fingers over two of its 25 um units, fed from
+       a copy of MSD), and the headroom row reads it through a bench-side replica.
+     - Sign-off run, ``recovery`` (row ``csa_headroom``): MRS at least 61.8 mV
+       (ss_cold), the row's least 61.8 mV against 50; ``pulse``: vref - in -0.10 to +0.08 mV
+       over the eight corners.
+   * - A3 MPON and MSP in a model bin with a negative Pclm at ss
+     - high
+     - A plain ngspice run stopped with "Fatal: Pclm = -0.00102272 is not positive"; the
+       sign-off runs hide the check. MSP is two 0.42/10 in series; MPON is one 0.42/10 with CPON
+       doubled (a series stack of MPON left its middle node to leakage and the operating point
+       failed). A test runs the channel's operating point without ``ng_nomodcheck`` at the five
+       corners and must stop on a planted 0.42/20.
+     - ``tests/bench_test.sh`` (``model_bins_physical_*``): no fatal line at tt, ss_cold, ss_hot,
+       ff_cold and ff_hot; ``model_bins_catch_negative_pclm``: the planted device stops the run.
+       Sign-off run, ``startup``: bias start-up at most 8.6 us, channel start-up at
+       most 188.9 us.
+   * - A4 Mf's and Mpz's full shot noise counted about 11 % high
+     - medium
+     - The replica took I_f at V_SD = 0.4 V, where DIBL and channel-length modulation add to
+       it. The count is now 2qI coth(V_SD/2U_T) at each device's own operating point, the
+       current's sign kept; within U_T/10 of V_SD = 0, where the current is too small to
+       divide, I_f comes from the replica's conductance (a high-range run at ff_cold, where Mpz
+       carries almost no net current, found that case). Known-answer tests: the exact count,
+       one 10 % high and one twice as high (both must fail), and V_SD = 0.2 mV against 4kT g_ds.
+     - ``tests/bench_test.sh``: ratio 1.000 to 2qI coth(V_SD/2U_T); 1.10 and 2.00 with the
+       planted counts, both caught; 0.996 of 4kT g_ds at 0.2 mV. Sign-off run, ``noise``: ENC
+       214.2 e- at tt and 235.6 (x_ff_highrc_hot) at worst (218.0 and 236.7 with the former count and
+       the schematic leaves); the stretch stays pending.
+   * - DW1 benches that build a block from its insides never see its layout
+     - high
+     - Every bench instantiates listed cells: ``startup.sp``, ``model_csa.sp``,
+       ``model_shaper.sp`` and ``model_disc.sp`` wire ``mca_bias``, ``mca_injector``,
+       ``mca_range``, ``mca_shaper``, ``mca_disc`` and the parent ``mca_csa``, whose children
+       (``mca_csa_core``, ``mca_csa_src``) are listed. ``shaper_loop.sp`` still builds
+       ``mca_shaper`` from its insides, which is right while the shaper is a schematic and
+       stands with it in ``signoff/pending`` until it is drawn.
+     - Run decks of the sign-off run read: ``startup`` at tt (``run.sp`` and ``cells.spice``), ``model`` at tt (its ``csa``, ``disc`` and ``channel`` decks and ``cells.spice``), ``shaper_loop`` and ``pulse`` at tt; no deck defines a drawn cell's insides, and in every ``cells.spice`` the six drawn leaves are extractions (Magic's numbered devices). Every channel run ends "Schematic of
+       mca_shaper".
+   * - DW3 probes of devices and inner nets break once a leaf is extracted
+     - high
+     - ``recovery.sp`` reads bench-side replicas of MSINK, MPL, MRS and both cascodes, their
+       terminals copied from labelled nets; ``ns``, ``vsnf``, ``vsn``, ``vbpf`` are labelled in
+       ``mca_csa_src``, and ``ns``, ``nbi``, ``pbi``, ``por``, ``xr``, ``rsf``, ``rsn`` in
+       ``mca_bias``. The noise ranking names a drawn leaf's device where its terminal nets
+       match the schematic's and ranks the rest under the leaf (test
+       ``ranking_groups_drawn_leaf``); ``make noise-rank`` ranks every device on the schematics.
+     - Sign-off run, ``recovery`` (row ``csa_headroom``): 61.8 (ss_cold) to 79.0 mV at the eight
+       corners; ``noise`` at tt: the fold sink 39.1 and the p source 33.9 e- by name, the
+       sources' other devices 54.1 e- as ``xch.xcsa.xsrc.leaf``.
+   * - DW4 leaf rows on what layout moves
+     - medium
+     - Each drawn leaf has its own configuration with one row on the block alone, extracted:
+       ``bias_startup_block``, ``fold_cap``, ``inj_settle`` (coupling from strobe and the
+       controls into ``inj`` printed), ``disc_delay`` (hysteresis and the 2 mV delay printed),
+       ``range_leak``.
+     - Leaf sign-off runs (SIGNOFF PASS each): bias start-up 2.23 to 3.42 us (at most 20);
+       ``fold`` 629.6 to 712.3 fF (at most 1120, what keeps the CSA's phase margin above 70 deg at 1 pF
+       and ff_hot); ``inj`` settled in 1.89 to 6.35 ns (at most 50); ``hit`` 75.6 to 87.6 ns after 10 mV (at
+       most 250); leakage into ``vgf`` 0.0005 to 0.072 pA (at most 200).
+   * - DW5 area budgets under the kit's own device boxes
+     - medium
+     - Budgets of 20 000 um2 (bias), 18 000 (sources), 600 (injector), 2 000 (discriminator)
+       and 600 (range).
+     - Leaf sign-off runs, ``area_um2`` from LVS: bias 18 224, sources 15 223, injector 312.4, discriminator 1 457.4, range 71.6 um2 (the core 4 526).
+   * - B planted faults 2 and 5 in leaves that are now drawn
+     - high
+     - A patch of a drawn leaf's schematic no longer reaches the simulation, which runs the
+       extraction. Fault 2 now leaves one of the vgf replica's ten units working in the
+       bias's layout and fault 5 routes ``rngn`` to the range switches' gate in the range's
+       layout, each with ``build = "make layout"``; fault 2 changes the schematic to match, so
+       that its extraction still passes signoff's check. The model bench now takes the CSA's
+       swing from out's floor where ``in`` never leaves its level under the overload, which
+       fault 2 caused.
+     - Sign-off run, ``[[fault]]`` entries: fault 2 caught by ``spec:enc`` (334.0-476.1 e- at all eight corners against at most 300) and by ``spec:scan_enc`` (416.0 e- at tt); fault 5 caught by ``spec:rate_current_high`` (0.95-1.88 nA at all eight corners against at least 4).
+   * - C the documents' figures and the scratch runs
+     - low
+     - Figures quoted from runs not kept in the project either got a committed design bench
+       (``csa_cpz_held_tb``: Cpz's load held by an ideal buffer; ``ota_pair_noise_tb``: one
+       OTA input device's noise) or were dropped, and the design notes say when their past
+       figures were measured. The datasheet gives the largest leakage, ``in``'s DC level and
+       ``vth``'s range; ``pulse`` prints ``in_dc_v`` and ``noise`` the noise at the
+       discriminator's input.
+     - Design benches ``csa_cpz_held_tb`` and ``ota_pair_noise_tb`` at tt, ss_cold and ff_hot;
+       sign-off run, ``pulse`` and ``noise`` logs.
