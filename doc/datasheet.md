@@ -22,12 +22,9 @@ place in the plane order (the README describes it), and the other four from the 
 their sign-off makes. The shaper is simulated from its schematic, and the wires between the
 leaves are estimated loads, since the shaper is drawn with the channel as a whole later (Layout).
 Each table names the run that made it. The sign-off run of the channel (`signoff run
-signoff/modchargeamp.toml`, 2026-12-25) met all 40 rows that gate. Five of its six
-planted-fault entries were caught. The sixth, planted fault 2 through the threshold scan
-(`scan_enc`), gave no value, because under that fault the model bench stopped on an ngspice
-measure error (`vfloor` out of interval), so the run's verdict is FAIL and the channel is not
-signed off. The two stretch rows are printed as missed and gate nothing. ENC at tt misses its
-200 e- stretch (214.2 e-), and `power_corners` prints the supply power at every corner (192.6
+signoff/modchargeamp.toml`, 2026-12-25) met all 40 rows that gate and ended in SIGNOFF PASS.
+Its six planted-fault entries were all caught. The two stretch rows are printed as missed
+and gate nothing. ENC at tt misses its 200 e- stretch (214.2 e-), and `power_corners` prints the supply power at every corner (192.6
 to 361.4 µW) against the 270 µW that the specification states at typical. Each drawn leaf
 passed its own sign-off (`signoff run signoff/CELL.toml`: DRC in KLayout and Magic, LVS,
 extraction and the leaf's own row), whose figures are in Layout.
@@ -838,12 +835,11 @@ The high range's scan width is above the row's 300 e-, as its ENC is. Sign-off r
 range. In the sign-off run, with the six drawn leaves extracted, the model's 5 fC peak was
 -0.131 % from the channel's (100.06 against 100.19 mV), and the scan gave 19.99 mV/fC and a
 width of 212.4 ± 7.2 e- against 214.2 e- from .noise (rows `model_agreement` and `scan_enc`).
-Under planted fault 2 (Mf's gate replica sized for ten times its current, applied to a copy,
-the `model` bench at tt with the CSA core from its schematic), ENC from .noise became 569.5 e-
-and the scan's width 566.7 e-, so `scan_enc` fails through the model's noise, while the model
-still agreed with the transistors (+0.22 %). In the sign-off run's own entry for that fault,
-the model bench stopped on an ngspice measure error (`vfloor` out of interval) and gave no
-value (Status).
+Under planted fault 2 (Mf's gate replica sized for ten times its current, drawn in the bias
+and applied to a copy), the sign-off run's entry for that fault printed a scan width of
+416.0 e- at tt, so `scan_enc` fails through the model's noise. The model bench takes the CSA's
+swing from out's floor where `in` never leaves its level under the overload, as happens with
+that fault.
 
 The model's peaks and peaking times away from the judged point (`make agreement`):
 
