@@ -59,14 +59,16 @@ def progress(msg):
 def load(path):
     with open(os.path.join(ROOT, path), "rb") as fh:
         cfg = tomllib.load(fh)
-    out = {"corner": [], "spec": [], "cell": []}
+    out = {"corner": [], "spec": [], "cell": [], "library": {}}
     inc = cfg.get("include")
     for i in ([inc] if isinstance(inc, str) else inc or []):
         sub = load(i)
-        for k in out:
+        for k in ("corner", "spec", "cell"):
             out[k] += sub[k]
-    for k in out:
+        out["library"].update(sub["library"])
+    for k in ("corner", "spec", "cell"):
         out[k] += cfg.get(k, [])
+    out["library"].update(cfg.get("library", {}))
     return out
 
 
@@ -74,7 +76,14 @@ def netlists(cfg):
     drawn = sorted(c["name"] for c in cfg["cell"] if c.get("layout"))
     if not drawn:
         return "every cell from its schematic"
-    return "%s from its extraction, the other cells from their schematics" % ", ".join(drawn)
+    schematic = sorted(c for c in cfg.get("library", {}).get("cells", []) if c not in drawn)
+    words = "%s from %s extraction%s" % (", ".join(drawn), "their" if len(drawn) > 1 else "its",
+                                         "s" if len(drawn) > 1 else "")
+    if schematic:
+        words += ", %s from %s schematic%s" % (", ".join(schematic),
+                                                "their" if len(schematic) > 1 else "its",
+                                                "s" if len(schematic) > 1 else "")
+    return words
 
 
 def table(path):
