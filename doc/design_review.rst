@@ -141,7 +141,9 @@ would not see a fault; *low*, a figure or a statement.
        resistor. The shaper's time-constant resistors 1.41 um wide, scaled to centre the
        peaking; the crossing is a corner of the sign-off run.
      - Sign-off run at x_ff_highrc_hot and x_ss_lowrc_cold: 1.273 and 0.719 us;
-       ``make crossings``: every judged row met at all eight crossings (the datasheet's table).
+       ``make crossings``: every judged peaking row met at all eight crossings (0.719-1.273 us
+       at the crossings of the sign-off run, 0.743-1.202 us at the others; the datasheet's
+       table).
    * - A1 crossings: bias start-up 21.7 us, ff devices, high resistors, 0 C
      - high
      - Cause: the output filters' charging current dragged the reference. Filters bypassed
@@ -332,10 +334,13 @@ would not see a fault; *low*, a figure or a statement.
      - None yet. The high range's CSA rises about four times faster than the normal range's
        246 ns, around which the shaper is centred; together the ranges span more than the
        0.7-1.3 us window allows, so no centring fixes it. Stands in ``signoff/pending``
-       (``range_peaking``); the same cause puts ``range_gain_ratio`` at 3.90-3.95.
+       (``range_peaking``); the same cause puts ``range_gain_ratio`` at 3.90-3.95, and below
+       its floor at two crossings outside the sign-off corners once the vref replica's mend
+       raised the high range's gain there by about 1.3 % (``range_gain_crossings``, pending).
      - Sign-off run, ``range_gain``: high-range peaking 0.663 (x_ss_lowrc_cold) to 1.190 us
        (x_ff_highrc_hot), 0.681 at ff_cold; row ``range_gain_ratio`` 3.900 (ff_hot) to 3.953
-       (ss_hot) against 3.88-4.12.
+       (ss_hot) against 3.88-4.12. ``make crossings``: 3.846 at x_ff_1v7_hot and 3.876 at
+       x_ss_lowrc_hot, not met; 3.902-3.945 at the other six.
    * - HR the range's own rows
      - high
      - Cfx of twelve units on ``cfx``, range gates cfx-out and cfx-in, three more Mf units on
