@@ -15,7 +15,7 @@ def main():
         fail("usage: tools/model_table.py rate|agreement TABLE [SHEET [CORE]]")
     name, table = sys.argv[1], sys.argv[2]
     sheet = sys.argv[3] if len(sys.argv) > 3 else "doc/datasheet.md"
-    core = sys.argv[4] if len(sys.argv) > 4 else "extracted core"
+    core = sys.argv[4] if len(sys.argv) > 4 else "six leaves extracted, the shaper from its schematic"
     if not os.path.exists(table):
         fail("no %s: run 'make %s' first" % (table, name))
     body = open(table).read().strip()

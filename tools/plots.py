@@ -84,7 +84,7 @@ def pulse_corners():
     ax.set_xlim(-0.5, 3)
     ax.set_xlabel("time after the charge (us)")
     ax.set_ylabel("baseline - shaper output (mV)")
-    finish(fig, ax, "1 fC from the detector model, whole channel (extracted core)", "pulse_corners.png")
+    finish(fig, ax, "1 fC from the detector model, whole channel (six leaves extracted)", "pulse_corners.png")
 
 
 def recovery():
@@ -95,7 +95,7 @@ def recovery():
     ax.plot(us, shi, label="shaper output (shi)")
     ax.set_xlabel("time (us)")
     ax.set_ylabel("V")
-    finish(fig, ax, "ss_cold: 20 fC at 5 and 105 us, then four strobe periods (extracted core)",
+    finish(fig, ax, "ss_cold: 20 fC at 5 and 105 us, then four strobe periods (six leaves extracted)",
            "recovery_ss_cold.png", "lower right")
 
 
@@ -137,7 +137,7 @@ def linearity():
     for a in (a1, a2):
         a.grid(alpha=0.3)
     a1.legend(fontsize=7)
-    fig.suptitle("Linearity, 0.5-20 fC from the detector model (sign-off run, extracted core)", fontsize=10)
+    fig.suptitle("Linearity, 0.5-20 fC from the detector model (sign-off run, six leaves extracted)", fontsize=10)
     fig.tight_layout()
     fig.savefig(os.path.join(IMG, "linearity.png"))
     progress("wrote doc/img/linearity.png")

@@ -29,7 +29,7 @@ def main():
     body = open(table).read().strip()
     replace_between(sheet, BEGIN, END, "\n".join(
         [BEGIN, "", "From `make scan` of %s (the model at tt, its parameters from that run's "
-         "transistor benches on the extracted core)." % when, "", body, "", END]))
+         "transistor benches, six leaves extracted and the shaper from its schematic)." % when, "", body, "", END]))
     print("scan_table: wrote the scan of %s in %s" % (when, sheet), flush=True)
 
 
