@@ -72,7 +72,7 @@ time, plus ~65 uV of the comparator's own), so baseline noise does not re-trigge
 at most 2 x 0.25 fC at the lowest gain (17.7 mV/fC then), since the rising trip lies H/2 beyond
 the threshold. In the sign-off run of 2026-12-25 the noise at that input is 0.619-0.778 mV rms
 over the eight corners and the lowest gain 17.83 mV/fC (x_ff_highrc_cold), so the window is
-4.7-8.9 mV, and the drawn discriminator's H is 5.87-7.96 mV over the five corners and both ends
+4.7-8.9 mV, and the drawn discriminator's H is 5.65-7.80 mV over the five corners and both ends
 of the threshold's common-mode range (disc_delay, its own configuration).
 
 **The injector's plain-Vt transmission gates had a dead band at ss_cold (mca_injector_tb).**
@@ -390,8 +390,17 @@ tracks left notches between neighbouring pins. Fix: the tracks drawn as tall as 
 (disc_delay).** The first track order ran the first stage's outputs a and b side by side in
 both routing gaps and in neighbouring m4 columns: 8.5 fF between them, on nodes that carry
 the decision. Fix: a track between a and b everywhere, 5.5 fF and 81.0 ns. Each still carries
-about 28 fF of wiring, so the drawn disc stays slower than its schematic, well inside the
-row's 250 ns.
+about 26 fF, most of it the six load gates' own (1.34 fF a gate inside the kit's device).
+
+**mca_disc, 204.7 ns to a 2 mV overdrive at ss_hot against the architecture's 200 ns budget
+(disc_delay's delay_2mv_ns, 190.4 ns at tt against about 104 ns on the schematic).** Removing
+groups of couplings from a copy of the extraction (runs not kept) showed that the slow node
+was the second stage's output o2, more than a and b: 13.0 fF of wiring in an m4 column the
+height of the cell, beside b (whose coupling the second stage's gain multiplies) and h. Fix:
+M10 drawn over M8 with XMP above and the steering switches below, so o2 is one m2 column of
+4.2 fF and p2 is local; row E's pins rise to one m3 track a net, and the a and b m4 columns
+are gone. The drawn disc now takes 126.5-148.7 ns to a 2 mV overdrive and 58.7-68.5 ns to
+10 mV over the five corners, in 1 360.7 um2 (was 1 457.4).
 
 **range_leak read 0.5 pA at every corner, in proportion to vgf.** That was ngspice's gmin of
 1 pS across the held node, not the switch. Fix: the deck sets gmin to 1 fS; the devices' own
