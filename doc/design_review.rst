@@ -431,15 +431,15 @@ would not see a fault; *low*, a figure or a statement.
        ``bias_startup_block``, ``fold_cap``, ``inj_settle`` (coupling from strobe and the
        controls into ``inj`` printed), ``disc_delay`` (hysteresis and the 2 mV delay printed),
        ``range_leak``.
-     - Leaf sign-off runs (SIGNOFF PASS each): bias start-up 2.23 to 3.42 us (at most 20);
+     - Leaf sign-off runs (SIGNOFF PASS each): bias start-up 2.23 to 3.10 us (at most 20);
        ``fold`` 629.6 to 712.3 fF (at most 1120, what keeps the CSA's phase margin above 70 deg at 1 pF
-       and ff_hot); ``inj`` settled in 1.89 to 6.35 ns (at most 50); ``hit`` 75.6 to 87.6 ns after 10 mV (at
+       and ff_hot); ``inj`` settled in 1.89 to 6.35 ns (at most 50); ``hit`` 58.7 to 68.5 ns after 10 mV (at
        most 250); leakage into ``vgf`` 0.0005 to 0.072 pA (at most 200).
    * - DW5 area budgets under the kit's own device boxes
      - medium
      - Budgets of 20 000 um2 (bias), 18 000 (sources), 600 (injector), 2 000 (discriminator)
        and 600 (range).
-     - Leaf sign-off runs, ``area_um2`` from LVS: bias 18 224, sources 15 223, injector 312.4, discriminator 1 457.4, range 71.6 um2 (the core 4 526).
+     - Leaf sign-off runs, ``area_um2`` from LVS: bias 18 224, sources 15 223, injector 312.4, discriminator 1 360.7, range 71.6 um2 (the core 4 526).
    * - B planted faults 2 and 5 in leaves that are now drawn
      - high
      - A patch of a drawn leaf's schematic no longer reaches the simulation, which runs the

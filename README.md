@@ -175,10 +175,10 @@ SIGNOFF PASS each):
 
 | Leaf | Area, budget (µm²) | Row | Holds | Limit | Figures |
 |---|---|---|---|---|---|
-| `mca_bias` | 18 224, 20 000 | `bias_startup_block` | the bias alone from a 1 µs supply ramp: time to its reference current within 5 % | at most 20 µs | 3.03 (tt), 3.42 (ss_cold), 2.85 (ff_hot), 2.23 µs (ff, high RC, 0 °C) |
+| `mca_bias` | 18 224, 20 000 | `bias_startup_block` | the bias alone from a 1 µs supply ramp: time to its reference current within 5 % | at most 20 µs | 2.94 (tt), 3.10 (ss_cold), 2.68 (ff_hot), 2.23 µs (ff, high RC, 0 °C) |
 | `mca_csa_src` | 15 223, 18 000 | `fold_cap` | capacitance of the sources at `fold` at 20 MHz | at most 1120 fF, which keeps the CSA's phase margin above 70° at 1 pF and ff_hot | 659.7 (tt), 712.3 (ss_cold), 629.6 fF (ff_hot) |
 | `mca_injector` | 312.4, 600 | `inj_settle` | `inj` within 0.1 % of its step after the strobe's edge, loaded with the core's extracted Cinj | at most 50 ns | 1.89 to 6.35 ns over the five corners |
-| `mca_disc` | 1 457.4, 2 000 | `disc_delay` | `hit` after a 10 mV overdrive past the trip point, both ends of the threshold's range | at most 250 ns | 75.6 to 87.6 ns over the five corners |
+| `mca_disc` | 1 360.7, 2 000 | `disc_delay` | `hit` after a 10 mV overdrive past the trip point, both ends of the threshold's range | at most 250 ns | 58.7 to 68.5 ns over the five corners (126.5 to 148.7 ns after 2 mV) |
 | `mca_range` | 71.6, 600 | `range_leak` | leakage into `vgf` in the normal range | at most 200 pA | 0.0005 to 0.072 pA, the most at 70 °C |
 
 The bias's start-up moves by a few tenths of a microsecond between runs of the same design.

@@ -328,9 +328,9 @@ with the channel as one macro, which also replaces the estimated wires between t
 |---|---|---|---|---|---|---|
 | `mca_csa_core` | 4,526 | none of its own | `cinj_cf_ratio` and `cinj_cf_ratio_high`: Cinj/Cf against 1/4 and 1/16 (Mf held off). `cinj_unit`: Cinj as drawn against the kit's unit. `inj_coupling`: from `inj` into `in` and `cfx` | within 1 %, within 1 %, at most 0.25 fF | -0.63 to -0.48 % and -0.59 to -0.43 %, +0.32 to +0.45 %, 0.095 fF (tt, ss_cold, ff_hot) | `signoff/mca_csa_core.toml` |
 | `mca_csa_src` | 15,223 | 18,000 | `fold_cap`: capacitance of the sources at `fold` at 20 MHz | at most 1120 fF, which keeps the CSA's phase margin above 70 degrees at 1 pF and ff_hot | 659.7 (tt), 712.3 (ss_cold), 629.6 fF (ff_hot) | `signoff/mca_csa_src.toml` |
-| `mca_bias` | 18,224 | 20,000 | `bias_startup_block`: reference current within 5 % of its final value after a 1 µs supply ramp | at most 20 µs | 3.03 (tt), 3.42 (ss_cold), 2.85 (ff_hot), 2.23 µs (ff_highrc_cold) | `signoff/mca_bias.toml` |
+| `mca_bias` | 18,224 | 20,000 | `bias_startup_block`: reference current within 5 % of its final value after a 1 µs supply ramp | at most 20 µs | 2.94 (tt), 3.10 (ss_cold), 2.68 (ff_hot), 2.23 µs (ff_highrc_cold) | `signoff/mca_bias.toml` |
 | `mca_injector` | 312.4 | 600 | `inj_settle`: `inj` within 0.1 % of its step after the strobe's edge, loaded with the core's extracted Cinj | at most 50 ns | 3.58 (tt), 6.35 (ss_cold), 5.68 (ss_hot), 1.90 (ff_cold), 1.89 ns (ff_hot) | `signoff/mca_injector.toml` |
-| `mca_disc` | 1,457.4 | 2,000 | `disc_delay`: `hit` after a 10 mV overdrive | at most 250 ns | 81.0 (tt), 87.6 (ss_cold), 86.0 (ss_hot), 75.6 (ff_cold), 76.4 ns (ff_hot) | `signoff/mca_disc.toml` |
+| `mca_disc` | 1,360.7 | 2,000 | `disc_delay`: `hit` after a 10 mV overdrive | at most 250 ns | 63.1 (tt), 68.5 (ss_cold), 68.0 (ss_hot), 58.7 (ff_cold), 60.0 ns (ff_hot) | `signoff/mca_disc.toml` |
 | `mca_range` | 71.6 | 600 | `range_leak`: leakage into `vgf` in the normal range | at most 200 pA | 0.0005 to 0.072 pA over the five corners, the most at 70 °C | `signoff/mca_range.toml` |
 
 The core and the bias hold MIMs whose top plates are reached from metal 4, so their netlists
@@ -598,7 +598,7 @@ tt, the longest at ss_cold). The CSA's operating point, set through Mf's nA, tak
 and high resistors (x_ff_highrc_hot, 188.9 µs, and x_ff_highrc_cold, 186.1 µs). Both figures
 are counted from the end of the supply's ramp, in the `startup` bench of the sign-off run. A
 figure of 0 (the bias with the 1 ms ramp) means the reference had settled within 5 % before
-the ramp ended. The drawn bias alone starts within 2.23 to 3.42 µs of a 1 µs ramp (its own
+the ramp ended. The drawn bias alone starts within 2.23 to 3.10 µs of a 1 µs ramp (its own
 row, Layout). Wait 410 µs after power-up before your first measurement (the sequencer's 4096
 clocks at 10 MHz).
 
@@ -687,15 +687,16 @@ each input through the shaper's 10 kOhm output filter and `hit` loaded with 20 f
 
 | corner | trip points at `vdd` - 0.9 V, rising / falling (mV) | H at `vdd` - 0.9 V / `vdd` - 1.4 V (mV) | delay, 10 mV overdrive (ns) | delay, 2 mV overdrive (ns) |
 |---|---|---|---|---|
-| tt | 2.97 / -3.99 | 6.96 / 6.64 | 81.0 | 190.4 |
-| ss_cold | 2.38 / -3.88 | 6.26 / 5.87 | 87.6 | 199.9 |
-| ss_hot | 3.22 / -4.30 | 7.52 / 7.06 | 86.0 | 204.7 |
-| ff_cold | 2.93 / -3.72 | 6.65 / 6.32 | 75.6 | 176.3 |
-| ff_hot | 3.75 / -4.21 | 7.96 / 7.58 | 76.4 | 184.4 |
+| tt | 2.99 / -3.90 | 6.89 / 6.51 | 63.1 | 137.2 |
+| ss_cold | 2.36 / -3.77 | 6.13 / 5.65 | 68.5 | 144.7 |
+| ss_hot | 3.08 / -4.19 | 7.27 / 6.97 | 68.0 | 148.7 |
+| ff_cold | 2.93 / -3.65 | 6.58 / 6.15 | 58.7 | 126.5 |
+| ff_hot | 3.66 / -4.14 | 7.80 / 7.42 | 60.0 | 132.8 |
 
 Each delay is the slower edge at the worse common mode, from the input's step beyond the trip
 point to `hit` crossing `vdd`/2. The row's limit is 250 ns at 10 mV. The architecture budgets
-200 ns for a decision at 2 mV (architecture, Budgets), which ss_hot exceeds by 4.7 ns.
+200 ns for a decision at 2 mV (architecture, Budgets), which every corner meets with at least
+51 ns to spare.
 
 Mismatch is not simulated on the drawn cell. The design bench mca_disc_tb runs the
 discriminator's schematic over seeds 1-30 at three common modes (`tools/run_block.sh
