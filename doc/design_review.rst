@@ -460,3 +460,12 @@ would not see a fault; *low*, a figure or a statement.
        discriminator's input.
      - Design benches ``csa_cpz_held_tb`` and ``ota_pair_noise_tb`` at tt, ss_cold and ff_hot;
        sign-off run, ``pulse`` and ``noise`` logs.
+   * - B the drawn discriminator's 2 mV decision over its 200 ns budget
+     - medium
+     - On its first drawing the disc took 176.3-204.7 ns to a 2 mV overdrive (190.4 at tt
+       against about 104 on the schematic), over the architecture's 200 ns at ss_hot. The
+       second stage's output o2 carried 13.0 fF in an m4 column beside b; it is now one m2
+       column of 4.2 fF, with M10 drawn over M8 and p2 local.
+     - The disc's own sign-off run, ``disc_delay``: 126.5-148.7 ns after 2 mV (``delay_2mv_ns``)
+       and 58.7-68.5 ns after 10 mV (row, at most 250) over the five corners, hysteresis
+       5.65-7.80 mV, 1 360.7 um2.
