@@ -240,8 +240,8 @@ From `make crossings` of 2026-12-25 (`signoff sim benches/crossings.toml`, every
 
 | Block | Bench | Row | Limit | `ss_lowrc_cold` | `ff_highrc_cold` | `ff_highrc_hot` | `ff_1v7_hot` | `ss_1v9_cold` | `ss_lowrc_hot` | `sf` | `fs` | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| mca_bias | `startup` | `bias_startup` | at most 20 | 7.2366 | 7.8661 | 7.1198 | 7.0417 | 7.6853 | 6.8077 | 6.9219 | 8.2317 | met at every crossing |
-| mca_bias | `startup` | `channel_startup` | at most 400 | 115.71 | 186.12 | 188.88 | 139.88 | 159.98 | 117.66 | 148.71 | 147.88 | met at every crossing |
+| mca_bias | `startup` | `bias_startup` | at most 20 | 7.4097 | 7.7252 | 7.1321 | 7.0396 | 7.758 | 6.82 | 7.2036 | 8.298 | met at every crossing |
+| mca_bias | `startup` | `channel_startup` | at most 400 | 115.9 | 186.56 | 186.88 | 136.45 | 160.26 | 117.58 | 148.46 | 152.01 | met at every crossing |
 | mca_csa_core | `csa_loop` | `csa_phase_margin` | at least 60 | 100.35 | 100.66 | 100.59 | 100.34 | 101.03 | 99.979 | 102.41 | 101.19 | met at every crossing |
 | mca_csa_core | `csa_loop` | `csa_phase_margin_high` | at least 60 | 76.502 | 76.816 | 78.3 | 77.483 | 76.865 | 77.116 | 77.713 | 78.379 | met at every crossing |
 | mca_csa_core, mca_shaper | `pulse` | `charge_gain_typ` | at least 19.6, at most 20.4 | 22.577 | 17.835 | 17.87 | 22.429 | 17.894 | 22.531 | 20.007 | 20.015 | typical-corner row: not judged here |
@@ -257,11 +257,11 @@ From `make crossings` of 2026-12-25 (`signoff sim benches/crossings.toml`, every
 | mca_injector | `injector` | `injector_low_charge` | at least -3, at most 3 | 1.3026 | 1.2729 | 1.276 | 1.3023 | 1.2737 | 1.3061 | 1.28 | 1.281 | met at every crossing |
 | mca_injector | `injector` | `injector_agreement_high` | at least -3, at most 3 | 0.9608 | 0.4717 | 0.4748 | 0.5333 | 0.4739 | 0.5496 | 0.499 | 0.5056 | met at every crossing |
 | channel | `noise` | `enc` | at most 300 | 196.41 | 217.1 | 235.56 | 215.05 | 217.02 | 215.11 | 215.76 | 212.54 | met at every crossing |
-| channel | `noise` | `enc_high` | at most 850 | 452.86 | 510.71 | 563.19 | 483.05 | 510.42 | 489.66 | 501.44 | 497.76 | met at every crossing |
-| channel | `linearity` | `linearity` | at most 1 | 0.18539 | 0.031719 | 0.034778 | 0.43344 | 0.016094 | 0.30151 | 0.0039912 | 0.0077499 | met at every crossing |
-| channel | `linearity` | `linearity_high` | at most 1 | 0.088485 | 0.07607 | 0.076872 | 0.73958 | 0.03632 | 0.48343 | 0.045815 | 0.029125 | met at every crossing |
+| channel | `noise` | `enc_high` | at most 850 | 452.86 | 510.71 | 563.18 | 483.05 | 510.42 | 489.66 | 501.44 | 497.76 | met at every crossing |
+| channel | `linearity` | `linearity` | at most 1 | 0.18555 | 0.031719 | 0.034778 | 0.43343 | 0.016094 | 0.30158 | 0.0039912 | 0.0077499 | met at every crossing |
+| channel | `linearity` | `linearity_high` | at most 1 | 0.087776 | 0.07607 | 0.076872 | 0.73957 | 0.03632 | 0.48343 | 0.045815 | 0.029125 | met at every crossing |
 | channel | `recovery` | `recovery_20fc` | at most 100 | 14.084 | 26.002 | 23.522 | 13.364 | 24.405 | 12.373 | 18.312 | 18.62 | met at every crossing |
-| channel | `recovery` | `csa_headroom` | at least 50 | 63.905 | 65.558 | 76.598 | 74.109 | 66.274 | 73.887 | 68.727 | 65.595 | met at every crossing |
+| channel | `recovery` | `csa_headroom` | at least 50 | 63.909 | 65.558 | 76.598 | 74.109 | 66.274 | 73.887 | 68.727 | 65.595 | met at every crossing |
 | channel | `power` | `power` | at most 270 | 286.74 | 204.47 | 245.53 | 315.7 | 221.7 | 347.39 | 257.35 | 252.72 | typical-corner row: not judged here |
 | mca_range | `range_gain` | `range_gain_ratio` | at least 3.88, at most 4.12 | 3.9015 | 3.9253 | 3.9453 | 3.8463 | 3.9387 | 3.8763 | 3.9279 | 3.9279 | **not met** at ff_1v7_hot (missed on the schematic); ss_lowrc_hot (missed on the schematic) |
 | mca_range | `range_gain` | `charge_gain_high` | at least 4.08, at most 6.12 | 5.7867 | 4.5436 | 4.5295 | 5.8312 | 4.5433 | 5.8125 | 5.0935 | 5.0955 | met at every crossing |
