@@ -78,7 +78,7 @@ would not see a fault; *low*, a figure or a statement.
      - medium
      - Start-up pulls vgf low; pulses spaced by 100 us; the datasheet gives the rate limit;
        the sequencer waits 4096 clocks after reset's release.
-     - Sign-off run, ``startup`` (row ``channel_startup``): at most 188.9 us
+     - Sign-off run, ``startup`` (row ``channel_startup``): at most 186.9 us
        (x_ff_highrc_hot, 1 us ramp) against 400; ``recovery`` (row ``recovery_20fc``):
        13.0-26.0 us against 100.
        Sign-off run, ``function_seq`` at tt (the sequencer in Icarus through d_cosim, from a
@@ -148,7 +148,7 @@ would not see a fault; *low*, a figure or a statement.
      - high
      - Cause: the output filters' charging current dragged the reference. Filters bypassed
        while the power-on pulse is high; the crossing is a corner of the sign-off run.
-     - Sign-off run, ``startup`` (row ``bias_startup``): at most 8.6 us (ss_cold, 1 us ramp)
+     - Sign-off run, ``startup`` (row ``bias_startup``): at most 8.8 us (ss_cold, 1 us ramp)
        against 20.
    * - A2 baseline spread over mismatch (37 mV sigma at ss_cold)
      - medium
@@ -390,8 +390,8 @@ would not see a fault; *low*, a figure or a statement.
        corners and must stop on a planted 0.42/20.
      - ``tests/bench_test.sh`` (``model_bins_physical_*``): no fatal line at tt, ss_cold, ss_hot,
        ff_cold and ff_hot; ``model_bins_catch_negative_pclm``: the planted device stops the run.
-       Sign-off run, ``startup``: bias start-up at most 8.6 us, channel start-up at
-       most 188.9 us.
+       Sign-off run, ``startup``: bias start-up at most 8.8 us, channel start-up at
+       most 186.9 us.
    * - A4 Mf's and Mpz's full shot noise counted about 11 % high
      - medium
      - The replica took I_f at V_SD = 0.4 V, where DIBL and channel-length modulation add to

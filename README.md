@@ -84,7 +84,7 @@ From `signoff run signoff/modchargeamp.toml` of 2026-12-25, verdict **SIGNOFF PA
 | `injector_agreement` | at least -3, at most 3 | 1.281 | 1.4025 (ff_hot) | % | mca_shaper schematic, rest extracted | `injector`, 8 values | met on the schematic |
 | `injector_mismatch` | at least -3, at most 3 | 0.9963 to 1.543 | 1.5426 (tt sample 6) | % | mca_shaper schematic, rest extracted | `injector`, 30 values | met on the schematic |
 | `peaking_time` | at least 0.7, at most 1.3 | 0.972 | 0.71922 (x_ss_lowrc_cold) | us | mca_shaper schematic, rest extracted | `pulse`, 8 values | met on the schematic |
-| `linearity` | at most 1 | 0.005324 | 0.18539 (x_ss_lowrc_cold) | % FS | mca_shaper schematic, rest extracted | `linearity`, 8 values | met on the schematic |
+| `linearity` | at most 1 | 0.005332 | 0.18555 (x_ss_lowrc_cold) | % FS | mca_shaper schematic, rest extracted | `linearity`, 8 values | met on the schematic |
 | `csa_phase_margin` | at least 60 | 102 to 116.8 | 99.545 (ff_hot cdet=5p) | deg | mca_shaper schematic, rest extracted | `csa_loop`, 24 values | met on the schematic |
 | `power` | at most 270 | 255 | 254.99 (tt) | uW | mca_shaper schematic, rest extracted | `power`, 1 value | met on the schematic |
 | `model_agreement` | at least -3, at most 3 | -0.1314 | -0.13137 (tt) | % | model, its parameters from transistor runs (mca_shaper schematic, rest extracted) | `model`, 1 value | met on the schematic |
@@ -92,8 +92,8 @@ From `signoff run signoff/modchargeamp.toml` of 2026-12-25, verdict **SIGNOFF PA
 | `function_sequencer` | at most 0 | 0 | 0 (tt) | hits | mca_shaper schematic, rest extracted, sequencer RTL in Icarus (d_cosim) | `function_seq`, 1 value | met on the schematic |
 | `shaper1_phase_margin` | at least 60 | 85.25 | 81.48 (ff_hot) | deg | mca_shaper schematic, rest extracted | `shaper_loop`, 8 values | met |
 | `shaper2_phase_margin` | at least 60 | 76.21 | 75.472 (ss_hot) | deg | mca_shaper schematic, rest extracted | `shaper_loop`, 8 values | met |
-| `bias_startup` | at most 20 | 0 to 7.375 | 8.6307 (ss_cold tramp=1u) | us | mca_shaper schematic, rest extracted | `startup`, 16 values | met on the schematic |
-| `channel_startup` | at most 400 | 3.295 to 151.9 | 188.88 (x_ff_highrc_hot tramp=1u) | us | mca_shaper schematic, rest extracted | `startup`, 16 values | met on the schematic |
+| `bias_startup` | at most 20 | 0 to 7.547 | 8.829 (ss_cold tramp=1u) | us | mca_shaper schematic, rest extracted | `startup`, 16 values | met on the schematic |
+| `channel_startup` | at most 400 | 3.53 to 148.6 | 186.88 (x_ff_highrc_hot tramp=1u) | us | mca_shaper schematic, rest extracted | `startup`, 16 values | met on the schematic |
 | `sequencer_bench` | at most 0 | 0 | 0 (tt) | failures | sequencer RTL and the model (Icarus) | `seq_bench`, 1 value | met |
 | `sequencer_reset` | at most 0 | 0 | 0 (tt) | outputs | sequencer RTL and the model (Icarus) | `seq_bench`, 1 value | met |
 | `sequencer_setup_slack` | at least 0 | 74.4 | 74.403 (tt) | ns | sequencer's routed layout (sky130_fd_sc_hd) | `seq_flow`, 1 value | met |
@@ -107,15 +107,15 @@ From `signoff run signoff/modchargeamp.toml` of 2026-12-25, verdict **SIGNOFF PA
 | `recovery_20fc` | at most 100 | 18.49 | 26.002 (x_ff_highrc_cold) | us | mca_shaper schematic, rest extracted | `recovery`, 8 values | met on the schematic |
 | `csa_headroom` | at least 50 | 66.82 | 61.784 (ss_cold) | mV | mca_shaper schematic, rest extracted | `recovery`, 8 values | met on the schematic |
 | `power_corners` | at most 270 | 255 | 361.44 (ff_hot) | uW | mca_shaper schematic, rest extracted | `power`, 8 values | missed on the schematic (stretch) |
-| `linearity_mismatch` | at most 1 | - | 0.12226 (ss_cold sample 17) | % FS | mca_shaper schematic, rest extracted | `linearity`, 30 values | met on the schematic |
+| `linearity_mismatch` | at most 1 | - | 0.12136 (ss_cold sample 17) | % FS | mca_shaper schematic, rest extracted | `linearity`, 30 values | met on the schematic |
 | `function_high_threshold_mismatch` | at most 0 | - | 0 (ss_cold sample 1) | hits | mca_shaper schematic, rest extracted | `function`, 30 values | met on the schematic |
-| `scan_enc` | at most 300 | 212.4 | 212.45 (tt) | e- rms | model, its parameters from transistor runs (mca_shaper schematic, rest extracted) | `model`, 1 value | met on the schematic |
+| `scan_enc` | at most 300 | 212.4 | 212.44 (tt) | e- rms | model, its parameters from transistor runs (mca_shaper schematic, rest extracted) | `model`, 1 value | met on the schematic |
 | `range_gain_ratio` | at least 3.88, at most 4.12 | 3.928 | 3.9 (ff_hot) | ratio | mca_shaper schematic, rest extracted | `range_gain`, 8 values | met on the schematic |
 | `charge_gain_high` | at least 4.08, at most 6.12 | 5.095 | 5.7867 (x_ss_lowrc_cold) | mV/fC | mca_shaper schematic, rest extracted | `range_gain`, 8 values | met on the schematic |
-| `linearity_high` | at most 1 | 0.05196 | 0.15742 (ff_cold rng=1) | % FS | mca_shaper schematic, rest extracted | `linearity`, 8 values | met on the schematic |
+| `linearity_high` | at most 1 | 0.05197 | 0.15742 (ff_cold rng=1) | % FS | mca_shaper schematic, rest extracted | `linearity`, 8 values | met on the schematic |
 | `injector_agreement_high` | at least -3, at most 3 | 0.5037 | 0.9608 (x_ss_lowrc_cold rng=1) | % | mca_shaper schematic, rest extracted | `injector`, 8 values | met on the schematic |
 | `csa_phase_margin_high` | at least 60 | 78.11 to 94.4 | 76.136 (ss_cold cdet=1p rng=1) | deg | mca_shaper schematic, rest extracted | `csa_loop`, 24 values | met on the schematic |
-| `enc_high` | at most 850 | 499.4 | 563.19 (x_ff_highrc_hot rng=1) | e- rms | mca_shaper schematic, rest extracted | `noise`, 8 values | met on the schematic |
+| `enc_high` | at most 850 | 499.4 | 563.18 (x_ff_highrc_hot rng=1) | e- rms | mca_shaper schematic, rest extracted | `noise`, 8 values | met on the schematic |
 | `rate_current_high` | at least 4 | 8.259 | 6.7949 (ss_cold) | nA | mca_shaper schematic, rest extracted | `rate`, 8 values | met on the schematic |
 | `range_settle` | at most 400 | 9.801 | 13.329 (ss_cold) | us | mca_shaper schematic, rest extracted | `range_settle`, 8 values | met on the schematic |
 | `function_high_range` | at most 0 | 0 | 0 (tt) | hits | mca_shaper schematic, rest extracted | `range_function`, 8 values | met on the schematic |

@@ -171,7 +171,7 @@ From the sign-off run of 2026-12-25 (verdict SIGNOFF PASS). mca_bias, mca_csa_co
 | ENC as the kit's model alone counts it (Mf's and Mpz's shot noise under-stated) | e- rms | 180.2 | 197.3 | 218.2 | 197.3 | 196.2 | 217.7 | 182.2 | 201.5 | `noise` | mca_shaper schematic, rest extracted |
 | Mf's shot noise in the kit's model, share of 2qI coth(V_SD/2U_T) | ratio | 0.5981 | 0.6592 | 0.7162 | 0.6592 | 0.6029 | 0.6889 | 0.6533 | 0.7162 | `noise` | mca_shaper schematic, rest extracted |
 | Shaper peak at 20 fC | mV | 357.1 | 400.9 | 453.7 | 400.9 | 357.1 | 358.4 | 451.9 | 453.7 | `linearity` | mca_shaper schematic, rest extracted |
-| Integral non-linearity, 0.5-20 fC | % FS | 0.005324 | 0.005324 | 0.1854 | 0.005324 | 0.022 | 0.008865 | 0.01871 | 0.01942 | `linearity` | mca_shaper schematic, rest extracted |
+| Integral non-linearity, 0.5-20 fC | % FS | 0.005332 | 0.005332 | 0.1856 | 0.005332 | 0.02184 | 0.008865 | 0.01871 | 0.01942 | `linearity` | mca_shaper schematic, rest extracted |
 | Cinj, one 3.40 um unit, the corner's density and edge | fF | 21.25 | 25.2 | 29.63 | 25.2 | 29.63 | 29.63 | 21.25 | 21.25 | `injector` | mca_shaper schematic, rest extracted |
 | Injector level step for 20 fC (vinj_hi - vinj_lo) | V | 0.675 | 0.7935 | 0.9413 | 0.7935 | 0.675 | 0.675 | 0.9413 | 0.9413 | `injector` | mca_shaper schematic, rest extracted |
 | Injector against detector, worst of 1 and 20 fC | % | 1.173 | 1.281 | 1.403 | 1.281 | 1.174 | 1.173 | 1.401 | 1.403 | `injector` | mca_shaper schematic, rest extracted |
@@ -185,16 +185,16 @@ From the sign-off run of 2026-12-25 (verdict SIGNOFF PASS). mca_bias, mca_csa_co
 | CSA recovery to 5 mV after 20 fC | us | 12.99 | 18.49 | 26 | 18.49 | 25.69 | 22.89 | 14.12 | 12.99 | `recovery` | mca_shaper schematic, rest extracted |
 | Least V_DS - V_DSAT of the CSA's sources and cascodes, 20 fC and strobe edges | mV | 61.78 | 66.82 | 78.95 | 66.82 | 61.78 | 71.64 | 67.99 | 78.95 | `recovery` | mca_shaper schematic, rest extracted |
 | Second 20 fC peak, 100 us later, against the first | % | -5.597e-05 | 1.417e-14 | 0.0002507 | 1.417e-14 | -5.597e-05 | 2.789e-05 | -2.211e-05 | -2.203e-05 | `recovery` | mca_shaper schematic, rest extracted |
-| Peak change over four strobe periods (16 us high, 16 us low) at about 20 fC | % | -0.01273 | 0.001707 | 0.02281 | 0.001707 | -0.00419 | -0.007204 | 0.02281 | -0.004869 | `recovery` | mca_shaper schematic, rest extracted |
+| Peak change over four strobe periods (16 us high, 16 us low) at about 20 fC | % | -0.009209 | 0.001707 | 0.02281 | 0.001707 | -0.007728 | -0.007229 | 0.02281 | -0.004869 | `recovery` | mca_shaper schematic, rest extracted |
 | CSA phase margin, least over 1, 2 and 5 pF | deg | 99.54 | 102 | 102 | 102 | 100.9 | 100.8 | 100.2 | 99.54 | `csa_loop` | mca_shaper schematic, rest extracted |
 | Shaper stage 1 / stage 2 phase margin | deg | 81.48 / 75.47 | 85.25 / 76.21 | 87.49 / 77.57 | 85.25 / 76.21 | 87.49 / 76.62 | 86.11 / 75.47 | 83.58 / 76.73 | 81.48 / 75.61 | `shaper_loop` | mca_shaper schematic, rest extracted |
-| Channel start-up, longest of 1 us and 1 ms ramps | us | 115.7 | 151.9 | 188.9 | 151.9 | 159.7 | 158.9 | 136.1 | 137.2 | `startup` | mca_shaper schematic, rest extracted |
-| Bias start-up, longest of 1 us and 1 ms ramps | us | 6.402 | 7.375 | 8.631 | 7.375 | 8.631 | 7.647 | 6.402 | 6.416 | `startup` | mca_shaper schematic, rest extracted |
+| Channel start-up, longest of 1 us and 1 ms ramps | us | 115.9 | 148.6 | 186.9 | 148.6 | 160.1 | 158.8 | 134.5 | 137.1 | `startup` | mca_shaper schematic, rest extracted |
+| Bias start-up, longest of 1 us and 1 ms ramps | us | 6.463 | 7.547 | 8.829 | 7.547 | 8.829 | 7.5 | 7.031 | 6.463 | `startup` | mca_shaper schematic, rest extracted |
 | High range: charge gain at the shaper peak, 4 fC | mV/fC | 4.526 | 5.095 | 5.787 | 5.095 | 4.543 | 4.526 | 5.778 | 5.784 | `range_gain` | mca_shaper schematic, rest extracted |
 | Gain ratio, normal range (1 fC) over high range (4 fC) | ratio | 3.9 | 3.928 | 3.953 | 3.928 | 3.932 | 3.953 | 3.903 | 3.9 | `range_gain` | mca_shaper schematic, rest extracted |
 | High range: peaking time, 4 fC | us | 0.6634 | 0.9023 | 1.19 | 0.9023 | 1.129 | 1.16 | 0.6811 | 0.7014 | `range_gain` | mca_shaper schematic, rest extracted |
 | High range: ENC, 2 pF and 1 nA detector, from .noise (an estimate), four Mf units' and Mpz's shot noise in full | e- rms | 452.9 | 499.4 | 563.2 | 499.4 | 508.7 | 560.8 | 463.6 | 511.2 | `noise` | mca_shaper schematic, rest extracted |
-| High range: integral non-linearity, 2-80 fC | % FS | 0.02619 | 0.05196 | 0.1574 | 0.05196 | 0.02619 | 0.04413 | 0.1574 | 0.06889 | `linearity` | mca_shaper schematic, rest extracted |
+| High range: integral non-linearity, 2-80 fC | % FS | 0.02614 | 0.05197 | 0.1574 | 0.05197 | 0.02614 | 0.04413 | 0.1574 | 0.06889 | `linearity` | mca_shaper schematic, rest extracted |
 | High range: injector against detector, worst of 4 and 20 fC | % | 0.4546 | 0.5037 | 0.9608 | 0.5037 | 0.4546 | 0.4586 | 0.4977 | 0.5748 | `injector` | mca_shaper schematic, rest extracted |
 | High range: CSA phase margin, least over 1, 2 and 5 pF | deg | 76.14 | 78.11 | 78.3 | 78.11 | 76.14 | 77.38 | 77.05 | 77.89 | `csa_loop` | mca_shaper schematic, rest extracted |
 | Mean current above the leakage held with out inside its swing, normal / high range | nA | 0.9509 / 6.795 | 1.316 / 8.259 | 1.883 / 10.52 | 1.316 / 8.259 | 0.9509 / 6.795 | 1.104 / 7.411 | 1.676 / 9.702 | 1.883 / 10.52 | `rate` | mca_shaper schematic, rest extracted |
@@ -591,11 +591,11 @@ up in the shaper.
 
 ## Power-up
 
-The bias starts within 8.63 µs of the supply ramp's end (the bias start-up figure, 7.38 µs at
+The bias starts within 8.83 µs of the supply ramp's end (the bias start-up figure, 7.55 µs at
 tt, the longest at ss_cold). The CSA's operating point, set through Mf's nA, takes up to
-188.9 µs (the channel start-up figure, 151.9 µs at tt). Both are the longest over a 1 µs and a
+186.9 µs (the channel start-up figure, 148.6 µs at tt). Both are the longest over a 1 µs and a
 1 ms ramp, and the 1 µs ramp is the slower at every corner. The CSA is slowest with fast devices
-and high resistors (x_ff_highrc_hot, 188.9 µs, and x_ff_highrc_cold, 186.1 µs). Both figures
+and high resistors (x_ff_highrc_hot, 186.9 µs, and x_ff_highrc_cold, 186.6 µs). Both figures
 are counted from the end of the supply's ramp, in the `startup` bench of the sign-off run. A
 figure of 0 (the bias with the 1 ms ramp) means the reference had settled within 5 % before
 the ramp ended. The drawn bias alone starts within 2.23 to 3.10 µs of a 1 µs ramp (its own
@@ -631,7 +631,7 @@ Timing:
 ```
 
 - After reset the sequencer waits 4096 clocks (409.6 µs) once, longer than the channel's
-  start-up (188.9 µs at most in the sign-off run). A rising `en` during the wait starts its
+  start-up (186.9 µs at most in the sign-off run). A rising `en` during the wait starts its
   run when the wait ends.
 - Each rising `en` clears `hits` and `done` and starts one run of `n_inj` strobe periods, 16 µs
   high and 16 µs low (160 clocks each). `n_inj` = 0 raises `done` at once.
