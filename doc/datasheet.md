@@ -873,8 +873,8 @@ Model parameters from the block runs of each corner's model bench: build/agreeme
 <!-- agreement:end -->
 
 The model is linear from the CSA's step on, and the channel's gain rises slightly with charge,
-so the model's peak falls behind by up to 0.22 % at 20 fC (normal) and 0.96 % at 80 fC (high).
-The peaking times agree within 0.5 % at the fixed 25 ns step, because a charge enters the
+so the model's peak falls behind by up to 0.17 % at 20 fC (normal) and 1.13 % at 80 fC (high)
+at tt. The peaking times agree within 0.5 % at the fixed 25 ns step, because a charge enters the
 model at its own time and the peak is read at the vertex of a parabola through the samples.
 
 ### Rate
