@@ -450,7 +450,7 @@ would not see a fault; *low*, a figure or a statement.
        swing from out's floor where ``in`` never leaves its level under the overload, which
        fault 2 caused.
      - Sign-off run, ``[[fault]]`` entries: fault 2 caught by ``spec:enc`` (334.0-476.1 e- at all eight corners against at most 300) and by ``spec:scan_enc`` (416.0 e- at tt); fault 5 caught by ``spec:rate_current_high`` (0.95-1.88 nA at all eight corners against at least 4).
-   * - C the documents' figures and the scratch runs
+   * - C the documents' figures and runs not kept in the project
      - low
      - Figures quoted from runs not kept in the project either got a committed design bench
        (``csa_cpz_held_tb``: Cpz's load held by an ideal buffer; ``ota_pair_noise_tb``: one
