@@ -374,7 +374,8 @@ either side.
 The discriminator (`mca_disc`). The pfet units of the tail, the hysteresis stack and the diode
 are interdigitated in common centroid in the two upper rows, the input pair (dummy, A, B, B, A,
 dummy) lies in the middle row, and the nfet loads are placed in a checkerboard in the two lower
-rows, with the steering switches and the output stage at the right.
+rows. The second stage and the steering switches stand in a short column at the right (M10
+drawn over M8), so the second stage's output o2 is one short metal 2 column.
 
 ![The drawn range control](img/mca_range_layout.png)
 
