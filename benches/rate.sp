@@ -32,9 +32,10 @@ xch in vinj_lo vinj_hi strobe vth vbl hit shout rng vdd 0 mca_channel
 .control
 save v(xch.out) v(in) v(ntemp)
 
-* each range: Mf's law at the operating point predicts the current, n I_sat - I_leak; a fine
-* sweep from 0.7 to 1.3 times that finds where out has fallen by 200 mV, one full-scale
-* pulse's swing in either range (20 fC on 100.8 fF, 80 fC on 403 fF)
+* each range: Mf's law at the operating point predicts the current, n I_sat - I_leak; a sweep
+* of 21 points from 0.7 to 1.3 times that finds where out has fallen by 200 mV, one full-scale
+* pulse's swing in either range (20 fC on 100.8 fF, 80 fC on 403 fF). Every point needs gmin
+* stepping, so the points are few: against 41 points the figure reads 0.4 % lower at tt.
 foreach range 0 1
   if $range = 1
     alter vrng dc = $&vsup
@@ -46,7 +47,7 @@ foreach range 0 1
   let pred = 1n/(1 - exp(-(v(in) - v(xch.out))/ut)) - 1n
   let lo = 0.7*pred
   let hi = 1.3*pred + 0.2n
-  let st = (hi - lo)/40
+  let st = (hi - lo)/20
   dc irate $&lo $&hi $&st
   let drop = $out_idle - v(xch.out)
   meas dc ifine when drop=0.2 cross=1

@@ -513,6 +513,14 @@ mca_baseline_tb at tt).** They include each leaf's file by name rather than thro
 so `mca_channel`'s new instance of `mca_range` had no subcircuit ("unknown subckt"). Fix: each
 includes `spice/mca_range.spice`; the three ran again at tt.
 
+**CI took 1689 s against 25 minutes once six leaves were drawn (a clean-clone `.ci/run`).**
+The channel's fault stage ran 735 s, most of it fault 5's `rate` runs (up to 212 s each): the
+rate bench's DC sweep of 41 points needs dynamic gmin stepping at every point, and the
+extracted leaves made each point about three times slower than on the schematic. Fix: 21
+points, a step of 3 % of the predicted current; at tt on the schematic the figure reads 0.4 %
+lower (1.229 against 1.234 nA normal, 7.892 against 7.922 nA high), below the row's limit
+side.
+
 ### The sequencer through d_cosim (function_seq)
 
 **An adc_bridge with two thresholds gives x between them, and the sequencer's edge detector
