@@ -518,8 +518,7 @@ The channel's fault stage ran 735 s, most of it fault 5's `rate` runs (up to 212
 rate bench's DC sweep of 41 points needs dynamic gmin stepping at every point, and the
 extracted leaves made each point about three times slower than on the schematic. Fix: 21
 points, a step of 3 % of the predicted current; at tt on the schematic the figure reads 0.4 %
-lower (1.229 against 1.234 nA normal, 7.892 against 7.922 nA high), below the row's limit
-side.
+lower (1.229 against 1.234 nA normal, 7.892 against 7.922 nA high), so the coarser sweep errs toward the row's limit.
 
 ### The sequencer through d_cosim (function_seq)
 
