@@ -92,8 +92,8 @@ From `signoff run signoff/modchargeamp.toml` of 2026-12-25, verdict **SIGNOFF PA
 | `function_sequencer` | at most 0 | 0 | 0 (tt) | hits | mca_shaper schematic, rest extracted, sequencer RTL in Icarus (d_cosim) | `function_seq`, 1 value | met on the schematic |
 | `shaper1_phase_margin` | at least 60 | 85.25 | 81.48 (ff_hot) | deg | mca_shaper schematic, rest extracted | `shaper_loop`, 8 values | met |
 | `shaper2_phase_margin` | at least 60 | 76.21 | 75.472 (ss_hot) | deg | mca_shaper schematic, rest extracted | `shaper_loop`, 8 values | met |
-| `bias_startup` | at most 20 | 0 to 7.547 | 8.829 (ss_cold tramp=1u) | us | mca_shaper schematic, rest extracted | `startup`, 16 values | met on the schematic |
-| `channel_startup` | at most 400 | 3.53 to 148.6 | 186.88 (x_ff_highrc_hot tramp=1u) | us | mca_shaper schematic, rest extracted | `startup`, 16 values | met on the schematic |
+| `bias_startup` | at most 20 | 0 to 7.286 | 8.7996 (ss_cold tramp=1u) | us | mca_shaper schematic, rest extracted | `startup`, 16 values | met on the schematic |
+| `channel_startup` | at most 400 | 3.746 to 150.7 | 186.9 (x_ff_highrc_hot tramp=1u) | us | mca_shaper schematic, rest extracted | `startup`, 16 values | met on the schematic |
 | `sequencer_bench` | at most 0 | 0 | 0 (tt) | failures | sequencer RTL and the model (Icarus) | `seq_bench`, 1 value | met |
 | `sequencer_reset` | at most 0 | 0 | 0 (tt) | outputs | sequencer RTL and the model (Icarus) | `seq_bench`, 1 value | met |
 | `sequencer_setup_slack` | at least 0 | 74.4 | 74.403 (tt) | ns | sequencer's routed layout (sky130_fd_sc_hd) | `seq_flow`, 1 value | met |
@@ -116,7 +116,7 @@ From `signoff run signoff/modchargeamp.toml` of 2026-12-25, verdict **SIGNOFF PA
 | `injector_agreement_high` | at least -3, at most 3 | 0.5037 | 0.9608 (x_ss_lowrc_cold rng=1) | % | mca_shaper schematic, rest extracted | `injector`, 8 values | met on the schematic |
 | `csa_phase_margin_high` | at least 60 | 78.11 to 94.4 | 76.136 (ss_cold cdet=1p rng=1) | deg | mca_shaper schematic, rest extracted | `csa_loop`, 24 values | met on the schematic |
 | `enc_high` | at most 850 | 499.4 | 563.18 (x_ff_highrc_hot rng=1) | e- rms | mca_shaper schematic, rest extracted | `noise`, 8 values | met on the schematic |
-| `rate_current_high` | at least 4 | 8.259 | 6.7949 (ss_cold) | nA | mca_shaper schematic, rest extracted | `rate`, 8 values | met on the schematic |
+| `rate_current_high` | at least 4 | 8.259 | 6.7938 (x_ff_highrc_cold) | nA | mca_shaper schematic, rest extracted | `rate`, 8 values | met on the schematic |
 | `range_settle` | at most 400 | 9.801 | 13.329 (ss_cold) | us | mca_shaper schematic, rest extracted | `range_settle`, 8 values | met on the schematic |
 | `function_high_range` | at most 0 | 0 | 0 (tt) | hits | mca_shaper schematic, rest extracted | `range_function`, 8 values | met on the schematic |
 

@@ -188,8 +188,8 @@ From the sign-off run of 2026-12-25 (verdict SIGNOFF PASS). mca_bias, mca_csa_co
 | Peak change over four strobe periods (16 us high, 16 us low) at about 20 fC | % | -0.009209 | 0.001707 | 0.02281 | 0.001707 | -0.007728 | -0.007229 | 0.02281 | -0.004869 | `recovery` | mca_shaper schematic, rest extracted |
 | CSA phase margin, least over 1, 2 and 5 pF | deg | 99.54 | 102 | 102 | 102 | 100.9 | 100.8 | 100.2 | 99.54 | `csa_loop` | mca_shaper schematic, rest extracted |
 | Shaper stage 1 / stage 2 phase margin | deg | 81.48 / 75.47 | 85.25 / 76.21 | 87.49 / 77.57 | 85.25 / 76.21 | 87.49 / 76.62 | 86.11 / 75.47 | 83.58 / 76.73 | 81.48 / 75.61 | `shaper_loop` | mca_shaper schematic, rest extracted |
-| Channel start-up, longest of 1 us and 1 ms ramps | us | 115.9 | 148.6 | 186.9 | 148.6 | 160.1 | 158.8 | 134.5 | 137.1 | `startup` | mca_shaper schematic, rest extracted |
-| Bias start-up, longest of 1 us and 1 ms ramps | us | 6.463 | 7.547 | 8.829 | 7.547 | 8.829 | 7.5 | 7.031 | 6.463 | `startup` | mca_shaper schematic, rest extracted |
+| Channel start-up, longest of 1 us and 1 ms ramps | us | 117 | 150.7 | 186.9 | 150.7 | 159.8 | 157.1 | 133.9 | 137.3 | `startup` | mca_shaper schematic, rest extracted |
+| Bias start-up, longest of 1 us and 1 ms ramps | us | 6.57 | 7.286 | 8.8 | 7.286 | 8.8 | 7.261 | 7.031 | 6.57 | `startup` | mca_shaper schematic, rest extracted |
 | High range: charge gain at the shaper peak, 4 fC | mV/fC | 4.526 | 5.095 | 5.787 | 5.095 | 4.543 | 4.526 | 5.778 | 5.784 | `range_gain` | mca_shaper schematic, rest extracted |
 | Gain ratio, normal range (1 fC) over high range (4 fC) | ratio | 3.9 | 3.928 | 3.953 | 3.928 | 3.932 | 3.953 | 3.903 | 3.9 | `range_gain` | mca_shaper schematic, rest extracted |
 | High range: peaking time, 4 fC | us | 0.6634 | 0.9023 | 1.19 | 0.9023 | 1.129 | 1.16 | 0.6811 | 0.7014 | `range_gain` | mca_shaper schematic, rest extracted |
@@ -197,7 +197,7 @@ From the sign-off run of 2026-12-25 (verdict SIGNOFF PASS). mca_bias, mca_csa_co
 | High range: integral non-linearity, 2-80 fC | % FS | 0.02614 | 0.05197 | 0.1574 | 0.05197 | 0.02614 | 0.04413 | 0.1574 | 0.06889 | `linearity` | mca_shaper schematic, rest extracted |
 | High range: injector against detector, worst of 4 and 20 fC | % | 0.4546 | 0.5037 | 0.9608 | 0.5037 | 0.4546 | 0.4586 | 0.4977 | 0.5748 | `injector` | mca_shaper schematic, rest extracted |
 | High range: CSA phase margin, least over 1, 2 and 5 pF | deg | 76.14 | 78.11 | 78.3 | 78.11 | 76.14 | 77.38 | 77.05 | 77.89 | `csa_loop` | mca_shaper schematic, rest extracted |
-| Mean current above the leakage held with out inside its swing, normal / high range | nA | 0.9509 / 6.795 | 1.316 / 8.259 | 1.883 / 10.52 | 1.316 / 8.259 | 0.9509 / 6.795 | 1.104 / 7.411 | 1.676 / 9.702 | 1.883 / 10.52 | `rate` | mca_shaper schematic, rest extracted |
+| Mean current above the leakage held with out inside its swing, normal / high range | nA | 0.9473 / 6.794 | 1.315 / 8.259 | 1.878 / 10.51 | 1.315 / 8.259 | 0.9473 / 6.798 | 1.098 / 7.413 | 1.674 / 9.656 | 1.878 / 10.51 | `rate` | mca_shaper schematic, rest extracted |
 | Settling of shout to 1 mV after a range change, the longer way | us | 6.957 | 9.801 | 13.33 | 9.801 | 13.33 | 11.14 | 8.092 | 6.957 | `range_settle` | mca_shaper schematic, rest extracted |
 | Supply power, idle | uW | 192.6 | 255 | 361.4 | 255 | 192.6 | 232.6 | 300.2 | 361.4 | `power` | mca_shaper schematic, rest extracted |
 | Model's shaper peak for 5 fC against the transistors' | % | - | -0.1314 | - | -0.1314 | - | - | - | - | `model` | model, its parameters from transistor runs (mca_shaper schematic, rest extracted) |
@@ -592,11 +592,11 @@ up in the shaper.
 
 ## Power-up
 
-The bias starts within 8.83 µs of the supply ramp's end (the bias start-up figure, 7.55 µs at
+The bias starts within 8.80 µs of the supply ramp's end (the bias start-up figure, 7.29 µs at
 tt, the longest at ss_cold). The CSA's operating point, set through Mf's nA, takes up to
-186.9 µs (the channel start-up figure, 148.6 µs at tt). Both are the longest over a 1 µs and a
+186.9 µs (the channel start-up figure, 150.7 µs at tt). Both are the longest over a 1 µs and a
 1 ms ramp, and the 1 µs ramp is the slower at every corner. The CSA is slowest with fast devices
-and high resistors (x_ff_highrc_hot, 186.9 µs, and x_ff_highrc_cold, 186.6 µs). Both figures
+and high resistors (x_ff_highrc_hot, 186.9 µs, and x_ff_highrc_cold, 186.5 µs). Both figures
 are counted from the end of the supply's ramp, in the `startup` bench of the sign-off run. A
 figure of 0 (the bias with the 1 ms ramp) means the reference had settled within 5 % before
 the ramp ended. The drawn bias alone starts within 2.23 to 3.10 µs of a 1 µs ramp (its own

@@ -166,7 +166,7 @@ at ss_cold, with every device read through a bench-side replica), and ENC fell b
 ss_cold and x_ff_highrc_cold).** CFP's charge after power-up flows back through vbp into the
 beta multiplier's pfet diode. Fix: CFP is kept and RFP is lengthened from 1 to 3.7 MOhm. The
 gate's noise falls with the square root of R (RFP 34.5 to 19.8 e- at tt) and the disturbance
-current with R, so bias start-up was 0.5-2 us then (the beta multiplier alone; 6.5-8.8 us with
+current with R, so bias start-up was 0.5-2 us then (the beta multiplier alone; 6.6-8.8 us with
 the power-on pulse and the drawn bias in the sign-off run of 2026-12-25). CFP at twice its size with 3.7 MOhm failed
 `channel_startup` (416 us at x_ff_highrc_cold). CFN stops at twice its size: three times gave
 309 us at x_ff_highrc_cold, twice gives 235 us and cuts RFN from 24.2 to 15.7 e-.
