@@ -204,17 +204,15 @@ and the `signoff` command. On a fresh machine of this kind, run:
 
 `.ci/run` is the CI. It installs the Debian packages the project uses, prints
 `signoff/pending` and runs `make test`. Its last whole run was on a clean clone of commit
-e4c6ede with an empty HOME and a copy of the shared folder beside it. It took 1205 s on this
-machine's 8 cores (the `ci: wall time` line it prints), while a `make signoff` of the same
-commit shared the machine (692 s for fe38208 on an idle machine). Both
-configurations, `signoff/mca_csa_core.toml` and the channel, ended in SIGNOFF PASS. The channel
-met 40 of 40 gating rows in 759 s and printed its two stretch rows as missed (they gate
-nothing). Its six planted-fault entries were all caught in 309 s, and the lock check passed.
-The tests printed 30, 12 and 22 passed with none failed. That run's figures match the table
-above except the start-up times, which move by up to 1.5 us between runs of the same design
-(channel start-up at most 175.2 us in both, bias start-up at most 7.52 us in the CI run and
-7.54 us above). In a clone with no ../shared/lock beside it, signoff prints the lock check as
-not applicable.
+e841d1d with an empty HOME and a copy of the shared folder beside it, on an idle machine. It
+took 1211 s on this machine's 8 cores (the `ci: wall time` line it prints). All seven
+configurations ended in SIGNOFF PASS: the six drawn leaves and the channel. The channel met 40
+of 40 gating rows in 672 s and printed its two stretch rows as missed (they gate nothing). Its
+six planted-fault entries were all caught in 336 s, and the lock check passed. The tests
+printed 30, 12 and 31 passed with none failed (the model's own 16 inside the 31). The table
+above and the datasheet's table by corner are from that run's sign-off. Start-up times move by
+a few tenths of a microsecond between runs of the same design. In a clone with no
+../shared/lock beside it, signoff prints the lock check as not applicable.
 
 `signoff` is the project's sign-off and a tool this project needs. `make test` ends with
 `signoff run` on each configuration in `signoff/`. The channel is `signoff/modchargeamp.toml`,
