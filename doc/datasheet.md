@@ -240,8 +240,8 @@ From `make crossings` of 2026-12-25 (`signoff sim benches/crossings.toml`, every
 
 | Block | Bench | Row | Limit | `ss_lowrc_cold` | `ff_highrc_cold` | `ff_highrc_hot` | `ff_1v7_hot` | `ss_1v9_cold` | `ss_lowrc_hot` | `sf` | `fs` | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| mca_bias | `startup` | `bias_startup` | at most 20 | 7.4097 | 7.7252 | 7.1321 | 7.0396 | 7.758 | 6.82 | 7.2036 | 8.298 | met at every crossing |
-| mca_bias | `startup` | `channel_startup` | at most 400 | 115.9 | 186.56 | 186.88 | 136.45 | 160.26 | 117.58 | 148.46 | 152.01 | met at every crossing |
+| mca_bias | `startup` | `bias_startup` | at most 20 | 7.0149 | 7.7293 | 7.3539 | 7.0214 | 7.7235 | 6.7614 | 7.1423 | 8.1403 | met at every crossing |
+| mca_bias | `startup` | `channel_startup` | at most 400 | 115.58 | 186.52 | 188.8 | 136.05 | 160.74 | 119.88 | 150.05 | 149.44 | met at every crossing |
 | mca_csa_core | `csa_loop` | `csa_phase_margin` | at least 60 | 100.35 | 100.66 | 100.59 | 100.34 | 101.03 | 99.979 | 102.41 | 101.19 | met at every crossing |
 | mca_csa_core | `csa_loop` | `csa_phase_margin_high` | at least 60 | 76.502 | 76.816 | 78.3 | 77.483 | 76.865 | 77.116 | 77.713 | 78.379 | met at every crossing |
 | mca_csa_core, mca_shaper | `pulse` | `charge_gain_typ` | at least 19.6, at most 20.4 | 22.577 | 17.835 | 17.87 | 22.429 | 17.894 | 22.531 | 20.007 | 20.015 | typical-corner row: not judged here |
@@ -266,7 +266,7 @@ From `make crossings` of 2026-12-25 (`signoff sim benches/crossings.toml`, every
 | mca_range | `range_gain` | `range_gain_ratio` | at least 3.88, at most 4.12 | 3.9015 | 3.9253 | 3.9453 | 3.8463 | 3.9387 | 3.8763 | 3.9279 | 3.9279 | **not met** at ff_1v7_hot (missed on the schematic); ss_lowrc_hot (missed on the schematic) |
 | mca_range | `range_gain` | `charge_gain_high` | at least 4.08, at most 6.12 | 5.7867 | 4.5436 | 4.5295 | 5.8312 | 4.5433 | 5.8125 | 5.0935 | 5.0955 | met at every crossing |
 | mca_range | `range_settle` | `range_settle` | at most 400 | 9.5956 | 11.316 | 9.6343 | 7.5841 | 12.979 | 8.1029 | 11.49 | 8.4083 | met at every crossing |
-| channel | `rate` | `rate_current_high` | at least 4 | 9.6307 | 6.805 | 7.3463 | 10.299 | 6.9865 | 10.813 | 8.27 | 8.2557 | met at every crossing |
+| channel | `rate` | `rate_current_high` | at least 4 | 9.6093 | 6.7938 | 7.3216 | 10.267 | 6.9768 | 10.756 | 8.226 | 8.2335 | met at every crossing |
 | channel | `range_function` | `function_high_range` | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met at every crossing |
 
 <!-- crossings:end -->
