@@ -106,7 +106,7 @@ XCREF vdd vref sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
 
 * ---- vgf: weak-inversion replica of Mf ----------------------------------------------
 * Ten units of Mf (pfet_01v8_lvt 1/8), sources and wells on vref, gates and drains on
-* vgf, carrying ten times Mf's saturation current (pulse bench: 2.12 nA at tt, 1.87 nA at
+* vgf, carrying ten times Mf's saturation current (pulse bench: 2.12 nA at tt, 1.84 nA at
 * ss_cold and 1.78 nA at x_ff_highrc_cold, the lowest nominal).
 XMG1  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMG2  vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
@@ -124,8 +124,9 @@ XMG10 vgf vgf vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2
 * corners carried 15-25 % more I_sat (and Mf noise) than ss_cold, which sets the floor.
 * Length set by that floor: over 30 seeds at ss_cold ln(I_sat) spreads ~10 % rms (mostly
 * Mf's own lvt mismatch and the CSA's sink reference), and the lowest seed fell between
-* 0.71 and 0.80 x nominal as unrelated netlist changes reordered the draws; 1.87 nA
-* nominal at ss_cold keeps 0.71 x above 1.3 nA.
+* 0.71 and 0.80 x nominal as unrelated netlist changes reordered the draws; 1.84 nA
+* nominal at ss_cold keeps 0.71 x at the 1.3 nA floor (the lowest of 90 seeds at ss_cold,
+* ss_hot and x_ff_highrc_cold is 1.43 nA).
 * No single device this long: a 0.42/20 nfet has no operating point at ss, 0 C in the
 * kit's model.
 XMGS1 vgf vbn gs1 vss sky130_fd_pr__nfet_01v8 w=2 l=14.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
