@@ -204,13 +204,14 @@ and the `signoff` command. On a fresh machine of this kind, run:
 
 `.ci/run` is the CI. It installs the Debian packages the project uses, prints
 `signoff/pending` and runs `make test`. Its last whole run was on a clean clone of commit
-e841d1d with an empty HOME and a copy of the shared folder beside it, on an idle machine. It
-took 1211 s on this machine's 8 cores (the `ci: wall time` line it prints). All seven
+8c6b0dd with an empty HOME and a copy of the shared folder beside it, on an idle machine. It
+took 1264 s on this machine's 8 cores (the `ci: wall time` line it prints). All seven
 configurations ended in SIGNOFF PASS: the six drawn leaves and the channel. The channel met 40
-of 40 gating rows in 672 s and printed its two stretch rows as missed (they gate nothing). Its
-six planted-fault entries were all caught in 336 s, and the lock check passed. The tests
+of 40 gating rows in 711 s and printed its two stretch rows as missed (they gate nothing). Its
+six planted-fault entries were all caught in 373 s, and the lock check passed. The tests
 printed 30, 12 and 31 passed with none failed (the model's own 16 inside the 31). The table
-above and the datasheet's table by corner are from that run's sign-off. Start-up times move by
+above and the datasheet's table by corner are from the sign-off of the same design's CI run
+of e841d1d, which passed the same way in 1211 s. Start-up times move by
 a few tenths of a microsecond between runs of the same design. In a clone with no
 ../shared/lock beside it, signoff prints the lock check as not applicable.
 
