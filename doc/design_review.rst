@@ -469,3 +469,8 @@ would not see a fault; *low*, a figure or a statement.
      - The disc's own sign-off run, ``disc_delay``: 126.5-148.7 ns after 2 mV (``delay_2mv_ns``)
        and 58.7-68.5 ns after 10 mV (row, at most 250) over the five corners, hysteresis
        5.65-7.80 mV, 1 360.7 um2.
+   * - D datasheet: probe load, supply path, threshold drift
+     - medium
+     - Datasheet and channel netlist words only. A probe on ``shout`` loads ``shi``, ``vdd``
+       reaches ``in``, and ``vth`` is set again after temperature or ``vdd`` changes.
+     - None (no circuit changed).

@@ -10,8 +10,8 @@ XRANGE rng vgf rngp rngn vgfx vdd vss mca_range
 XCSA in out inj vdd vss vbn vbp vcn vcp vgf vbl vgfx rngp rngn mca_csa
 XSH out vbl vgf vbn vbp shi vdd vss mca_shaper
 XDISC vth shi vbn hit vdd vss mca_disc
-* pin isolation of the shaper output: 20 kOhm against a ~5 pF probe is a 0.1 us filter on
-* the pin only; the discriminator sees shi directly
+* Pin resistor. A probe on shout also loads shi through it, which lowers the gain at shi and
+* lengthens its peaking time.
 XRISO shi shout vss sky130_fd_pr__res_high_po_0p35 l=19.5
 
 * Estimated wire loads between the blocks until the channel is drawn.

@@ -81,7 +81,7 @@ stand in `signoff/pending`.
 | `strobe` | logic input | injector strobe: rising edge injects +Cinj x (vinj_hi - vinj_lo) into `in`, falling edge the opposite charge |
 | `vth` | analog input | discriminator threshold, set from the idle `shout` (below) |
 | `vbl` | analog output | the shaper's baseline reference (the bias's `vref`): **not the baseline** |
-| `shout` | analog output | shaper output (after its 20 ns output filter) through 20 kOhm, where your tester reads the idle baseline. The figures take a pad of ~1 pF (the application) and, where the tester reads the pin, its 5 pF probe. The noise bench runs both and keeps the worse of the two |
+| `shout` | analog output | shaper output (after its 20 ns output filter) through 20 kOhm, where your tester reads the idle baseline. Every gain and peaking figure takes a pad of ~1 pF (the application). A 5 pF probe also loads the shaper output through the 20 kOhm. It lowers the gain at the discriminator and lengthens the peaking time past 1.3 µs at ss_hot, x_ff_highrc_cold and x_ff_highrc_hot. The noise bench runs both and keeps the worse of the two |
 | `hit` | logic output | high while the shaper output is below `vth` (positive charge moves `shout` down) |
 | `rng` | logic input | gain range: low for the normal range (20 fC full scale), high for the high range (80 fC). Static: change it between runs (Gain ranges) |
 | `vdd`, `vss` | supply | 1.7 to 1.9 V |
@@ -112,7 +112,7 @@ of its own, and `mca_shaper` is drawn with the channel later.
 
 | quantity | min | typ | max | unit | note |
 |---|---|---|---|---|---|
-| supply `vdd` | 1.7 | 1.8 | 1.9 | V | |
+| supply `vdd` | 1.7 | 1.8 | 1.9 | V | noiseless in every figure (below) |
 | temperature | 0 | 27 | 70 | °C | |
 | detector capacitance | 1 | 2 | 5 | pF | ENC is specified at 2 pF. Stability holds 1 to 5 pF (`csa_loop`). ENC against capacitance is in the curves below |
 | detector leakage | | 1 | 1.1 | nA | Mf carries it, up to its saturation current (below) |
@@ -123,7 +123,7 @@ of its own, and `mca_shaper` is drawn with the channel later.
 | `vinj_lo` | 0 | 0.05 | 0.1 | V | |
 | `vinj_hi` | `vinj_lo` | | 1.1 | V | 20 fC is 0.79 V above `vinj_lo` at tt and 0.94 V at the lowest MIM density |
 | `vth` | `vdd` - 1.4 | idle `shout` - Q_th x G | idle `shout` | V | set from the idle `shout` (Setting the threshold) |
-| load on `shout` | | 1 | 5 | pF | the pad (1 pF) in use, a tester's probe (5 pF) in production test |
+| load on `shout` | | 1 | 5 | pF | the pad (1 pF) in use, where every figure holds. A tester's probe (5 pF) in production test lowers the gain (Production test) |
 | load on `hit` | | 20 | | fF | one logic input |
 | sequencer clock `clk` | | 10 | | MHz | strobe timing scales with it |
 
@@ -131,6 +131,10 @@ The CSA holds `in` at its own DC level, 0.855 V at tt and 0.673 V (x_ss_lowrc_co
 1.065 V (x_ff_highrc_hot) over the eight corners (`in_dc_v`, pulse bench of the sign-off run).
 Bias the detector's other terminal against that level, so the reverse bias you apply is your
 bias voltage less `in`'s level.
+
+Every figure takes a noiseless `vdd`. `in` follows `vdd`, so a change of `vdd` puts the
+detector's capacitance times that change into the CSA, and 0.5 mV on 2 pF is 1 fC. Keep `vdd`
+quiet on that scale, or return the detector's bias to `vdd` for AC.
 
 The detector's leakage flows through Mf, which can carry it only up to its saturation current.
 With 1 nA flowing, Mf's saturation current is 1.784 nA (x_ff_highrc_cold) to 2.568 nA (ff_hot)
@@ -408,6 +412,10 @@ Set the threshold this way, at the working leakage:
 The function bench does exactly this at every corner with thresholds of 1 fC (0.5 fC gives
 no hit, 2 fC one) and 16 fC (12 fC none, 20 fC one), through the injector and the detector.
 
+The idle `shout` moves with temperature and `vdd` (0.667 V at ss_cold and 0.795 V at ss_hot in
+the table by corner), so a `vth` set once drifts against it. Set `vth` again whenever the
+temperature or `vdd` has changed.
+
 ## Test charge through the injector
 
 The charge is Q = Cinj x (vinj_hi - vinj_lo). Cinj is one MIM unit of 3.40 x 3.40 µm, from
@@ -498,7 +506,8 @@ Run the test with the sequencer (The test-mode sequencer, below):
    to 23.52 mV/fC at every corner (row `charge_gain`). Check the noise against the
    specification's 300 e- rms. The gain through the injector agrees with the detector's within
    ±3 % at every corner (row `injector_agreement`), and the error above tells you how much
-   of that your corner uses.
+   of that your corner uses. These bands are the pad's. With the probe on `shout`, G reads low
+   by more than the typical band allows, so a good die can fail them.
 
 Do not read the gain from one 50 % point. V50(Q) holds the discriminator's rising trip point
 and the injector's coupling besides Q x G, and both weigh most at small charges. In the
